@@ -1,0 +1,41 @@
+CELLS = gm_cell gm_cell_single
+KIT = $(PDK_ROOT)/ihp-sg13g2
+KLAYOUT = klayout
+PYTHON = $(PYTHON_EXE)
+
+GDS = $(CELLS:%=build/gds/%.gds)
+PORT_CASES = $(addprefix build/tests/ports/,good.gds missing_label.gds subcell_label.gds \
+	off_metal.gds non_metal_layer.gds truncated.gds empty.gds)
+
+.DELETE_ON_ERROR:
+.PHONY: all gds test signoff port-cases clean
+
+all: gds
+
+# LAYOUT
+gds: $(GDS)
+
+build/gds/%.gds: layout/%.py $(wildcard layout/lib/*.py) cells/%.spice
+	@test -d "$(KIT)" || { echo "no IHP SG13G2 kit at '$(KIT)'; set PDK_ROOT" >&2; exit 1; }
+	@mkdir -p $(@D)
+	@rm -f $@
+	KLAYOUT_PATH=$(KIT)/libs.tech/klayout $(KLAYOUT) -zz -r layout/$*.py \
+		-rd netlist=cells/$*.spice -rd out=$@
+	@test -s $@ || { echo "layout/$*.py wrote no $@" >&2; exit 1; }
+
+# TESTS
+test:
+	tclsh tests/all.tcl
+
+port-cases: $(PORT_CASES)
+
+$(PORT_CASES) &: tests/cases/port_cases.py
+	@test -n "$(PYTHON)" || { echo "PYTHON_EXE is not set" >&2; exit 1; }
+	$(PYTHON) tests/cases/port_cases.py build/tests/ports
+
+# SIGNOFF
+signoff: gds
+	signoff run signoff/rx_filter.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,2 @@
+from .netlist import read, NetlistError
+from .cell import build, Drawing, LayoutError

@@ -1,0 +1,43 @@
+try:
+    import pya as db
+except ImportError:
+    import klayout.db as db
+
+TECHNOLOGY = "sg13g2"
+LIBRARY = "SG13_dev"
+
+# LAYERS
+LAYERS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "Metal1": (8, 0),
+    "Metal1.text": (8, 25),
+    "Metal2": (10, 0),
+    "Metal2.text": (10, 25),
+    "pSD": (14, 0),
+    "Via1": (19, 0),
+    "Via2": (29, 0),
+    "Metal3": (30, 0),
+    "Metal3.text": (30, 25),
+    "NWell": (31, 0),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
+    "Metal4.text": (50, 25),
+}
+
+# RULES
+# Lengths are in nm, the layout's database unit.
+CONT = 160
+CONT_IN_POLY = 70
+VIA = 190
+VIA1_IN_METAL1 = 10
+VIA_END = 50
+METAL1_SPACE = 180
+METAL1_AREA = 90000
+METAL_AREA = 144000
+GRID = 5
+
+
+def snap(value):
+    return int(round(value / GRID)) * GRID

@@ -1,0 +1,96 @@
+# Receive channel filter
+
+rx_filter is the baseband channel filter of a UHF RFID reader receiver on IHP SG13G2. It is a fifth-order elliptic low-pass built as a Gm-C filter from a doubly terminated LC ladder. Every resistor and gyrator uses one unit transconductor, gm_cell, which is a self-biased inverter amplifier drawn as two mirrored halves with a common-mode load. A successive-approximation loop in the tuner sets the transconductor bias so that the passband edge holds over process, supply and temperature. The macro uses the 1.2 V core devices only and runs from its own VDDA and VSSA.
+
+The binding rows hold after tuning at the typical and both extreme corners. The locked limits file of the sign-off holds them, and we never revise it.
+
+| Row | Limit |
+|---|---|
+| passband_edge (1 dB point) | 1.3 to 1.5 MHz |
+| passband_ripple, 10 kHz to 1.3 MHz | at most 1 dB |
+| stopband_attenuation, 2.5 MHz to 20 MHz | at least 50 dB |
+| supply_rejection at 1 MHz | at least 40 dB |
+| power of the whole macro | at most 3 mW |
+
+The plan (Receive channel filter: architecture) gives the corners, the cell rows and the budgets behind these figures.
+
+## Repository
+
+| Folder | Holds |
+|---|---|
+| bin, lib/gmc | the Tcl tool and its packages |
+| design | filter and cell specifications that the tool reads |
+| cells | schematics as SPICE subcircuits, one file per cell |
+| layout | KLayout Python generators (one per cell, shared helpers in layout/lib), the ring check and the port check |
+| benches | ngspice decks and the tuned command |
+| rtl | the SAR logic |
+| signoff | rx_filter.toml, the locked limits copy, pending |
+| views | symbol, LEF, Verilog-A sources |
+| doc | datasheet, design review table, study notes |
+| tests | tcltest suites, cases/ (our own inputs), fixtures/ (from elsewhere), faults/ (deliberate test bugs), reference/ (scipy and sympy) |
+
+Built files go to build/ and are never committed. Layout scripts take device sizes from the schematic netlist, so a size lives in one place.
+
+## Set-up
+
+Two commands do all the set-up on a fresh machine, run from the top of the repository.
+
+```
+make signoff
+make test
+```
+
+`make signoff` builds every layout and netlist from source into build/ and then runs `signoff run signoff/rx_filter.toml`. `make test` runs every tcltest suite under tests/ and ends with a line of the form `N passed, N failed`. A test that needs a build product, such as a GDS, builds it through make.
+
+We need these tools on the machine. signoff and the EDA tools are on the PATH, and none of them is kept in the repository.
+
+| Tool | Used for |
+|---|---|
+| signoff | DRC, LVS, extraction and the specification rows |
+| ngspice 45 | every simulation, in batch mode |
+| KLayout | layout generators with the kit's SG13_dev PCells |
+| Magic | parasitic extraction |
+| netgen | LVS |
+| tclsh 8.6 with tcllib | the gmc tool and the tests |
+| $PYTHON_EXE | a Python with the klayout module, for the port check and the test cases |
+
+PDK_ROOT must name the folder that holds ihp-sg13g2, and PYTHON_EXE the Python above.
+
+| Target | Does |
+|---|---|
+| gds | builds build/gds/CELL.gds for gm_cell and gm_cell_single from layout/CELL.py and cells/CELL.spice |
+| test | runs tests/all.tcl |
+| signoff | builds the layouts, then runs the sign-off |
+| clean | removes build/ |
+
+## Sign-off verdict
+
+The last line that signoff prints is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed is listed in signoff/pending, with the reason it is still open. SIGNOFF FAIL and SIGNOFF ERROR fail the build.
+
+CI runs .ci/run in a fresh clone with an empty home folder. It installs make, tcl, tcl8.6 and tcllib from Debian, runs `make test` and `make signoff`, prints signoff/pending and the wall time, and fails on SIGNOFF FAIL, SIGNOFF ERROR or a non-zero exit of the sign-off. The EDA tools and the kit are already on the machine under /usr/local and /opt, and CI does not install them.
+
+## Port check
+
+Every layout labels its pins on metal in its top cell. layout/check_ports.py checks this against the schematic.
+
+```
+$PYTHON_EXE layout/check_ports.py build/gds/gm_cell.gds cells/gm_cell.spice gm_cell
+```
+
+It reads the port list of the subcircuit from the netlist and needs a top cell of the same name in the GDS. Each port needs a label of exactly its name in that top cell, on a pin or text layer of a metal, and over drawn metal of the same metal. A label in a subcell alone does not count. The metal under a label may come from a subcell.
+
+| Metal | Drawing | Pin | Text |
+|---|---|---|---|
+| Metal1 | 8/0 | 8/2 | 8/25 |
+| Metal2 | 10/0 | 10/2 | 10/25 |
+| Metal3 | 30/0 | 30/2 | 30/25 |
+| Metal4 | 50/0 | 50/2 | 50/25 |
+| Metal5 | 67/0 | 67/2 | 67/25 |
+| TopMetal1 | 126/0 | 126/2 | 126/25 |
+| TopMetal2 | 134/0 | 134/2 | 134/25 |
+
+| Exit | Meaning |
+|---|---|
+| 0 | every port is labelled on its metal |
+| 1 | one line for each missing or misplaced port, or no top cell of that name |
+| 2 | a missing or unreadable file, a garbled netlist, or a netlist without that subcircuit |
