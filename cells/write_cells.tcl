@@ -5,22 +5,25 @@
 # Inverters of each half, CM load, tail links
 set size(input_nmos)   {w 20 l 2 ng 4}
 set size(input_pmos)   {w 40 l 1 ng 8}
-set size(load_nmos)    {w 5 l 2 ng 1}
-set size(load_pmos)    {w 10 l 1 ng 2}
-set size(cross_nmos)   {w 5.3 l 2 ng 2}
-set size(cross_pmos)   {w 10 l 1 ng 2}
+set size(output_nmos)  {w 20 l 2 ng 4}
+set size(output_pmos)  {w 40 l 1 ng 8}
+set size(load_nmos)    {w 2 l 8 ng 1}
+set size(load_pmos)    {w 4 l 4 ng 1}
+set size(cross_nmos)   {w 2.9 l 8 ng 1}
+set size(cross_pmos)   {w 5.8 l 4 ng 1}
 set size(link_nmos)    {w 20 l 0.13 ng 4}
 set size(link_pmos)    {w 20 l 0.13 ng 4}
 
 # Tail conductance in units of k, where k = 1 is an nmos of W/L 8 and a pmos of W/L 16.
-# Bank c adds step(c) * 2^i of its start for fine bit i, and bank c + 1 starts two fine steps above the
-# top of bank c, which leaves one step for width and length effects between the banks. Steps grow with the bank because Gm is more compressive at the stronger tails.
-set tail(bottom) 0.0125
+# Bank c adds step(c) * 2^i of its start for fine bit i. Bank c + 1 starts two fine steps above the
+# top of bank c, which leaves one step for width and length effects between the banks.
+# Every segment of a bank has the same length and is built from fingers of one width, because the
+# conductance per square of these devices near threshold moves by 10% to 30% with width.
+set tail(bottom) 0.0118
 set tail(step)   {0.027 0.027 0.027 0.027}
 set tail(nmos_per_k) 8.0
 set tail(pmos_per_k) 16.0
-set tail(narrow) 0.3
-set tail(wide) 0.3
+set tail(finger) 0.3
 
 # Logic and switches
 set size(logic_nmos) {w 0.5 l 0.13 ng 1}
@@ -71,7 +74,7 @@ proc tail_lines {half kind tail_node bias} {
     for {set bank 0} {$bank < 4} {incr bank} {
         set step [lindex $tail(step) $bank]
         set unit [expr {$step * $start * $per_k}]
-        set finger [expr {$unit < 0.05 ? $tail(narrow) : $tail(wide)}]
+        set finger $tail(finger)
         set length [expr {round($finger / $unit * 100) / 100.0}]
         set unit [expr {$finger / $length}]
         set supply [string tolower "tail${letter}${half}${bank}"]
@@ -100,8 +103,8 @@ proc half_lines {half in1 in2 out} {
     set lines [list \
         [device M1$half bias$half $in1 top$half pmos $size(input_pmos)] \
         [device M2$half bias$half $in1 bottom$half nmos $size(input_nmos)] \
-        [device M3$half $out $in2 top$half pmos $size(input_pmos)] \
-        [device M4$half $out $in2 bottom$half nmos $size(input_nmos)]]
+        [device M3$half $out $in2 top$half pmos $size(output_pmos)] \
+        [device M4$half $out $in2 bottom$half nmos $size(output_nmos)]]
     return [concat $lines [tail_lines $half pmos top$half bias$half] [tail_lines $half nmos bottom$half bias$half]]
 }
 

@@ -1,0 +1,46 @@
+package require tcltest 2
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set scratch [file join $root build tests cells]
+
+proc read_file {path} {
+    set stream [open $path r]
+    set text [read $stream]
+    close $stream
+    return $text
+}
+
+# GENERATED NETLISTS
+test cells-1.0 {the committed schematics equal what their generator writes} -setup {
+    file delete -force $scratch
+    file mkdir $scratch
+} -body {
+    exec tclsh [file join $root cells write_cells.tcl] $scratch
+    set differ {}
+    foreach name {gm_cell gm_cell_single} {
+        if {[read_file [file join $scratch $name.spice]] ne [read_file [file join $root cells $name.spice]]} {
+            lappend differ $name
+        }
+    }
+    set differ
+} -result {}
+
+test cells-1.1 {every tail segment and switch keeps its fingers at or under 5 um} -body {
+    set wide {}
+    foreach line [split [read_file [file join $root cells gm_cell.spice]] \n] {
+        if {![regexp {^X([TS][PN]\S*) .* w=([0-9.]+)u l=[0-9.]+u ng=([0-9]+)$} $line -> name width fingers]} {
+            continue
+        }
+        if {$width / $fingers > 5.0 + 1e-9} {
+            lappend wide $name
+        }
+    }
+    set wide
+} -result {}
+
+test cells-1.2 {no instance of the cells carries m=} -body {
+    regexp -all {\sm=} [read_file [file join $root cells gm_cell.spice]][read_file [file join $root cells gm_cell_single.spice]]
+} -result 0
+
+cleanupTests
