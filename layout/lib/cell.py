@@ -1,11 +1,23 @@
 import os
 import re
 
-from .kit import db, LAYERS, TECHNOLOGY, CONT, VIA, METAL_AREA, snap
+from .kit import db, LAYERS, TECHNOLOGY, CONT, VIA, METAL_AREA, GRID, snap
 from .netlist import read, NetlistError
-from .devices import Transistor, Riser, box, square, horizontal, vertical, at_least, RISER, RISER_PITCH, VIA_REACH
+from .devices import Transistor, box, square, horizontal, vertical, RISER, RISER_PITCH, VIA_REACH
+from .route import Router, LayoutError, CLEAR, clusters
 
 # SCHEME
+# Rows are centred on the cell's vertical centre line, and the right half of each row is drawn mirrored, so
+# a row listed symmetrically is drawn symmetric. A PMOS row faces the channel below it and an NMOS row the
+# channel above it: its strap risers run to that channel, and its rail terminals drop onto its own ring on
+# that side. A PMOS row right above an NMOS row with as many entries shares slots with it, so that their
+# gate columns line up. Every ring ties to a spine of its rail at each side of the cell. A port is labelled
+# on its topmost track, so that ports enter at the edge of the first rows listed.
+#
+# A row wider than the narrowest width to which every row can fold is folded into rows of that width,
+# unless it is less than a tenth wider, since a row saved is worth more. A row with a dummy at each end is
+# an array and never folds. A symmetric row, whose widths read the same from both ends, folds so that each
+# part keeps entries of the left half with their mirror partners.
 SLOT_GAP = 500
 RING = 360
 RING_METAL = 260
@@ -13,19 +25,13 @@ RING_MARGIN = 500
 RING_PITCH = 400
 IMPLANT_OVER_RING = 100
 WELL_OVER_RING = 300
-TRACK = 260
-TRACK_PITCH = 500
-TRACK_SPACE = 300
-TRACK_LENGTH = 1000
-CHANNEL_GAP = 500
-SPINE_GAP = 600
 TIE_PAD = 400
+JUMPER = 260
+SPINE_GAP = 600
+FOLD_SLACK = 1.1
+INNER = RING + RING_MARGIN
 RAILS = {"nmos": "vssa", "pmos": "vdda"}
 PART = re.compile(r"^(.+):(\d+)of(\d+)$")
-
-
-class LayoutError(Exception):
-    pass
 
 
 class Row:
@@ -34,9 +40,22 @@ class Row:
             raise LayoutError("a row is nmos or pmos, not %s" % kind)
         self.kind = kind
         self.entries = entries.split() if isinstance(entries, str) else list(entries)
+        self.facing = "down" if kind == "pmos" else "up"
         self.transistors = []
-        self.risers = []
-        self.implants = db.Box()
+        self.rail = None
+        self.columns = []
+        self.taps = []
+        self.pads = {"down": [], "up": []}
+
+    @property
+    def array(self):
+        return len(self.entries) > 2 and self.entries[0].lower() == self.entries[-1].lower() == "dummy"
+
+    def mirrored(self, index):
+        return index >= (len(self.entries) + 1) // 2
+
+    def ring_y(self, side):
+        return self.outer.bottom + RING // 2 if side == "down" else self.outer.top - RING // 2
 
 
 class Drawing:
@@ -51,6 +70,7 @@ class Drawing:
         self.rows = []
         self.parts = {}
         self.tracks = {}
+        self.spines = {}
 
     def net(self, name):
         for net in self.circuit.nets:
@@ -66,7 +86,7 @@ class Drawing:
         row = Row(kind, entries)
         if all(entry.lower() == "dummy" for entry in row.entries):
             raise LayoutError("a %s row needs at least one device" % kind)
-        self.rails.setdefault(kind, self.net(self.rail_names[kind]))
+        row.rail = self.rails.setdefault(kind, self.net(self.rail_names[kind]))
         for index, entry in enumerate(row.entries):
             if entry.lower() == "dummy":
                 row.transistors.append(self.dummy(row, index))
@@ -129,90 +149,81 @@ class Drawing:
         if not self.rows:
             raise LayoutError("no rows")
         self.check_complete()
-        inner = RING + RING_MARGIN
+        self.fold()
+        self.arrange()
+        router = Router(self)
+        self.stack(router)
         for row in self.rows:
-            row.offsets, x = [], inner
-            for item in row.transistors:
-                row.offsets.append(x)
-                x += item.extent.width() + SLOT_GAP
-            row.width = x - SLOT_GAP + inner
-            row.height = max(item.extent.height() for item in row.transistors) + 2 * inner
-            row.columns = [(riser.net, riser.x - item.extent.left + offset)
-                           for item, offset in zip(row.transistors, row.offsets) for riser in item.risers]
-            row.columns += [(self.rails[row.kind], x) for x in self.tie_columns(row.width)]
-        spines = self.spines()
+            self.place(row)
+            self.ring(row)
+        # Neighbouring PMOS rows share one well, so that the narrow gap between them needs no well space.
+        for upper, lower in zip(self.rows, self.rows[1:]):
+            if upper.kind == lower.kind == "pmos":
+                self.shape("NWell", box(min(upper.left, lower.left) - WELL_OVER_RING, lower.outer.top,
+                                        max(upper.right, lower.right) + WELL_OVER_RING, upper.outer.bottom))
+        router.draw()
+        self.tracks = router.tracks
+        self.tie()
+
+    def fold(self):
+        width = max(span(row.transistors) if row.array else narrowest(row.transistors) for row in self.rows)
+        width = max([width] + [span(row.transistors) for row in self.rows
+                               if span(row.transistors) <= width * FOLD_SLACK])
+        rows = []
         for row in self.rows:
-            row.levels = self.pack(row, spines)
-        y = 0
-        for row in reversed(self.rows):
-            well = WELL_OVER_RING if row.kind == "pmos" else 0
-            count = max(row.levels.values()) + 1
-            row.tracks = {net: y + (count - 1 - level) * TRACK_PITCH + TRACK_PITCH // 2
-                          for net, level in row.levels.items()}
-            y += count * TRACK_PITCH + CHANNEL_GAP + well
-            outer = box(0, y, row.width, y + row.height)
-            self.place(row, outer.bottom + inner)
-            self.ring(row, outer)
-            y = outer.top + CHANNEL_GAP + well
-        self.route(spines)
+            if row.array or span(row.transistors) <= width:
+                rows.append(row)
+                continue
+            for indexes in folds(row.transistors, width):
+                part = Row(row.kind, [row.entries[index] for index in indexes])
+                part.rail = row.rail
+                part.transistors = [row.transistors[index] for index in indexes]
+                rows.append(part)
+        self.rows = rows
 
-    def tie_columns(self, width):
-        return [RING // 2, width - RING // 2]
+    def arrange(self):
+        reaches = [[item.reach(row.mirrored(index)) for index, item in enumerate(row.transistors)]
+                   for row in self.rows]
+        for index, (upper, lower) in enumerate(zip(self.rows, self.rows[1:])):
+            if (upper.kind, lower.kind) == ("pmos", "nmos") and len(upper.entries) == len(lower.entries):
+                shared = [(max(a[0], b[0]), max(a[1], b[1])) for a, b in zip(reaches[index], reaches[index + 1])]
+                reaches[index] = reaches[index + 1] = shared
+        for row, reach in zip(self.rows, reaches):
+            columns, width = slots(reach)
+            row.width = width + 2 * INNER
+            row.left, row.right = -width // 2 - INNER, width // 2 + INNER
+            for index, (item, x) in enumerate(zip(row.transistors, columns)):
+                item.place(x, row.mirrored(index), row.facing == "down")
+            row.height = max(item.box.height() for item in row.transistors) + 2 * INNER
+        inner = max(row.right for row in self.rows) + WELL_OVER_RING + SPINE_GAP
+        self.spine_x = {self.rails[kind]: inner + (RISER_PITCH if kind == "pmos" else 0) for kind in self.rails}
 
-    def spines(self):
-        """Give each net that meets more than one row a spine on the side nearer its risers."""
-        rows, xs = {}, {}
-        for row in self.rows:
-            for net, x in row.columns:
-                rows.setdefault(net, set()).add(id(row))
-                xs.setdefault(net, []).append(x)
-        middle = max(row.width for row in self.rows) / 2.0
-        shared = sorted(net for net in rows if len(rows[net]) > 1)
-        left = [net for net in shared if sum(xs[net]) / len(xs[net]) < middle]
-        right = [net for net in shared if net not in left]
-        start = WELL_OVER_RING + SPINE_GAP
-        spines = {net: -start - index * RISER_PITCH for index, net in enumerate(left)}
-        edge = max(row.width for row in self.rows) + start
-        spines.update({net: edge + index * RISER_PITCH for index, net in enumerate(right)})
-        return spines
+    def stack(self, router):
+        y = router.channels[-1].height()
+        for index in reversed(range(len(self.rows))):
+            row = self.rows[index]
+            row.outer = box(row.left, y, row.right, y + row.height)
+            y = row.outer.top + router.channels[index].height()
 
-    def pack(self, row, spines):
-        """Share channel levels between nets whose tracks do not overlap, the rail on the level next to the ring."""
-        spans = {}
-        for net, x in row.columns:
-            low, high = spans.get(net, (x, x))
-            spans[net] = (min(low, x), max(high, x))
-        for net in spans:
-            if net in spines:
-                spans[net] = (min(spans[net][0], spines[net]), max(spans[net][1], spines[net]))
-        rail = self.rails[row.kind]
-        ends, levels = [], {}
-        for net in [rail] + sorted((net for net in spans if net != rail), key=lambda net: (spans[net], net)):
-            track = self.track(spans[net][0], spans[net][1], 0)
-            for level, end in enumerate(ends):
-                if end + TRACK_SPACE <= track.left and net != rail:
-                    break
+    def place(self, row):
+        implants = db.Box()
+        for item in row.transistors:
+            if row.facing == "down":
+                item.lift(row.outer.bottom + INNER - item.box.bottom)
             else:
-                level = len(ends)
-                ends.append(None)
-            ends[level] = track.right
-            levels[net] = level
-        return levels
+                item.lift(row.outer.top - INNER - item.box.top)
+            item.draw(self.top)
+            implants += item.implant_box()
+        if row.kind == "pmos" and not implants.empty():
+            self.shape("pSD", implants)
+        y = row.ring_y(row.facing)
+        for item, index in row.taps:
+            riser = item.placed_risers()[index]
+            self.shape("Metal3", vertical(riser.x, min(riser.y, y) - VIA_REACH, max(riser.y, y) + VIA_REACH, RISER))
+            row.pads[row.facing].append(riser.x)
 
-    def track(self, low, high, y):
-        return at_least(horizontal(low - VIA_REACH, high + VIA_REACH, y, TRACK), TRACK_LENGTH, METAL_AREA)
-
-    def place(self, row, y):
-        row.risers = []
-        for item, x in zip(row.transistors, row.offsets):
-            risers, implant = item.draw(self.top, x, y)
-            row.risers.extend(risers)
-            if not implant.empty():
-                row.implants += implant
-        if row.kind == "pmos":
-            self.shape("pSD", row.implants)
-
-    def ring(self, row, outer):
+    def ring(self, row):
+        outer = row.outer
         inner = outer.enlarged(-RING, -RING)
         for side in frame(outer, inner):
             self.shape("Activ", side)
@@ -228,49 +239,122 @@ class Drawing:
                 self.shape("pSD", side)
         else:
             self.shape("NWell", outer.enlarged(WELL_OVER_RING, WELL_OVER_RING))
-        # Via1 at a corner of the Metal1 frame has no endcap (V1.c1), so the ties sit up the sides.
-        for x in self.tie_columns(row.width):
-            y = middle.bottom + TIE_PAD
-            self.shape("Via1", square(x, y, VIA))
-            self.shape("Metal2", square(x, y, TIE_PAD))
-            self.shape("Via2", square(x, y, VIA))
-            row.risers.append(Riser(self.rails[row.kind], x, y))
+        # Pads closer than a metal space merge into one bar, so that no gap between them is too narrow.
+        for side, xs in row.pads.items():
+            y = row.ring_y(side)
+            for group in clusters(sorted(set(xs)), TIE_PAD + CLEAR - RISER):
+                self.shape("Metal2", horizontal(group[0] - TIE_PAD // 2, group[-1] + TIE_PAD // 2, y, TIE_PAD))
+                for x in group:
+                    self.shape("Via1", square(x, y, VIA))
+                    self.shape("Via2", square(x, y, VIA))
 
-    # ROUTING
-    def route(self, spines):
+    # RAILS
+    def tie(self):
+        """Tie every ring from the middle of both its sides to the spines of its rail, one at each side of the cell."""
         reach = {}
         for row in self.rows:
-            xs = {net: [] for net in row.tracks}
-            for riser in row.risers:
-                y = row.tracks[riser.net]
-                self.shape("Metal3", vertical(riser.x, y - VIA_REACH, riser.y + VIA_REACH, RISER))
-                self.shape("Via3", square(riser.x, y, VIA))
-                xs[riser.net].append(riser.x)
-            for net, y in row.tracks.items():
-                if net in spines:
-                    xs[net].append(spines[net])
-                    self.shape("Via3", square(spines[net], y, VIA))
-                    reach.setdefault(net, []).append(y)
-                track = self.track(min(xs[net]), max(xs[net]), y)
-                self.shape("Metal4", track)
-                self.tracks.setdefault(net, track)
-        for net, x in spines.items():
-            self.shape("Metal3", vertical(x, min(reach[net]) - VIA_REACH, max(reach[net]) + VIA_REACH, RISER))
+            y = snap(row.outer.center().y)
+            for sign, x in ((-1, row.outer.left + RING // 2), (1, row.outer.right - RING // 2)):
+                spine = sign * self.spine_x[row.rail]
+                self.shape("Via1", square(x, y, VIA))
+                self.shape("Metal2", square(x, y, TIE_PAD))
+                self.shape("Metal2", horizontal(min(x, spine) - VIA_REACH, max(x, spine) + VIA_REACH, y, JUMPER))
+                self.shape("Via2", square(spine, y, VIA))
+                reach.setdefault(row.rail, []).append(y)
+        for rail, ys in reach.items():
+            # A spine that ties a single ring grows to the least area of its metal.
+            grow = snap(max(0, METAL_AREA / RISER - (max(ys) - min(ys)) - 2 * VIA_REACH) / 2 + GRID)
+            low, high = min(ys) - VIA_REACH - grow, max(ys) + VIA_REACH + grow
+            for sign in (-1, 1):
+                spine = vertical(sign * self.spine_x[rail], low, high, RISER)
+                self.shape("Metal3", spine)
+                self.spines.setdefault(rail, spine)
 
     # PORTS
     def label(self):
-        index = self.layout.layer(*LAYERS["Metal4.text"])
         for port in self.circuit.ports:
-            if port not in self.tracks:
+            if port in self.spines:
+                spine = self.spines[port]
+                layer, point = "Metal3.text", db.Point(spine.center().x, spine.center().y)
+            elif port in self.tracks:
+                track = max(self.tracks[port], key=lambda shape: (shape.center().y, shape.width()))
+                layer, point = "Metal4.text", db.Point(track.left + RISER // 2, track.center().y)
+            else:
                 raise LayoutError("port %s meets no device, so it has no track to label" % port)
-            track = self.tracks[port]
-            self.top.shapes(index).insert(db.Text(port, db.Trans(track.left + TRACK // 2, track.center().y)))
+            self.top.shapes(self.layout.layer(*LAYERS[layer])).insert(db.Text(port, db.Trans(point.x, point.y)))
 
     def write(self, path):
         folder = os.path.dirname(path)
         if folder:
             os.makedirs(folder, exist_ok=True)
         self.layout.write(path)
+
+
+def span(items):
+    return sum(item.extent.width() for item in items) + SLOT_GAP * (len(items) - 1) + 2 * INNER
+
+
+def symmetric(items):
+    widths = [item.extent.width() for item in items]
+    return widths == widths[::-1]
+
+
+def narrowest(items):
+    count = len(items)
+    if not symmetric(items):
+        return max(span([item]) for item in items)
+    return max(span([items[index], items[count - 1 - index]]) if index != count - 1 - index else span([items[index]])
+               for index in range((count + 1) // 2))
+
+
+def folds(items, width):
+    """Index lists of the rows a row folds into: outermost pairs first if it is symmetric, else in order."""
+    count = len(items)
+    if not symmetric(items):
+        rows = [[0]]
+        for index in range(1, count):
+            if span([items[other] for other in rows[-1] + [index]]) <= width:
+                rows[-1].append(index)
+            else:
+                rows.append([index])
+        return rows
+    half = count // 2
+    pick = lambda start, end: list(range(start, end)) + list(range(count - end, count - start))
+    rows, start = [], 0
+    while start < half:
+        end = start + 1
+        while end < half and span([items[index] for index in pick(start, end + 1)]) <= width:
+            end += 1
+        rows.append(pick(start, end))
+        start = end
+    if count % 2:
+        middle = rows[-1][:len(rows[-1]) // 2] + [half] + rows[-1][len(rows[-1]) // 2:] if rows else [half]
+        if not rows or span([items[index] for index in middle]) > width:
+            rows.append([half])
+        else:
+            rows[-1] = middle
+    return rows
+
+
+def slots(reaches):
+    """Gate columns of a row's entries, centred on x = 0, with the right half laid from the right end."""
+    total = sum(left + right for left, right in reaches) + SLOT_GAP * (len(reaches) - 1)
+    width = -(-total // 10) * 10
+    count = len(reaches)
+    columns = [0] * count
+    x = -width // 2
+    for index in range(count // 2):
+        columns[index] = x + reaches[index][0]
+        x = columns[index] + reaches[index][1] + SLOT_GAP
+    start = x
+    x = width // 2
+    for index in reversed(range(count - count // 2, count)):
+        columns[index] = x - reaches[index][1]
+        x = columns[index] - reaches[index][0] - SLOT_GAP
+    if count % 2:
+        left, right = reaches[count // 2]
+        columns[count // 2] = snap((start + x - right + left) / 2)
+    return columns, width
 
 
 def frame(outer, inner):

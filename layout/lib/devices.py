@@ -17,6 +17,7 @@ RISER = 200
 RISER_PITCH = 440
 VIA_REACH = VIA // 2 + VIA_END
 PAD = VIA + 2 * VIA1_IN_METAL1
+SPREAD_PITCH = 4000
 
 
 def um(nm):
@@ -49,6 +50,10 @@ def at_least(shape, length, area):
     return box(shape.left - grow, shape.bottom, shape.right + grow, shape.top)
 
 
+ORIENTATIONS = {(False, False): db.Trans.R0, (True, False): db.Trans.M90,
+                (False, True): db.Trans.M0, (True, True): db.Trans.R180}
+
+
 class Riser:
     def __init__(self, net, x, y):
         self.net = net
@@ -67,6 +72,7 @@ class Transistor:
             raise RuntimeError("the kit's library %s gave no %s PCell; is KLAYOUT_PATH set?" % (LIBRARY, kind))
         self.shapes = {}
         self.risers = []
+        self.trans = db.Trans()
         self.measure()
         self.strap()
 
@@ -100,10 +106,22 @@ class Transistor:
     def strap(self):
         top = self.finger_top
         middle = snap(self.activ.center().x)
-        columns = {"s": middle - RISER_PITCH, "g": middle, "d": middle + RISER_PITCH}
+        self.middle = middle
         rows = {"s": top + SOURCE_TOP - STRAP // 2, "d": top + DRAIN_TOP - STRAP // 2,
                 "g": top + GATE_BOTTOM + STRAP // 2}
         bottom = rows["s"] - VIA_REACH
+        contacts = [snap(gate.center().x) for gate in self.gates]
+        fingers = {terminal: [finger.center().x for index, finger in enumerate(self.fingers)
+                              if "sd"[index % 2] == terminal] for terminal in "sd"}
+        pitch = min(right.center().x - left.center().x for left, right in zip(self.fingers, self.fingers[1:]))
+        # A long channel puts its fingers and gate contacts far apart. Straps across them would run over the
+        # gates for the whole length, so each finger and contact gets a column of its own instead, and the
+        # channel track joins them.
+        spread = pitch >= SPREAD_PITCH
+        if spread:
+            columns = dict(fingers, g=contacts)
+        else:
+            columns = {"s": [middle - RISER_PITCH], "g": [middle], "d": [middle + RISER_PITCH]}
 
         # FINGERS
         for index, finger in enumerate(self.fingers):
@@ -114,31 +132,33 @@ class Transistor:
             self.add("Via1", square(x, rows[terminal], VIA))
 
         # GATE
-        contacts = [snap(gate.center().x) for gate in self.gates]
         y = rows["g"]
         half = CONT // 2 + CONT_IN_POLY
         # Under 0.3 um the PCell centres a narrow finger on taller contact pads, and its gates stop short of
         # the strap; the strap then reaches down to them, clear of the pads.
         low = min(y - POLY_STRAP // 2, max(self.poly.top - POLY_OVERLAP, self.activ.top + POLY_TO_ACTIV))
-        self.add("GatPoly", box(min(self.gates[0].left, contacts[0] - half), low,
-                                max(self.gates[-1].right, contacts[-1] + half), y + POLY_STRAP // 2))
+        if spread:
+            for x in contacts:
+                self.add("GatPoly", box(x - half, low, x + half, y + POLY_STRAP // 2))
+                self.add("Metal1", at_least(horizontal(x - VIA_REACH, x + VIA_REACH, y, STRAP), 0, METAL1_AREA))
+        else:
+            self.add("GatPoly", box(min(self.gates[0].left, contacts[0] - half), low,
+                                    max(self.gates[-1].right, contacts[-1] + half), y + POLY_STRAP // 2))
+            reach = min(contacts + [middle]) - VIA_REACH, max(contacts + [middle]) + VIA_REACH
+            self.add("Metal1", at_least(horizontal(reach[0], reach[1], y, STRAP), 0, METAL1_AREA))
         for x in contacts:
             self.add("Cont", square(x, y, CONT))
             self.add("Via1", square(x, y, VIA))
-        reach = min(contacts + [columns["g"]]) - VIA_REACH, max(contacts + [columns["g"]]) + VIA_REACH
-        self.add("Metal1", at_least(horizontal(reach[0], reach[1], y, STRAP), 0, METAL1_AREA))
 
         # METAL2 STRAPS
         for terminal in "sdg":
-            if terminal == "g":
-                xs = contacts
-            else:
-                xs = [finger.center().x for index, finger in enumerate(self.fingers) if "sd"[index % 2] == terminal]
-            xs = xs + [columns[terminal]]
-            bar = horizontal(min(xs) - VIA_REACH, max(xs) + VIA_REACH, rows[terminal], STRAP)
-            self.add("Metal2", at_least(bar, 0, METAL_AREA))
-            self.add("Via2", square(columns[terminal], rows[terminal], VIA))
-            self.risers.append(Riser(self.nets[terminal], columns[terminal], rows[terminal]))
+            xs = contacts if terminal == "g" else fingers[terminal]
+            for column in columns[terminal]:
+                reach = [column] if spread else xs + [column]
+                bar = horizontal(min(reach) - VIA_REACH, max(reach) + VIA_REACH, rows[terminal], STRAP)
+                self.add("Metal2", at_least(bar, 0, METAL_AREA))
+                self.add("Via2", square(column, rows[terminal], VIA))
+                self.risers.append(Riser(self.nets[terminal], column, rows[terminal]))
 
         # EXTENT
         extent = self.activ + self.poly
@@ -151,13 +171,40 @@ class Transistor:
             extent += vertical(riser.x, riser.y, riser.y, RISER)
         self.extent = extent
 
+    # PLACEMENT
+    def reach(self, mirror):
+        """Extent left and right of the gate column, as drawn mirrored or not."""
+        left, right = self.middle - self.extent.left, self.extent.right - self.middle
+        return (right, left) if mirror else (left, right)
+
+    def place(self, column, mirror, flip):
+        """Put the gate column at x = column and the extent's bottom at y = 0, mirrored left to right and
+        flipped upside down as asked."""
+        turn = ORIENTATIONS[(mirror, flip)]
+        middle = turn * db.Point(self.middle, 0)
+        self.trans = db.Trans(column - middle.x, -self.extent.transformed(turn).bottom) * turn
+
+    def lift(self, dy):
+        self.trans = db.Trans(0, dy) * self.trans
+
+    @property
+    def box(self):
+        return self.extent.transformed(self.trans)
+
+    def placed_risers(self):
+        placed = []
+        for riser in self.risers:
+            point = self.trans * db.Point(riser.x, riser.y)
+            placed.append(Riser(riser.net, point.x, point.y))
+        return placed
+
+    def implant_box(self):
+        return self.implant.transformed(self.trans) if not self.implant.empty() else db.Box()
+
     # DRAWING
-    def draw(self, target, x, y):
-        """Place the PCell and straps with the extent's lower left at (x, y); return the risers there."""
-        dx, dy = x - self.extent.left, y - self.extent.bottom
-        target.insert(db.CellInstArray(self.cell.cell_index(), db.Trans(dx, dy)))
+    def draw(self, target):
+        target.insert(db.CellInstArray(self.cell.cell_index(), self.trans))
         for layer, shapes in self.shapes.items():
             index = self.layout.layer(*LAYERS[layer])
             for shape in shapes:
-                target.shapes(index).insert(shape.moved(dx, dy))
-        return [Riser(riser.net, riser.x + dx, riser.y + dy) for riser in self.risers], self.implant.moved(dx, dy)
+                target.shapes(index).insert(shape.transformed(self.trans))
