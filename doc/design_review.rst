@@ -63,5 +63,68 @@ First review
      - Replica input and V_ref are built around vcm from a diode-connected CM-load inverter.
      - Later part: tuner, for the code against a control-script search at every corner.
 
+Changes to the plan
+-------------------
+
+These changes came out of the first cell's probes. Each keeps the plan's intent and is reviewed here before the cell that carries it is signed off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - Change
+     - Case that forced it
+     - Severity
+     - Change made
+     - Covered by
+   * - C1
+     - With weak links MC1 and MC2 between the tail nodes of the two halves, the self-bias node carries the signal and sets a pole-zero pair between 3 kHz and 300 kHz. Gm at 1 MHz was half of Gm at DC, inside the passband.
+     - critical
+     - MC1 and MC2 are wide switches that tie the tail nodes of the halves together, so the tail nodes are a virtual ground for the differential signal. Gm is now within 2% from 10 Hz to 1 MHz at mid code.
+     - gm_code measures Gm by an AC analysis at 1 MHz, so a doublet in the band moves every code row.
+   * - C2
+     - Gm of the cell is read with the inputs at the output common mode. Inputs referred to outp alone draw their gate current through the output short and read as 45 dB of supply rejection with no mismatch.
+     - major
+     - Every cell bench drives the inputs from a buffer of the output common mode, as the filter nodes do.
+     - gm_psrr gives no supply current without mismatch at tt.
+   * - C3
+     - Segments of one bank drawn at different widths, or at different lengths for the nmos tail, differ by 10% to 30% in conductance per square near threshold, which broke monotonic Gm at the fast corner.
+     - major
+     - Every tail segment of a bank uses the same length and one finger width of 0.3 um. Bank c + 1 starts two fine steps above the top of bank c.
+     - gm_code, monotonic and largest step at every corner, and the crossings run of doc/gm_cell.rst.
+   * - C4
+     - A CM load of ordinary inverters in moderate inversion spread the net output conductance over 1.6% of Gm in 30 mismatch samples, against a window of 1%.
+     - major
+     - The CM-load inverters run in strong inversion at a quarter of the main inverter's gm, with long channels. The cross-coupled pair is 1.45 times the diode pair.
+     - gm_conductance over 30 samples at tt.
+
 Second review
 -------------
+
+The second review of the plan named three cases. We ran the shortest simulation that shows each where a block exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The replica integrates V_in plus the input offset of its own gm_cell and CM load. Reset shorts only the capacitor and the comparator's offset storage removes only the comparator's offset. A 1 mV offset makes the search end with Gm about 6% low.
+     - critical
+     - The tuner integrates with +V_in and then with -V_in for each decision and compares the difference with 2 V_ref, so the replica's offset cancels. The residual offset gets its own line in the error budget.
+     - Later part: tuner, with the offset term measured over mismatch. Listed in signoff/pending.
+   * - S2
+     - The code is held after the search. At a held code, 30 mV more on VDDA raises Gm by 6% to 12% and 10 C more lowers it by 2% to 5% (run of doc/gm_cell.rst, section Held code). The edge then leaves its window between searches.
+     - critical
+     - The baseband retunes before every receive slot. Between searches VDDA may move by at most 10 mV, which moves Gm by at most 4% at the cold slow crossing, and the temperature by at most 5 C, which moves it by at most 2.6% at the fast corner.
+     - Held-code run of doc/gm_cell.rst for the cell. Later part: rx_filter, with a bench that tunes, applies the change with the code held, and checks the edge. Listed in signoff/pending.
+   * - S3
+     - The output is the unbuffered ladder node 5, and no load is specified. The review computed about 1 dB of loss at 1.1 MHz for 5 pF per side, which the replica cannot see. We have not simulated it, because lpf5 does not exist yet.
+     - major
+     - The output load range goes into the specification of lpf5, its nominal value comes off C5, and the tuned bench runs at both ends of the range. An output buffer follows if the range is too wide.
+     - Later part: lpf5 and rx_filter. Listed in signoff/pending.
+

@@ -43,4 +43,13 @@ test cells-1.2 {no instance of the cells carries m=} -body {
     regexp -all {\sm=} [read_file [file join $root cells gm_cell.spice]][read_file [file join $root cells gm_cell_single.spice]]
 } -result 0
 
+# BUILT LAYOUTS
+foreach {name count} {gm_cell 13 gm_cell_single 12} {
+    test cells-2.$name "the built $name layout labels every port on metal in its top cell" -body {
+        exec make -s -C $root build/gds/$name.gds 2>@1
+        exec $::env(PYTHON_EXE) [file join $root layout check_ports.py] \
+            [file join $root build gds $name.gds] [file join $root cells $name.spice] $name
+    } -result "$name: all $count ports labelled on metal"
+}
+
 cleanupTests

@@ -1,0 +1,81 @@
+# Runs a cell bench outside sign-off at the crossings of the plan (Corners and mismatch).
+# Usage: tclsh benches/crossings.tcl BENCH ?NAME ...?
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+
+# CROSSINGS
+# name process vdd temp
+set crossings {
+    ss_cold ss 1.08 -40
+    ff_hot  ff 1.08 85
+}
+
+proc fail {message} {
+    puts stderr "crossings: $message"
+    exit 1
+}
+
+proc read_text {path} {
+    if {[catch {open $path r} stream]} {
+        fail "cannot read $path"
+    }
+    set text [read $stream]
+    close $stream
+    return $text
+}
+
+if {$argc < 1} {
+    fail "usage: tclsh benches/crossings.tcl BENCH ?NAME ...?"
+}
+set bench [lindex $argv 0]
+set wanted [lrange $argv 1 end]
+set deck [read_text [file join $root benches $bench.sp]]
+foreach key {PDK_ROOT} {
+    if {![info exists ::env($key)]} {
+        fail "$key is not set"
+    }
+}
+set kit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
+
+# DECKS
+set status 0
+foreach {name process vdd temp} $crossings {
+    if {[llength $wanted] && $name ni $wanted} {
+        continue
+    }
+    if {![regsub -line {^\.lib cornerMOSlv\.lib mos_tt$} $deck ".lib cornerMOSlv.lib mos_$process" text]} {
+        fail "$bench.sp has no typical model line to replace"
+    }
+    if {![regsub -line {^\.param vdd=1\.2$} $text ".param vdd=$vdd\n.temp $temp" text]} {
+        fail "$bench.sp has no supply line to replace"
+    }
+    regsub -all -line {^\.include \.\./} $text ".include $root/" text
+    set folder [file join $root build crossings $bench $name]
+    file mkdir $folder
+    set stream [open [file join $folder $bench.sp] w]
+    puts -nonewline $stream $text
+    close $stream
+    file copy -force [file join $kit .spiceinit] [file join $folder .spiceinit]
+    set stream [open [file join $folder .spiceinit] a]
+    puts $stream "set num_threads=1"
+    close $stream
+    set ::env(PDK) ihp-sg13g2
+    set here [pwd]
+    cd $folder
+    # A failed run still leaves its log, and a run without figures fails below.
+    catch {exec ngspice -b $bench.sp >& run.log}
+    cd $here
+    set figures {}
+    foreach line [split [read_text [file join $folder run.log]] \n] {
+        if {[regexp {^(\w+) = ([-+0-9.eE]+)$} $line -> figure value]} {
+            lappend figures "$figure = $value"
+        }
+    }
+    if {![llength $figures]} {
+        puts "$name: no figures, see [file join $folder run.log]"
+        set status 1
+        continue
+    }
+    puts "$name ($process, $vdd V, $temp C): [join $figures {, }]"
+}
+exit $status

@@ -1,0 +1,95 @@
+* gm_cell open-loop gain over gm_cell_single
+.lib cornerMOSlv.lib mos_tt
+.include ../cells/gm_cell.spice
+.include ../cells/gm_cell_single.spice
+.param vdd=1.2
+
+* SUPPLY AND CODE
+vdd vdda 0 dc {vdd} ac 0
+vcode code 0 0
+bcoarse1 coarse1 0 v={vdd}*(floor(v(code)/64+1e-3)-2*floor(v(code)/128+1e-3))
+bcoarse0 coarse0 0 v={vdd}*(floor(v(code)/32+1e-3)-2*floor(v(code)/64+1e-3))
+bfine4 fine4 0 v={vdd}*(floor(v(code)/16+1e-3)-2*floor(v(code)/32+1e-3))
+bfine3 fine3 0 v={vdd}*(floor(v(code)/8+1e-3)-2*floor(v(code)/16+1e-3))
+bfine2 fine2 0 v={vdd}*(floor(v(code)/4+1e-3)-2*floor(v(code)/8+1e-3))
+bfine1 fine1 0 v={vdd}*(floor(v(code)/2+1e-3)-2*floor(v(code)/4+1e-3))
+bfine0 fine0 0 v={vdd}*(floor(v(code)+1e-3)-2*floor(v(code)/2+1e-3))
+
+* CELL WITH SHORTED OUTPUTS
+* The inputs follow the output common mode through an ideal buffer. Referred to outp alone,
+* their gate current would flow through the short and read as an output current.
+vdiff diff 0 dc 0 ac 1
+bcommon common 0 v=(v(outp)+v(outn))/2
+einp inp common diff 0 0.5
+einn inn common diff 0 -0.5
+xdut inp inn outp outn coarse1 coarse0 fine4 fine3 fine2 fine1 fine0 vdda 0 gm_cell
+vshort outp short 0
+* The short opens to 1e15 ohm where a bench needs open outputs.
+rshort short outn 1m
+cloadp outp 0 1p
+cloadn outn 0 1p
+
+* SINGLE HALF
+* The inductor closes the loop from out to inn at DC only, and the capacitor holds inn at AC ground.
+* inp follows inn at DC and carries the whole differential input.
+esingle single_inp single_inn diff 0 1
+xsingle single_inp single_inn single_out coarse1 coarse0 fine4 fine3 fine2 fine1 fine0 vdda 0 gm_cell_single
+lfeedback single_out single_inn 1e9
+chold single_inn 0 1
+cloadsingle single_out 0 1p
+
+.control
+* CODE NEAREST TARGET
+* Gm rises with the code, so a binary search finds the last code at or under the target.
+let target = 50
+let code = 0
+let bit = 64
+while bit ge 1
+  let trial = code + bit
+  alter vcode dc = trial
+  ac lin 1 1meg 1meg
+  let trial_gm = abs(i(vshort)) * 1e6
+  set trial_gm = "$&trial_gm"
+  destroy
+  if $trial_gm le target
+    let code = trial
+  end
+  let bit = floor(bit / 2)
+end
+alter vcode dc = code
+ac lin 1 1meg 1meg
+let low_gm = abs(i(vshort)) * 1e6
+set low_gm = "$&low_gm"
+destroy
+let target_code = code
+let high_gm = 0
+if code lt 127
+  alter vcode dc = code + 1
+  ac lin 1 1meg 1meg
+  let high_gm = abs(i(vshort)) * 1e6
+  set high_gm = "$&high_gm"
+  destroy
+  if abs($high_gm - target) lt abs($low_gm - target)
+    let target_code = code + 1
+  end
+end
+alter vcode dc = target_code
+
+* OPEN-LOOP GAINS
+alter rshort = 1e15
+ac lin 1 10 10
+let parallel_gain = abs(v(outp) - v(outn))
+let single_gain = abs(v(single_out))
+if parallel_gain le 0 or single_gain le 0
+  echo "Error: no output"
+  quit 1
+end
+let parallel_gain_db = 20 * log10(parallel_gain)
+let single_gain_db = 20 * log10(single_gain)
+let gain_ratio_db = parallel_gain_db - single_gain_db
+echo "target_code = $&target_code"
+echo "parallel_gain_db = $&parallel_gain_db"
+echo "single_gain_db = $&single_gain_db"
+echo "gain_ratio_db = $&gain_ratio_db"
+.endc
+.end

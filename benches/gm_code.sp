@@ -1,0 +1,87 @@
+* gm_cell transconductance against code
+.lib cornerMOSlv.lib mos_tt
+.include ../cells/gm_cell.spice
+.param vdd=1.2
+
+* SUPPLY AND CODE
+vdd vdda 0 dc {vdd} ac 0
+vcode code 0 0
+bcoarse1 coarse1 0 v={vdd}*(floor(v(code)/64+1e-3)-2*floor(v(code)/128+1e-3))
+bcoarse0 coarse0 0 v={vdd}*(floor(v(code)/32+1e-3)-2*floor(v(code)/64+1e-3))
+bfine4 fine4 0 v={vdd}*(floor(v(code)/16+1e-3)-2*floor(v(code)/32+1e-3))
+bfine3 fine3 0 v={vdd}*(floor(v(code)/8+1e-3)-2*floor(v(code)/16+1e-3))
+bfine2 fine2 0 v={vdd}*(floor(v(code)/4+1e-3)-2*floor(v(code)/8+1e-3))
+bfine1 fine1 0 v={vdd}*(floor(v(code)/2+1e-3)-2*floor(v(code)/4+1e-3))
+bfine0 fine0 0 v={vdd}*(floor(v(code)+1e-3)-2*floor(v(code)/2+1e-3))
+
+* CELL WITH SHORTED OUTPUTS
+* The inputs follow the output common mode through an ideal buffer. Referred to outp alone,
+* their gate current would flow through the short and read as an output current.
+vdiff diff 0 dc 0 ac 1
+bcommon common 0 v=(v(outp)+v(outn))/2
+einp inp common diff 0 0.5
+einn inn common diff 0 -0.5
+xdut inp inn outp outn coarse1 coarse0 fine4 fine3 fine2 fine1 fine0 vdda 0 gm_cell
+vshort outp outn 0
+
+.control
+let target = 50
+let low = 0.87 * target
+let high = 1.15 * target
+
+* GM AT EVERY CODE
+* Gm is read at 1 MHz, in the filter's band, from an AC analysis at each code.
+let gm = vector(128) * 0
+let code = 0
+while code lt 128
+  alter vcode dc = code
+  ac lin 1 1meg 1meg
+  let code_gm = abs(i(vshort)) * 1e6
+  set code_gm = "$&code_gm"
+  destroy
+  let gm[code] = $code_gm
+  let code = code + 1
+end
+if vecmin(gm) le 0
+  echo "Error: a code gave no Gm"
+  quit 1
+end
+
+* STEPS
+let lower = gm[0,126]
+let upper = gm[1,127]
+let worst_step_ratio = vecmin(upper / lower)
+let monotonic = 1
+if vecmin(upper - lower) le 0
+  let monotonic = 0
+end
+let inside = (gm ge low) * (gm le high)
+let window_codes = mean(inside) * length(inside)
+let near = ((inside[0,126] + inside[1,127]) gt 0)
+let step_pct = 100 * (upper - lower) / lower
+let max_step_pct = vecmax(step_pct * near - 1e9 * (1 - near))
+
+* NEAREST CODE
+let target_code = 0
+let code = 1
+while code lt 128
+  if abs(gm[code] - target) lt abs(gm[target_code] - target)
+    let target_code = code
+  end
+  let code = code + 1
+end
+
+* FIGURES
+let gm_top_us = gm[127]
+let gm_bottom_us = gm[0]
+echo "gm_top_us = $&gm_top_us"
+echo "gm_bottom_us = $&gm_bottom_us"
+echo "monotonic = $&monotonic"
+echo "worst_step_ratio = $&worst_step_ratio"
+echo "window_codes = $&window_codes"
+echo "target_code = $&target_code"
+if window_codes gt 0
+  echo "max_step_pct = $&max_step_pct"
+end
+.endc
+.end
