@@ -6,9 +6,12 @@ PYTHON = $(PYTHON_EXE)
 GDS = $(CELLS:%=build/gds/%.gds)
 PORT_CASES = $(addprefix build/tests/ports/,good.gds missing_label.gds subcell_label.gds \
 	off_metal.gds non_metal_layer.gds truncated.gds empty.gds)
+RING_CASES = $(addprefix build/tests/rings/,good.gds tap_gap.gds metal_gap.gds no_contact.gds wrong_kind.gds \
+	wrong_supply.gds both_supplies.gds untied.gds subcell_label.gds no_ring.gds empty.gds no_device.gds \
+	truncated.gds zero_bytes.gds)
 
 .DELETE_ON_ERROR:
-.PHONY: all gds test signoff port-cases clean
+.PHONY: all gds check-rings test signoff port-cases ring-cases clean
 
 all: gds
 
@@ -23,6 +26,12 @@ build/gds/%.gds: layout/%.py $(wildcard layout/lib/*.py) cells/%.spice
 		-rd netlist=cells/$*.spice -rd out=$@
 	@test -s $@ || { echo "layout/$*.py wrote no $@" >&2; exit 1; }
 
+check-rings: gds
+	@test -n "$(PYTHON)" || { echo "PYTHON_EXE is not set" >&2; exit 1; }
+	@status=0; for cell in $(CELLS); do \
+		$(PYTHON) layout/check_rings.py build/gds/$$cell.gds $$cell || status=1; \
+	done; exit $$status
+
 # TESTS
 test:
 	tclsh tests/all.tcl
@@ -32,6 +41,12 @@ port-cases: $(PORT_CASES)
 $(PORT_CASES) &: tests/cases/port_cases.py
 	@test -n "$(PYTHON)" || { echo "PYTHON_EXE is not set" >&2; exit 1; }
 	$(PYTHON) tests/cases/port_cases.py build/tests/ports
+
+ring-cases: $(RING_CASES)
+
+$(RING_CASES) &: tests/cases/ring_cases.py
+	@test -n "$(PYTHON)" || { echo "PYTHON_EXE is not set" >&2; exit 1; }
+	$(PYTHON) tests/cases/ring_cases.py build/tests/rings
 
 # SIGNOFF
 signoff: gds

@@ -1,17 +1,22 @@
-# Runs a cell bench outside sign-off at the crossings of the plan (Corners and mismatch).
-# Usage: tclsh benches/crossings.tcl BENCH ?NAME ...?
+# Runs a cell bench on the schematic outside sign-off, at the corners and at the crossings of the plan.
+# Usage: tclsh benches/standalone.tcl BENCH ?CONDITION ...?
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 
-# CROSSINGS
-# name process vdd temp
-set crossings {
+# CONDITIONS
+# name process vdd temp, the corners of the locked limits first and the crossings after them
+set conditions {
+    tt      tt 1.2  27
+    slow    ss 1.08 85
+    fast    ff 1.32 -40
+    sf      sf 1.2  27
+    fs      fs 1.2  27
     ss_cold ss 1.08 -40
     ff_hot  ff 1.08 85
 }
 
 proc fail {message} {
-    puts stderr "crossings: $message"
+    puts stderr "standalone: $message"
     exit 1
 }
 
@@ -25,7 +30,7 @@ proc read_text {path} {
 }
 
 if {$argc < 1} {
-    fail "usage: tclsh benches/crossings.tcl BENCH ?NAME ...?"
+    fail "usage: tclsh benches/standalone.tcl BENCH ?CONDITION ...?"
 }
 set bench [lindex $argv 0]
 set wanted [lrange $argv 1 end]
@@ -38,8 +43,13 @@ foreach key {PDK_ROOT} {
 set kit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
 
 # DECKS
+foreach name $wanted {
+    if {$name ni [dict keys $conditions]} {
+        fail "no condition $name"
+    }
+}
 set status 0
-foreach {name process vdd temp} $crossings {
+foreach {name process vdd temp} $conditions {
     if {[llength $wanted] && $name ni $wanted} {
         continue
     }
@@ -50,7 +60,7 @@ foreach {name process vdd temp} $crossings {
         fail "$bench.sp has no supply line to replace"
     }
     regsub -all -line {^\.include \.\./} $text ".include $root/" text
-    set folder [file join $root build crossings $bench $name]
+    set folder [file join $root build standalone $bench $name]
     file mkdir $folder
     set stream [open [file join $folder $bench.sp] w]
     puts -nonewline $stream $text

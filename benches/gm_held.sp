@@ -1,0 +1,104 @@
+* gm_cell Gm at a held code when VDDA and the temperature move
+.lib cornerMOSlv.lib mos_tt
+.include ../cells/gm_cell.spice
+.param vdd=1.2
+
+* SUPPLY AND CODE
+vdd vdda 0 dc {vdd} ac 0
+vcode code 0 0
+bcoarse1 coarse1 0 v={vdd}*(floor(v(code)/64+1e-3)-2*floor(v(code)/128+1e-3))
+bcoarse0 coarse0 0 v={vdd}*(floor(v(code)/32+1e-3)-2*floor(v(code)/64+1e-3))
+bfine4 fine4 0 v={vdd}*(floor(v(code)/16+1e-3)-2*floor(v(code)/32+1e-3))
+bfine3 fine3 0 v={vdd}*(floor(v(code)/8+1e-3)-2*floor(v(code)/16+1e-3))
+bfine2 fine2 0 v={vdd}*(floor(v(code)/4+1e-3)-2*floor(v(code)/8+1e-3))
+bfine1 fine1 0 v={vdd}*(floor(v(code)/2+1e-3)-2*floor(v(code)/4+1e-3))
+bfine0 fine0 0 v={vdd}*(floor(v(code)+1e-3)-2*floor(v(code)/2+1e-3))
+
+* CELL WITH SHORTED OUTPUTS
+* The inputs follow the output common mode through an ideal buffer. Referred to outp alone,
+* their gate current would flow through the short and read as an output current.
+vdiff diff 0 dc 0 ac 1
+bcommon common 0 v=(v(outp)+v(outn))/2
+einp inp common diff 0 0.5
+einn inn common diff 0 -0.5
+xdut inp inn outp outn coarse1 coarse0 fine4 fine3 fine2 fine1 fine0 vdda 0 gm_cell
+vshort outp outn 0
+
+* TEMPERATURE PROBE
+btemperature temperature 0 v=temper
+
+.control
+* CODE NEAREST TARGET
+* Gm rises with the code, so a binary search finds the last code at or under the target.
+let target = 50
+let code = 0
+let bit = 64
+while bit ge 1
+  let trial = code + bit
+  alter vcode dc = trial
+  ac lin 1 1meg 1meg
+  let trial_gm = abs(i(vshort)) * 1e6
+  set trial_gm = "$&trial_gm"
+  destroy
+  if $trial_gm le target
+    let code = trial
+  end
+  let bit = floor(bit / 2)
+end
+alter vcode dc = code
+ac lin 1 1meg 1meg
+let low_gm = abs(i(vshort)) * 1e6
+set low_gm = "$&low_gm"
+destroy
+let target_code = code
+let high_gm = 0
+if code lt 127
+  alter vcode dc = code + 1
+  ac lin 1 1meg 1meg
+  let high_gm = abs(i(vshort)) * 1e6
+  set high_gm = "$&high_gm"
+  destroy
+  if abs($high_gm - target) lt abs($low_gm - target)
+    let target_code = code + 1
+  end
+end
+alter vcode dc = target_code
+
+* HELD CODE
+* The code bits stay at the searched supply, as the held code register would keep them.
+ac lin 1 1meg 1meg
+let gm_held = abs(i(vshort)) * 1e6
+set gm_held = "$&gm_held"
+destroy
+op
+let supply = v(vdda)
+let temperature = v(temperature)
+set supply = "$&supply"
+set temperature = "$&temperature"
+destroy
+alter vdd dc = $supply + 30m
+ac lin 1 1meg 1meg
+let gm_supply = abs(i(vshort)) * 1e6
+set gm_supply = "$&gm_supply"
+destroy
+alter vdd dc = $supply
+let warmer = $temperature + 10
+set warmer = "$&warmer"
+option temp = $warmer
+op
+let check = v(temperature)
+if abs(check - $warmer) gt 0.01
+  echo "Error: the temperature did not move"
+  quit 1
+end
+destroy
+ac lin 1 1meg 1meg
+let gm_warm = abs(i(vshort)) * 1e6
+let held_supply_pct = 100 * ($gm_supply / $gm_held - 1)
+let held_temperature_pct = 100 * (gm_warm / $gm_held - 1)
+echo "target_code = $&target_code"
+echo "gm_us = $gm_held"
+echo "held_supply_pct = $&held_supply_pct"
+echo "held_temperature_pct = $&held_temperature_pct"
+.endc
+.end

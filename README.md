@@ -59,6 +59,7 @@ PDK_ROOT must name the folder that holds ihp-sg13g2, and PYTHON_EXE the Python a
 | Target | Does |
 |---|---|
 | gds | builds build/gds/CELL.gds for gm_cell and gm_cell_single from layout/CELL.py and cells/CELL.spice |
+| check-rings | runs the guard-ring check on both built layouts |
 | test | runs tests/all.tcl |
 | signoff | builds the layouts, then runs the sign-off |
 | clean | removes build/ |
@@ -68,6 +69,16 @@ PDK_ROOT must name the folder that holds ihp-sg13g2, and PYTHON_EXE the Python a
 The last line that signoff prints is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed is listed in signoff/pending, with the reason it is still open. SIGNOFF FAIL and SIGNOFF ERROR fail the build.
 
 CI runs .ci/run in a fresh clone with an empty home folder. It installs make, tcl, tcl8.6 and tcllib from Debian, runs `make test` and `make signoff`, prints signoff/pending and the wall time, and fails on SIGNOFF FAIL, SIGNOFF ERROR or a non-zero exit of the sign-off. The EDA tools and the kit are already on the machine under /usr/local and /opt, and CI does not install them.
+
+## Ring check
+
+Every NMOS row lies in a closed p+ ring tied to vssa and every PMOS row in a closed n+ ring in its NWell, tied to vdda. layout/check_rings.py finds every MOS device of a layout and checks that it lies in a closed ring of the right kind, with contacts, tied to the right supply label of the top cell.
+
+```
+$PYTHON_EXE layout/check_rings.py build/gds/gm_cell.gds gm_cell
+```
+
+It exits 0 with a summary line, 1 with one line for each device or ring that fails, and 2 on a missing or unreadable layout or one without a MOS device. The sign-off plants a fault that removes one ring and expects this check to catch it.
 
 ## Port check
 
