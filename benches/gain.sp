@@ -19,7 +19,9 @@ bfine0 fine0 0 v={vdd}*(floor(v(code)+1e-3)-2*floor(v(code)/2+1e-3))
 * The inputs follow the output common mode through an ideal buffer. Referred to outp alone,
 * their gate current would flow through the short and read as an output current.
 vdiff diff 0 dc 0 ac 1
-bcommon common 0 v=(v(outp)+v(outn))/2
+* Two linear sources form the mean. A behavioural source failed to converge at the hot fast crossing.
+ecommonp common half outp 0 0.5
+ecommonn half 0 outn 0 0.5
 einp inp common diff 0 0.5
 einn inn common diff 0 -0.5
 xdut inp inn outp outn coarse1 coarse0 fine4 fine3 fine2 fine1 fine0 vdda 0 gm_cell
@@ -80,8 +82,8 @@ alter rshort = 1e15
 ac lin 1 10 10
 let parallel_gain = abs(v(outp) - v(outn))
 let single_gain = abs(v(single_out))
-if parallel_gain le 0 or single_gain le 0
-  echo "Error: no output"
+if real(v(outp) - v(outn)) le 0 or real(v(single_out)) le 0
+  echo "Error: an open-loop gain is not positive"
   quit 1
 end
 let parallel_gain_db = 20 * log10(parallel_gain)

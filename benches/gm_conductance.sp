@@ -18,7 +18,9 @@ bfine0 fine0 0 v={vdd}*(floor(v(code)+1e-3)-2*floor(v(code)/2+1e-3))
 * The inputs follow the output common mode through an ideal buffer. Referred to outp alone,
 * their gate current would flow through the short and read as an output current.
 vdiff diff 0 dc 0 ac 1
-bcommon common 0 v=(v(outp)+v(outn))/2
+* Two linear sources form the mean. A behavioural source failed to converge at the hot fast crossing.
+ecommonp common half outp 0 0.5
+ecommonn half 0 outn 0 0.5
 einp inp common diff 0 0.5
 einn inn common diff 0 -0.5
 xdut inp inn outp outn coarse1 coarse0 fine4 fine3 fine2 fine1 fine0 vdda 0 gm_cell

@@ -20,7 +20,9 @@ bfine0 fine0 0 v=v(vdda)*(floor(v(code)+1e-3)-2*floor(v(code)/2+1e-3))
 * Resistors of 1 mohm and 1e15 ohm switch the cell from the code search, with shorted outputs
 * and driven inputs, to the resistor wiring of the power-up (inp to outn, inn to outp).
 vdiff diff 0 dc 0 ac 1
-bcommon common 0 v=(v(outp)+v(outn))/2
+* Two linear sources form the mean. A behavioural source failed to converge at the hot fast crossing.
+ecommonp common half outp 0 0.5
+ecommonn half 0 outn 0 0.5
 einp drivep common diff 0 0.5
 einn driven common diff 0 -0.5
 rdrivep drivep inp 1m

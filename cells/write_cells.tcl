@@ -9,8 +9,8 @@ set size(output_nmos)  {w 20 l 2 ng 4}
 set size(output_pmos)  {w 40 l 1 ng 8}
 set size(load_nmos)    {w 2 l 8 ng 1}
 set size(load_pmos)    {w 4 l 4 ng 1}
-set size(cross_nmos)   {w 2.9 l 8 ng 1}
-set size(cross_pmos)   {w 5.8 l 4 ng 1}
+set size(cross_nmos)   {w 2.84 l 8 ng 1}
+set size(cross_pmos)   {w 5.68 l 4 ng 1}
 set size(link_nmos)    {w 20 l 0.13 ng 4}
 set size(link_pmos)    {w 20 l 0.13 ng 4}
 

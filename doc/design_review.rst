@@ -80,7 +80,7 @@ These changes came out of the first cell's probes. Each keeps the plan's intent 
    * - C1
      - With weak links MC1 and MC2 between the tail nodes of the two halves, the self-bias node carries the signal and sets a pole-zero pair between 3 kHz and 300 kHz. Gm at 1 MHz was half of Gm at DC, inside the passband.
      - critical
-     - MC1 and MC2 are wide switches that tie the tail nodes of the halves together, so the tail nodes are a virtual ground for the differential signal. Gm is now within 2% from 10 Hz to 1 MHz at mid code.
+     - MC1 and MC2 are wide switches that tie the tail nodes of the halves together, so the tail nodes are a virtual ground for the differential signal. At the code nearest target at tt on the schematic, Gm is now 7% higher at DC than at 100 kHz, falls by 2.2% from 10 kHz to 1 MHz and by 0.1% from 100 kHz to 1 MHz, with 0.3 degrees of phase lag at 1 MHz. The remaining step below 10 kHz is left for the lpf5 ripple run to judge.
      - gm_code measures Gm by an AC analysis at 1 MHz, so a doublet in the band moves every code row.
    * - C2
      - Gm of the cell is read with the inputs at the output common mode. Inputs referred to outp alone draw their gate current through the output short and read as 45 dB of supply rejection with no mismatch.
@@ -95,7 +95,7 @@ These changes came out of the first cell's probes. Each keeps the plan's intent 
    * - C4
      - A CM load of ordinary inverters in moderate inversion spread the net output conductance over 1.6% of Gm in 30 mismatch samples, against a window of 1%.
      - major
-     - The CM-load inverters run in strong inversion at a quarter of the main inverter's gm, with long channels. The cross-coupled pair is 1.45 times the diode pair.
+     - The CM-load inverters run in strong inversion at a quarter of the main inverter's gm, with long channels. The cross-coupled pair is 1.42 times the diode pair. This costs common-mode control at high frequency. The cell's gain from input to output common mode is 0.70 to 0.81 at 10 Hz but 3.2 to 4.5 at 1 MHz over the corners and crossings (doc/gm_cell.rst, section Common mode), so the common-mode loop of two cells in a gyrator needs a stability run in lpf5 before this load is kept.
      - gm_conductance over 30 samples at tt.
 
 Second review
@@ -118,9 +118,9 @@ The second review of the plan named three cases. We ran the shortest simulation 
      - The tuner integrates with +V_in and then with -V_in for each decision and compares the difference with 2 V_ref, so the replica's offset cancels. The residual offset gets its own line in the error budget.
      - Later part: tuner, with the offset term measured over mismatch. Listed in signoff/pending.
    * - S2
-     - The code is held after the search. At a held code, 30 mV more on VDDA raises Gm by 6% to 12% and 10 C more lowers it by 2% to 5% (run of doc/gm_cell.rst, section Held code). The edge then leaves its window between searches.
+     - The code is held after the search. At a held code, 30 mV more on VDDA raises Gm by 6.2% to 13.1% and 10 C more lowers it by 1.6% to 5.1% over the corners and crossings (doc/gm_cell.rst, section Held code). The edge then leaves its window between searches.
      - critical
-     - The baseband retunes before every receive slot. Between searches VDDA may move by at most 10 mV, which moves Gm by at most 4% at the cold slow crossing, and the temperature by at most 5 C, which moves it by at most 2.6% at the fast corner.
+     - The baseband retunes before every receive slot. Between searches VDDA may move by at most 10 mV, which moves Gm by at most 4.4% at the cold slow crossing, and the temperature by at most 5 C, which moves it by at most 2.6% at the fast corner.
      - Held-code run of doc/gm_cell.rst for the cell. Later part: rx_filter, with a bench that tunes, applies the change with the code held, and checks the edge. Listed in signoff/pending.
    * - S3
      - The output is the unbuffered ladder node 5, and no load is specified. The review computed about 1 dB of loss at 1.1 MHz for 5 pF per side, which the replica cannot see. We have not simulated it, because lpf5 does not exist yet.

@@ -8,7 +8,7 @@ gm_cell is the one transconductor of the filter. It has two mirrored halves, a a
 
 MC1 and MC2 are wide switches that tie the upper and the lower tail nodes of the two halves together. With the tail nodes tied, the tail is a virtual ground for the differential signal and the bias node carries only the common mode. Weak links left the bias node in the signal path and halved Gm between DC and 1 MHz (design review, change C1).
 
-Each output carries a common-mode load of four inverters fed from the tail nodes of its own half, one with its input tied to its output and one cross-coupled from the other output. The load inverters run in strong inversion with long channels at about a quarter of the main inverter's gm. The cross-coupled inverter is 1.45 times the diode-connected one, which cancels most of the output inverter's conductance and leaves about 0.5% of Gm.
+Each output carries a common-mode load of four inverters fed from the tail nodes of its own half, one with its input tied to its output and one cross-coupled from the other output. The load inverters run in strong inversion with long channels at about a quarter of the main inverter's gm. The cross-coupled inverter is 1.42 times the diode-connected one, which cancels most of the output inverter's conductance and leaves 0.04% to 0.95% of Gm over the corners and mismatch.
 
 Ports
 ~~~~~
@@ -63,7 +63,7 @@ The sizes live in cells/write_cells.tcl, which writes both schematics. The layou
      - 4 / 4, 2 / 8
      - 1, 1
    * - CM load, cross-coupled (pmos, nmos)
-     - 5.8 / 4, 2.9 / 8
+     - 5.68 / 4, 2.84 / 8
      - 1, 1
    * - Tail links MC1 (pmos), MC2 (nmos)
      - 20 / 0.13
@@ -80,7 +80,99 @@ layout/gm_cell.py places the input devices of both halves in one common-centroid
 Normal operation
 ----------------
 
-The figures below are from the sign-off run named in each table, on the extracted netlist.
+The figures below come from ``make signoff`` (``signoff run signoff/rx_filter.toml``) on the extracted netlists of this commit, at the five corners of the locked limits. Gm is the current into outp per volt of differential input, read by an AC analysis at 1 MHz with the outputs shorted together and the inputs at the output common mode. Each bench first finds the code nearest 50 uS by a binary search, which relies on monotonic Gm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (limit)
+     - tt
+     - slow
+     - fast
+     - sf
+     - fs
+   * - Gm at top code, uS (at least 57.5)
+     - 135.9
+     - 69.9
+     - 263.7
+     - 138.1
+     - 134.1
+   * - Gm at bottom code, uS (at most 43.5)
+     - 18.2
+     - 8.6
+     - 40.7
+     - 18.7
+     - 17.7
+   * - Monotonic (1)
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - Largest step in the window, % (at most 3)
+     - 2.50
+     - 2.27
+     - 2.77
+     - 2.50
+     - 2.57
+   * - Code nearest 50 uS
+     - 58
+     - 102
+     - 10
+     - 57
+     - 60
+   * - DC gain, dB (at least 40)
+     - 45.6
+     - 42.5
+     - 54.6
+     - 46.6
+     - 44.8
+   * - Chord Gm at 15 mV against small signal, % (at most 1)
+     - 1.11
+     - 0.73
+     - 1.85
+     - 1.09
+     - 1.12
+   * - Power-up, common mode, % (at most 2)
+     - 0.04
+     - 0.13
+     - 0.01
+     - 0.06
+     - 0.02
+   * - Power-up, supply current, % (at most 2)
+     - 0.007
+     - 0.042
+     - 0.057
+     - 0.015
+     - 0.004
+   * - Gain over gm_cell_single, dB (stretch, at least 5.5)
+     - 11.6
+     - 9.7
+     - 18.9
+     - 12.7
+     - 10.8
+
+The rows over 30 mismatch samples come from the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (limit)
+     - tt
+     - slow
+     - fast
+   * - Net output conductance, % of Gm (0 to 1), least and greatest
+     - 0.51, 0.67
+     - 0.80, 0.93
+     - 0.11, 0.33
+   * - Supply rejection, dB (at least 57), worst and median
+     - 49.7, 56.8
+     - 48.6, 55.7
+     - 47.1, 54.5
+
+The layout of gm_cell is 84,829 um2 with 4.27 pF of extracted wiring capacitance, and that of gm_cell_single 44,240 um2 with 2.28 pF. The long tail devices set the width, and much of the wiring capacitance is their gate poly.
+
+The gain over gm_cell_single is larger than the 6 dB of equations (3) and (7) of the reference paper, because the CM load of gm_cell cancels most of its output conductance and gm_cell_single has no such load.
 
 Special cases
 -------------
@@ -88,10 +180,108 @@ Special cases
 Supply rejection
 ~~~~~~~~~~~~~~~~
 
+The cell misses its supply-rejection row by 8 to 10 dB in the worst sample, and it is the main open risk of the design. Without mismatch the schematic rejects VDDA by more than 130 dB and the extracted layout by 72.7 dB at tt. VDDA ripple moves the upper tail node and the common mode of every node, and each device of the output inverter turns that into a current in proportion to its gm. The two halves cancel this current only as far as their output inverters match.
+
+benches/psrr_groups.tcl splits the rejection by device group. It runs gm_psrr on the schematic at tt with mismatch in one group at a time over 20 samples, and prints the rms and worst figure of each group.
+
+SENSITIVITY_TABLE
+
+On the same 30 seeds, the schematic gives 53.4 dB in the worst sample at tt where the extracted netlist gives 49.7 dB, so the layout costs about 4 dB that we have not yet traced. Taking the output NMOS M4 from 40 um2 to 180 um2 at the same W/L raised the worst sample at tt to 57.9 dB on the schematic, but it cut Gm at the top code at slow to 42 uS, under its row. A later sizing pass, with the gmc tool, has to trade the output inverter's area against the slow corner's Gm range.
+
+Large signal
+~~~~~~~~~~~~
+
+gm_large steps the input to +15 mV and -15 mV and reads the output current 0.3 us later, about the replica's integration window, and compares the chord Gm with the one from steps of 0.5 mV. The cell compresses by 1.1% at tt and 1.85% at fast against 1%. At the low codes of the fast corner the tail of each half limits the current, so the input and output inverters of a half share a nearly fixed current like a differential pair. The fix is more overdrive in the output inverter or a stiffer tail at the signal frequencies, and both are left to the sizing pass.
+
 Held code
 ~~~~~~~~~
 
-The second review of the plan asked how far Gm moves at a held code. We ran the cell at the code nearest 50 uS at each corner and at the cold slow and hot fast crossings, with VDDA 30 mV higher and with the temperature 10 C higher.
+The second review of the plan asked how far Gm moves at a held code. benches/gm_held.sp finds the code nearest 50 uS, then moves VDDA up by 30 mV and the temperature up by 10 C with the code held. We ran it on the schematic with ``tclsh benches/standalone.tcl gm_held``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Code
+     - VDDA + 30 mV
+     - Temperature + 10 C
+   * - tt
+     - 58
+     - +7.37%
+     - -3.59%
+   * - slow
+     - 102
+     - +8.83%
+     - -1.59%
+   * - fast
+     - 10
+     - +6.23%
+     - -5.10%
+   * - sf
+     - 57
+     - +7.25%
+     - -3.57%
+   * - fs
+     - 60
+     - +7.49%
+     - -3.60%
+   * - ss_cold (ss, 1.08 V, -40 C)
+     - 83
+     - +13.07%
+     - -2.81%
+   * - ff_hot (ff, 1.08 V, 85 C)
+     - 73
+     - +6.93%
+     - -2.54%
+
+Gm follows the overdrive of the inverters, so it rises by 0.2% to 0.44% for each millivolt of VDDA at a held code. The baseband must retune before every receive slot, and between searches VDDA may move by at most 10 mV and the temperature by at most 5 C (design review, S2).
+
+Common mode
+~~~~~~~~~~~
+
+benches/gm_common_mode.sp moves both inputs together at the code nearest 50 uS and reads the output common mode with the outputs shorted together. We ran it on the schematic with ``tclsh benches/standalone.tcl gm_common_mode``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Code
+     - Gain at 10 Hz
+     - Gain at 1 MHz
+   * - tt
+     - 58
+     - 0.76
+     - 4.34
+   * - slow
+     - 102
+     - 0.73
+     - 3.52
+   * - fast
+     - 10
+     - 0.81
+     - 3.23
+   * - sf
+     - 57
+     - 0.77
+     - 4.19
+   * - fs
+     - 60
+     - 0.76
+     - 4.49
+   * - ss_cold
+     - 83
+     - 0.81
+     - 3.72
+   * - ff_hot
+     - 73
+     - 0.70
+     - 3.58
+
+With a gain below 1 at DC the cell settles its own common mode, but at 1 MHz the self-bias loop no longer follows and the weak CM load leaves a gain of about 4. Two cells in a gyrator loop would then have a common-mode loop gain well above 1 at 1 MHz. lpf5 must show that the common-mode loops of the ladder are stable before this load is kept (signoff/pending).
 
 Crossings
 ~~~~~~~~~
+
+The plan asks for the cell benches at the crossings once outside CI. We ran them on the schematic with ``tclsh benches/standalone.tcl BENCH ss_cold ff_hot``.
+
+CROSSINGS_TABLE

@@ -93,6 +93,14 @@ test benches-1.4 {the tolerance holds just inside and fails just outside, in bot
     list [within 104.9 100 5] [within 105.1 100 5] [within 95.1 100 5] [within 94.9 100 5]
 } -result {1 0 1 0}
 
+# BROKEN CELL
+test benches-1.5 {a bench on a garbled cell netlist gives no figure} -body {
+    set text [read_file [file join $root benches gm_psrr.sp]]
+    regsub -line {^\.include \.\./cells/gm_cell\.spice$} $text ".include [file join $root tests cases garbled_cell.spice]" text
+    set failed [catch {figures [run_deck garbled $text] {psrr_db}} message]
+    list $failed [regexp {ngspice failed|figure psrr_db missing} $message]
+} -result {1 1}
+
 # HAND CHECK OF GM
 # Gm of the two mirrored halves is the mean gm of the output inverter's devices, M3a and M4a, when the
 # tail nodes are a virtual ground. A factor of 2 or a swapped device would move it far past 5%.
@@ -111,7 +119,8 @@ vdd vdda 0 1.2
     foreach bit {coarse1 coarse0 fine4 fine3 fine2 fine1 fine0} value $bits {
         append text "v$bit $bit 0 $value\n"
     }
-    append text {bcommon common 0 v=(v(outp)+v(outn))/2
+    append text {ecommonp common half outp 0 0.5
+ecommonn half 0 outn 0 0.5
 vinp inp common 0
 vinn inn common 0
 xdut inp inn outp outn coarse1 coarse0 fine4 fine3 fine2 fine1 fine0 vdda 0 gm_cell
