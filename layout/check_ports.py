@@ -1,6 +1,7 @@
-import os
 import sys
 import traceback
+
+from gds_input import InputError, read_layout
 
 # KIT LAYERS
 METALS = [
@@ -20,9 +21,6 @@ METAL_NAMES = dict((number, name) for name, number in METALS)
 
 USAGE = "usage: check_ports.py GDS NETLIST CELL"
 
-
-class InputError(Exception):
-    pass
 
 
 # NETLIST
@@ -95,24 +93,6 @@ def subcircuit_ports(path, cell):
     if not ports:
         raise InputError("%s:%d: subcircuit %s has no ports" % (path, number, cell))
     return ports
-
-
-# LAYOUT
-def read_layout(path):
-    try:
-        import klayout.db as db
-    except ImportError:
-        raise InputError("the klayout module is missing from %s; run with $PYTHON_EXE" % sys.executable)
-    if not os.path.isfile(path):
-        raise InputError("no GDS file %s" % path)
-    if os.path.getsize(path) == 0:
-        raise InputError("GDS file %s is empty" % path)
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise InputError("cannot read GDS file %s: %s" % (path, str(error).split(" in Layout.read")[0]))
-    return db, layout
 
 
 def layer_name(info):

@@ -1,6 +1,7 @@
-import os
 import sys
 import traceback
+
+from gds_input import InputError, read_layout
 
 # KIT LAYERS
 ACTIV = (1, 0)
@@ -35,27 +36,6 @@ SUPPLIES = ("vdda", "vssa")
 
 USAGE = "usage: check_rings.py GDS CELL"
 
-
-class InputError(Exception):
-    pass
-
-
-# LAYOUT
-def read_layout(path):
-    try:
-        import klayout.db as db
-    except ImportError:
-        raise InputError("the klayout module is missing from %s; run with $PYTHON_EXE" % sys.executable)
-    if not os.path.isfile(path):
-        raise InputError("no GDS file %s" % path)
-    if os.path.getsize(path) == 0:
-        raise InputError("GDS file %s is empty" % path)
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise InputError("cannot read GDS file %s: %s" % (path, str(error).split(" in Layout.read")[0]))
-    return db, layout
 
 
 class Flat:
