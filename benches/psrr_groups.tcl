@@ -16,25 +16,7 @@ set groups {
     logic_links {^(I|D|MC)}
 }
 
-proc fail {message} {
-    puts stderr "psrr_groups: $message"
-    exit 1
-}
-
-proc read_text {path} {
-    if {[catch {open $path r} stream]} {
-        fail "cannot read $path"
-    }
-    set text [read $stream]
-    close $stream
-    return $text
-}
-
-proc write_text {path text} {
-    set stream [open $path w]
-    puts -nonewline $stream $text
-    close $stream
-}
+source [file join $root benches files.tcl]
 
 set samples [expr {$argc > 0 ? [lindex $argv 0] : 20}]
 if {![string is integer -strict $samples] || $samples < 2} {

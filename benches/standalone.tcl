@@ -15,19 +15,7 @@ set conditions {
     ff_hot  ff 1.08 85
 }
 
-proc fail {message} {
-    puts stderr "standalone: $message"
-    exit 1
-}
-
-proc read_text {path} {
-    if {[catch {open $path r} stream]} {
-        fail "cannot read $path"
-    }
-    set text [read $stream]
-    close $stream
-    return $text
-}
+source [file join $root benches files.tcl]
 
 if {$argc < 1} {
     fail "usage: tclsh benches/standalone.tcl BENCH ?CONDITION ...?"
@@ -62,13 +50,8 @@ foreach {name process vdd temp} $conditions {
     regsub -all -line {^\.include \.\./} $text ".include $root/" text
     set folder [file join $root build standalone $bench $name]
     file mkdir $folder
-    set stream [open [file join $folder $bench.sp] w]
-    puts -nonewline $stream $text
-    close $stream
-    file copy -force [file join $kit .spiceinit] [file join $folder .spiceinit]
-    set stream [open [file join $folder .spiceinit] a]
-    puts $stream "set num_threads=1"
-    close $stream
+    write_text [file join $folder $bench.sp] $text
+    write_text [file join $folder .spiceinit] "[read_text [file join $kit .spiceinit]]\nset num_threads=1\n"
     set ::env(PDK) ihp-sg13g2
     set here [pwd]
     cd $folder

@@ -66,7 +66,7 @@ First review
 Changes to the plan
 -------------------
 
-These changes came out of the first cell's probes. Each keeps the plan's intent and is reviewed here before the cell that carries it is signed off.
+These changes came out of the first cell's probes. Each keeps the plan's intent, and each is written down here with the case that forced it before the cell that carries it is signed off.
 
 .. list-table::
    :header-rows: 1
@@ -88,7 +88,7 @@ These changes came out of the first cell's probes. Each keeps the plan's intent 
      - Every cell bench drives the inputs from a buffer of the output common mode, as the filter nodes do.
      - gm_psrr gives no supply current without mismatch at tt.
    * - C3
-     - Segments of one bank drawn at different widths, or at different lengths for the nmos tail, differ by 10% to 30% in conductance per square near threshold, which broke monotonic Gm at the fast corner.
+     - Segments of one bank drawn at different widths, or at different lengths for the nmos tail, differ by up to 35% in conductance per square near threshold, which broke monotonic Gm at the fast corner.
      - major
      - Every tail segment of a bank uses the same length and one finger width of 0.3 um. Bank c + 1 starts two fine steps above the top of bank c.
      - gm_code, monotonic and largest step at every corner, and the crossings run of doc/gm_cell.rst.

@@ -6,9 +6,9 @@ Design
 
 gm_cell is the one transconductor of the filter. It has two mirrored halves, a and b, each the self-biased inverter amplifier of the reference paper (CMOS Low-voltage Filter for RFID Reader Using a Self-biased Transconductor, section 2, figure 3). Half a takes inp on its input inverter M1a and M2a and inn on its output inverter M3a and M4a, and drives outp. Half b takes the inputs crossed and drives outn. The input inverter's drain is the self-bias node, which drives the gates of every tail segment of its half. gm_cell_single is half a alone with the same code logic, kept for the gain comparison.
 
-MC1 and MC2 are wide switches that tie the upper and the lower tail nodes of the two halves together. With the tail nodes tied, the tail is a virtual ground for the differential signal and the bias node carries only the common mode. Weak links left the bias node in the signal path and halved Gm between DC and 1 MHz (design review, change C1).
+MC1 and MC2 are wide switches that tie the upper and the lower tail nodes of the two halves together. With the tail nodes tied, the tail is a virtual ground for the differential signal. The bias nodes of the two halves then move in opposite senses and their effects on the shared tail cancel. Weak links left the bias node in the signal path, and Gm at the top code fell to half between DC and 1 MHz (design review, change C1).
 
-Each output carries a common-mode load of four inverters fed from the tail nodes of its own half, one with its input tied to its output and one cross-coupled from the other output. The load inverters run in strong inversion with long channels at about a quarter of the main inverter's gm. The cross-coupled inverter is 1.42 times the diode-connected one, which cancels most of the output inverter's conductance and leaves 0.04% to 0.95% of Gm over the corners and mismatch.
+Each output carries a common-mode load of four inverters fed from the tail nodes of its own half, one with its input tied to its output and one cross-coupled from the other output. The load inverters run in strong inversion with long channels at about a quarter of the main inverter's gm. The cross-coupled inverter is 1.42 times the diode-connected one, which cancels most of the output inverter's conductance and leaves 0.11% to 0.93% of Gm over 30 mismatch samples at tt, slow and fast.
 
 Ports
 ~~~~~
@@ -24,7 +24,7 @@ Ports
      - differential input, at the common mode of the filter nodes
    * - outp, outn
      - out
-     - differential output current, out of outp for a positive input (gm_cell_single has out)
+     - differential output current, driven into outp for a positive input (gm_cell_single has out)
    * - coarse1, coarse0
      - in
      - bank select, coarse1 is the most significant bit of the code
@@ -40,7 +40,7 @@ Code
 
 The code has seven bits. Each half has a pmos and an nmos tail, each of four banks. A bank is a base segment and five binary fine segments, every one gated by the bias node. The bank's select switch sits between the rail and all of its segments, and each fine segment has its own bit switch on the tail node side, so every segment is in series with a switch. The coarse bits pick one bank through a decoder of four NOR gates. Fine bit i adds 2.7% times 2^i of the bank's start, and bank c + 1 starts two fine steps above the top of bank c. Code complements and the decoder run on VDDA.
 
-Every segment of a bank has the same length and fingers of one width, 0.3 um. Near threshold, the conductance per square of these devices moves by 10% to 30% with width at the fast corner, and that of the nmos by 5% to 25% with length, so binary weights drawn at different widths broke monotonic Gm (design review, change C3). The price is long tail devices, up to 118 um for bank 0 of the nmos tail, which set the width of the layout.
+Every segment of a bank has the same length and fingers of one width, 0.3 um. In a probe of single devices near threshold outside the repository, the conductance per square moved by up to 33% between widths of 0.15 um and 2.4 um at the fast corner, and that of the nmos by up to 35% between lengths of 3 um and 50 um. Binary weights drawn at different widths broke monotonic Gm (design review, change C3). The price is long tail devices, up to 118 um for bank 0 of the nmos tail, which set the width of the layout.
 
 Sizes
 ~~~~~
@@ -184,9 +184,40 @@ The cell misses its supply-rejection row by 8 to 10 dB in the worst sample, and 
 
 benches/psrr_groups.tcl splits the rejection by device group. It runs gm_psrr on the schematic at tt with mismatch in one group at a time over 20 samples, and prints the rms and worst figure of each group.
 
-SENSITIVITY_TABLE
+.. list-table::
+   :header-rows: 1
 
-On the same 30 seeds, the schematic gives 53.4 dB in the worst sample at tt where the extracted netlist gives 49.7 dB, so the layout costs about 4 dB that we have not yet traced. Taking the output NMOS M4 from 40 um2 to 180 um2 at the same W/L raised the worst sample at tt to 57.9 dB on the schematic, but it cut Gm at the top code at slow to 42 uS, under its row. A later sizing pass, with the gmc tool, has to trade the output inverter's area against the slow corner's Gm range.
+   * - Group with mismatch
+     - rms (dB)
+     - worst of 20 (dB)
+   * - Output inverter nmos, M4
+     - 61.3
+     - 55.3
+   * - Output inverter pmos, M3
+     - 66.0
+     - 61.0
+   * - CM load nmos
+     - 82.7
+     - 74.8
+   * - Input inverter nmos, M2
+     - 85.8
+     - 79.8
+   * - CM load pmos
+     - 88.2
+     - 80.3
+   * - Input inverter pmos, M1
+     - 90.0
+     - 84.4
+   * - Tail segments and switches
+     - 112.5
+     - 104.6
+   * - Code logic and tail links
+     - 132.6
+     - 132.3
+
+The groups add to 60.0 dB rms, so the output inverter sets the figure, its nmos M4 first. The input inverter sits inside the self-bias loop and costs little alone. In one sample of a probe outside the repository, its mismatch and that of the output inverter together cost about 1.5 dB more than the output inverter alone, which we read as a shifted bias point changing how much supply current each half draws.
+
+On the same 30 seeds, the schematic gives 53.4 dB in the worst sample at tt where the extracted netlist gives 49.7 dB, so the layout costs about 4 dB that we have not yet traced. In a sizing probe that we did not keep in the repository, M4 at 180 um2 and M3 at 90 um2 raised the worst sample at tt to 57.9 dB on the schematic, but cut Gm at the top code at slow to 42 uS, under its row. A later sizing pass, with the gmc tool, has to trade the output inverter's area against the slow corner's Gm range.
 
 Large signal
 ~~~~~~~~~~~~
@@ -284,4 +315,26 @@ Crossings
 
 The plan asks for the cell benches at the crossings once outside CI. We ran them on the schematic with ``tclsh benches/standalone.tcl BENCH ss_cold ff_hot``.
 
-CROSSINGS_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - ss_cold (ss, 1.08 V, -40 C)
+     - ff_hot (ff, 1.08 V, 85 C)
+   * - gm_code
+     - no figures, the operating point at code 37 did not converge
+     - top 109.0 uS, bottom 13.6 uS, monotonic, largest step 2.58%
+   * - gm_gain
+     - fails, the open-loop gain is not positive, so the net output conductance is negative
+     - 38.1 dB, under 40 dB
+   * - gm_large
+     - 1.82%, over 1%
+     - 0.80%
+   * - gm_psrr, no mismatch
+     - 132.0 dB
+     - 135.2 dB
+   * - gm_powerup, common mode and current
+     - 0.47%, 0.45%
+     - 0.02%, 0.001%
+
+An earlier run of gm_code at ss_cold, before the cross-coupled load went from 1.45 to 1.42 times the diode load, converged at every code with a top of 91.5 uS and a largest step of 1.81%. Both crossings keep failures, which we list in signoff/pending and have not yet mended. At ss_cold the cross-coupled load outweighs the output conductance, and at ff_hot it cancels too little. The spread of the cell's own output conductance over temperature is wider than one ratio of the load can follow.

@@ -70,6 +70,18 @@ The last line that signoff prints is its verdict. Only SIGNOFF PASS is signed of
 
 CI runs .ci/run in a fresh clone with an empty home folder. It installs make, tcl, tcl8.6 and tcllib from Debian, runs `make test` and `make signoff`, prints signoff/pending and the wall time, and fails on SIGNOFF FAIL, SIGNOFF ERROR or a non-zero exit of the sign-off. The EDA tools and the kit are already on the machine under /usr/local and /opt, and CI does not install them.
 
+## Runs outside sign-off
+
+Some runs of the cell benches are studies rather than sign-off rows, and they run on the schematic outside CI.
+
+| Command | Does |
+|---|---|
+| `tclsh benches/standalone.tcl BENCH ?CONDITION ...?` | runs a bench at the corners of the locked limits and at the crossings ss_cold and ff_hot, in build/standalone |
+| `tclsh benches/psrr_groups.tcl ?SAMPLES?` | splits the cell's supply rejection by device group, with mismatch in one group at a time |
+| `tclsh cells/write_cells.tcl` | writes cells/gm_cell.spice and cells/gm_cell_single.spice from the hand sizing |
+
+doc/gm_cell.rst names the run behind each of its figures.
+
 ## Ring check
 
 Every NMOS row lies in a closed p+ ring tied to vssa and every PMOS row in a closed n+ ring in its NWell, tied to vdda. layout/check_rings.py finds every MOS device of a layout and checks that it lies in a closed ring of the right kind, with contacts, tied to the right supply label of the top cell.
