@@ -18,7 +18,7 @@ all: gds
 # LAYOUT
 gds: $(GDS)
 
-build/gds/%.gds: layout/%.py $(wildcard layout/lib/*.py) cells/%.spice
+build/gds/%.gds: layout/%.py layout/gm_rows.py $(wildcard layout/lib/*.py) cells/%.spice
 	@test -d "$(KIT)" || { echo "no IHP SG13G2 kit at '$(KIT)'; set PDK_ROOT" >&2; exit 1; }
 	@mkdir -p $(@D)
 	@rm -f $@

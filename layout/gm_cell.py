@@ -3,6 +3,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from lib import build
+import gm_rows
 
 
 def mirrored(names):
@@ -11,19 +12,14 @@ def mirrored(names):
 
 
 def mains(kind, banks):
-    return mirrored([name % (kind, bank) for bank in banks for name in ("T%sa%d", "S%sa%d")])
+    return mirrored(gm_rows.mains(kind, banks))
 
 
 def segments(kind, bit):
-    return mirrored([name % (kind, bank, bit) for bank in range(4) for name in ("T%sa%dF%d", "S%sa%dF%d")])
+    return mirrored(gm_rows.segments(kind, bit))
 
 
-build(netlist, out, [
-    # LOGIC
-    ("pmos", "Ifine4P Ifine3P Ifine2P D0IP D0PB D0PA D1PA D1PB D1IP Icoarse0P Icoarse1P "
-             "D2IP D2PB D2PA D3PA D3PB D3IP Ifine1P Ifine0P"),
-    ("nmos", "Ifine4N Ifine3N Ifine2N D0IN D0NB D0NA D1NA D1NB D1IN Icoarse0N Icoarse1N "
-             "D2IN D2NB D2NA D3NA D3NB D3IN Ifine1N Ifine0N"),
+build(netlist, out, gm_rows.LOGIC + [
     # PMOS TAILS
     # A row holds one segment of every bank, so that the banks line up from row to row and each fine bit
     # stays in one row.
