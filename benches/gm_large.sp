@@ -50,7 +50,6 @@ let low_gm = abs(i(vshort)) * 1e6
 set low_gm = "$&low_gm"
 destroy
 let target_code = code
-let high_gm = 0
 if code lt 127
   alter vcode dc = code + 1
   ac lin 1 1meg 1meg
