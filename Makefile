@@ -3,6 +3,8 @@ KIT = $(PDK_ROOT)/ihp-sg13g2
 KLAYOUT = klayout
 PYTHON = $(PYTHON_EXE)
 
+VENV = build/venv
+
 GDS = $(CELLS:%=build/gds/%.gds)
 PORT_CASES = $(addprefix build/tests/ports/,good.gds missing_label.gds subcell_label.gds \
 	off_metal.gds non_metal_layer.gds truncated.gds empty.gds)
@@ -11,7 +13,7 @@ RING_CASES = $(addprefix build/tests/rings/,good.gds tap_gap.gds metal_gap.gds n
 	truncated.gds zero_bytes.gds)
 
 .DELETE_ON_ERROR:
-.PHONY: all gds check-rings test signoff port-cases ring-cases clean
+.PHONY: all gds check-rings test venv signoff port-cases ring-cases clean
 
 all: gds
 
@@ -33,8 +35,18 @@ check-rings: gds
 	done; exit $$status
 
 # TESTS
-test:
+test: venv
 	tclsh tests/all.tcl
+
+# The scipy reference runs in a venv of its own, with the versions that wrote the committed cases.
+venv: $(VENV)/installed
+
+$(VENV)/installed: tests/reference/requirements.txt
+	@test -n "$(PYTHON)" || { echo "PYTHON_EXE is not set" >&2; exit 1; }
+	rm -rf $(VENV)
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r tests/reference/requirements.txt
+	touch $@
 
 port-cases: $(PORT_CASES)
 

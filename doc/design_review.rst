@@ -36,7 +36,7 @@ First review
      - Node loss is left out of the budget. A 4% loss per node moves the tuned edge to 1.285 MHz with 1.03 dB of ripple, and a large k makes the replica over-tune by several times the loss.
      - critical
      - Cell DC gain at least 40 dB, net output conductance between 0 and 1% of Gm over mismatch, k between 1.5 and 3, and a prototype predistorted for the measured loss.
-     - gm_gain and gm_conductance in the sign-off run. Later part: gmc tool, for a ladder test in which a lossy Gm-C netlist lands on the lossless response.
+     - gm_gain and gm_conductance in the sign-off run. tests/gmc.test, cases gmc-3, in which the predistorted Gm-C deck with 1% and 3% of node loss lands on the lossless edge and ripple in ngspice and the plain one misses.
    * - R5
      - A CM load whose tails follow the bias node has a second, low-current DC state that a supply ramp from 0 V reaches at tt. Benches that start from .op never see it.
      - major
@@ -51,7 +51,7 @@ First review
      - The SAR truncates, so its error runs from zero to a full step on one side. With a 4.6% step at the fast corner the edge can fall to -7.6% against a window of -7.2%.
      - major
      - The tool raises k by half a fine step.
-     - Later part: gmc tool, for a test of k. Later part: rx_filter, for passband_edge over mismatch at the fast corner.
+     - tests/gmc.test, case gmc-4.2, for k with its half step against a hand calculation. Later part: rx_filter, for passband_edge over mismatch at the fast corner.
    * - R8
      - The spur bench put 15 uV of ripple against a spur limit of 0.15 uV, below the simulator's default tolerances. Its figure left out the signal gain, and without mismatch the spur is zero by symmetry.
      - major
@@ -128,3 +128,20 @@ The second review of the plan named three cases. We ran the shortest simulation 
      - The output load range goes into the specification of lpf5, its nominal value comes off C5, and the tuned bench runs at both ends of the range. An output buffer follows if the range is too wide.
      - Later part: lpf5 and rx_filter. Listed in signoff/pending.
 
+Findings from the tool
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - With equal terminations and a loss of d on every node, the classic shift of the poles does not apply, because it assumes uniform dissipation. A least-squares fit of the seven ladder values to the lossless shape left 0.74 dB of ripple and the edge 3.5% low at 3% of loss. Predistorting the design ripple alone runs out of room near 2% of loss. At 3% the predistortion that holds the edge and the ripple moves the stopband edge past 2.5 MHz and is predicted to leave 48.1 dB there, under the 50 dB of stopband_attenuation.
+     - major
+     - ``gmc ladder`` moves the design ripple, the stopband ratio and a frequency scale together (doc/gmc.rst, section Node loss). The predicted stopband stays at 53.2 dB or more up to 2.5% of loss, so the cell characterisation must hold the node loss near 2% or less.
+     - tests/gmc.test, cases gmc-3. Later part: lpf5, with the node loss taken from the cell characterisation.

@@ -1,0 +1,28 @@
+# FILTER
+order 5
+ripple_db 0.5
+stopband_ratio 1.6
+ripple_edge_hz 1.382e6
+
+# SPECIFICATION BANDS
+ripple_from_hz 10e3
+ripple_to_hz 1.3e6
+edge_below_hz 2e6
+stopband_from_hz 2.5e6
+stopband_to_hz 20e6
+
+# TRANSCONDUCTOR
+# The node loss stays 0 until the cell characterisation gives it, and so do the pin
+# capacitances per side.
+kit ihp-sg13g2
+gm_s 50e-6
+node_loss 0
+input_capacitance_f 0
+output_capacitance_f 0
+code_step 0.025
+
+# TUNING
+# Twelve cycles of the 24 MHz reference and two unit capacitors give k = 2.17.
+clock_hz 24e6
+integration_cycles 12
+replica_units 2

@@ -1,0 +1,276 @@
+The gmc tool: ladder and gyrator
+================================
+
+Design
+------
+
+``bin/gmc`` is a tclsh 8.6 script over the package in lib/gmc. It reads a filter specification from design/, synthesises the elliptic prototype and its doubly terminated ladder, and maps the ladder onto the fully differential Gm-C form of the plan (Receive channel filter: architecture, sections Filter prototype, Gm-C realisation and Node loss). Each step writes a small text table and an ideal SPICE deck for its reference run. The ideal elements (inductors, resistors and VCCS transconductors) live only in these decks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Command
+     - Does
+   * - ``bin/gmc ladder SPEC ?-out FOLDER?``
+     - prints and writes ladder.txt (prototype and element values) and ladder.sp (ideal ladder deck)
+   * - ``bin/gmc gyrator SPEC ?-out FOLDER?``
+     - prints and writes gyrator.txt (capacitor table, transconductors, replica ratio) and gyrator.sp (ideal Gm-C deck with the node loss)
+   * - ``bin/gmc simulate DECK -out FOLDER``
+     - runs ngspice in batch on a copy of the deck in a folder of its own, with the kit's .spiceinit beside it, PDK=ihp-sg13g2 and one thread
+
+The output folder defaults to build/gmc/NAME, after the specification's file name. The tool computes every table and deck before it writes anything, so an error leaves no file behind.
+
+Specification
+-------------
+
+design/lpf5.tcl holds one key and one value per line. The tool refuses an unknown or repeated key, a missing key, a value that is not a plain decimal number, and a value outside its range, each with a message naming the key. The stopband is given either as stopband_ratio or as stopband_db, never both.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 16 56
+
+   * - Key
+     - lpf5
+     - Range and meaning
+   * - order
+     - 5
+     - odd, at least 3
+   * - ripple_db
+     - 0.5
+     - design ripple, above 0
+   * - stopband_ratio
+     - 1.6
+     - stopband edge over ripple edge, above 1
+   * - ripple_edge_hz
+     - 1.382 MHz
+     - places the 1 dB point at 1.400 MHz
+   * - ripple_from_hz, ripple_to_hz, edge_below_hz, stopband_from_hz, stopband_to_hz
+     - 10 kHz, 1.3 MHz, 2 MHz, 2.5 MHz, 20 MHz
+     - the bands of the specification's passband_ripple, passband_edge and stopband_attenuation rows
+   * - kit
+     - ihp-sg13g2
+     - the only kit the tool knows
+   * - gm_s
+     - 50 uS
+     - unit transconductance
+   * - node_loss
+     - 0
+     - conductance on every node over Gm, 0 to 0.05, until the cell characterisation gives it
+   * - input_capacitance_f, output_capacitance_f
+     - 0
+     - pin capacitance of one cell per side, until the cell characterisation gives it
+   * - code_step
+     - 0.025
+     - nominal fine step of Gm, for the SAR's half-step offset
+   * - clock_hz, integration_cycles, replica_units
+     - 24 MHz, 12, 2
+     - integration window and replica capacitor, which must give k between 1.5 and 3
+
+Ladder
+------
+
+``gmc ladder`` computes the elliptic prototype with its ripple edge at 1 rad/s from the degree equation, with Jacobi functions by descending Landen transformations. The transmission zeros are 1/(k cd(u K, k)) and the reflection zeros cd(u K, k), at u = 1/5 and 3/5 for the fifth order. The poles are the left-half roots of E(s)E(-s) = P(s)^2 - F(s)^2. The ladder comes from the input admittance (E + F)/(E - F) by zero shifting. A shunt capacitor leaves a zero of admittance at the next transmission zero, the series tank takes the residue of the impedance pole there, and the last step leaves C5 and a unit load. The highest zero goes next to the source.
+
+``bin/gmc ladder design/lpf5.tcl`` prints the element values below, with R = 1/Gm = 20 kohm and one normalised unit of capacitance Gm / (2 pi f) = 5.758 pF. The design stopband attenuation is 54.312 dB and the transmission zeros lie at 2.300 MHz and 3.484 MHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 50
+
+   * - Element
+     - Normalised
+     - Value
+   * - C1
+     - 1.588890
+     - 9.14905 pF
+   * - L2
+     - 1.118268
+     - 2.57566 mH
+   * - C2
+     - 0.140719
+     - 0.81028 pF
+   * - C3
+     - 2.167794
+     - 12.4825 pF
+   * - L4
+     - 0.930343
+     - 2.14282 mH
+   * - C4
+     - 0.388086
+     - 2.23465 pF
+   * - C5
+     - 1.390032
+     - 8.00400 pF
+
+Gm-C form
+---------
+
+``gmc gyrator`` maps the ladder onto 11 inverting transconductors of one Gm. The input cell drives n1, one cell wired from n1 to itself is the source resistor, one from n5 to itself is the load, and each floating inductor takes four cells around its internal node (l2 or l4). A cell of sign + has its inputs crossed. Each shunt element becomes a grounded pair of twice its differential capacitance, one per side to VSSA, and each bridging capacitor a floating pair of twice its value, one per side. The pin capacitance of the cells on a node, counted from the cells' inputs and outputs there, comes off its grounded pair.
+
+``bin/gmc gyrator design/lpf5.tcl`` prints the tables below. The pin capacitances are still 0, so the MIM column equals the pair.
+
+.. list-table:: Grounded pairs, per side to VSSA
+   :header-rows: 1
+   :widths: 15 20 15 15 35
+
+   * - Node
+     - Normalised
+     - Cell inputs
+     - Cell outputs
+     - Capacitance per side
+   * - n1
+     - 1.588890
+     - 2
+     - 3
+     - 18.2981 pF
+   * - l2
+     - 1.118268
+     - 2
+     - 2
+     - 12.8783 pF
+   * - n3
+     - 2.167794
+     - 2
+     - 2
+     - 24.9649 pF
+   * - l4
+     - 0.930343
+     - 2
+     - 2
+     - 10.7141 pF
+   * - n5
+     - 1.390032
+     - 2
+     - 2
+     - 16.0080 pF
+
+.. list-table:: Floating pairs, per side
+   :header-rows: 1
+   :widths: 20 20 20 40
+
+   * - Element
+     - From
+     - To
+     - Capacitance per side
+   * - C2
+     - n1
+     - n3
+     - 1.62056 pF
+   * - C4
+     - n3
+     - n5
+     - 4.46931 pF
+
+The filter takes 178 pF of MIM in pairs, and the replica another 23 pF.
+
+The replica integrates V_in on two unit capacitors for 12 cycles of the 24 MHz clock, 0.5 us, so k = 2 pi f T / 2 = 2.171. The SAR truncates, so the tool raises k by half a code step to 2.198 (design review, R7). The replica node leaks d Gm, so the comparator threshold is set to what the leaking integrator reaches when the lossless one reaches 2.198, (1 - exp(-d k)) / d. With d = 0 the threshold is 2.198.
+
+Node loss
+---------
+
+Each node of the Gm-C form carries a conductance d Gm from the cells' outputs and CM loads. At a shunt node that is a shunt conductance d, and in a floating inductor it is a series resistance d. The loss on each element is d over its value, so it is not the uniform dissipation that the classic shift of the poles corrects. With equal terminations the lossless ladder also sits on a fold, where Newton's method on the poles alone has no usable step. A least-squares fit of all seven values to the lossless shape left 0.74 dB of ripple and the edge 3.5% low at d = 3%, in a run outside the repository.
+
+So the tool predistorts the prototype itself. It moves the design ripple, the stopband ratio and a frequency scale by least-norm Gauss-Newton steps until the lossy ladder has the lossless 1 dB edge and the lossless ripple over the bands of the specification, stepping d up in 0.25% steps from 0. Lowering the ripple alone runs out of room near 2% of loss, so the stopband ratio shares the change and the stopband attenuation pays for it.
+
+.. list-table:: Predistorted prototype, from ``bin/gmc ladder`` with node_loss changed
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Node loss
+     - Design ripple
+     - Stopband ratio
+     - Frequency scale
+     - Stopband from 2.5 MHz, predicted
+   * - 0
+     - 0.500 dB
+     - 1.600
+     - 1.000
+     - 54.3 dB
+   * - 1%
+     - 0.364 dB
+     - 1.628
+     - 1.008
+     - 53.6 dB
+   * - 2%
+     - 0.229 dB
+     - 1.716
+     - 1.013
+     - 54.2 dB
+   * - 3%
+     - 0.047 dB
+     - 1.881
+     - 0.978
+     - 48.1 dB
+
+Up to 2.5% of node loss the predistorted filter keeps 53.2 dB or more from 2.5 MHz. At 3% it keeps the edge and the ripple but is predicted to fall under the 50 dB of the stopband_attenuation row, because the stopband edge moves past 2.5 MHz. The cell characterisation must therefore hold the node loss near 2% or less.
+
+Reference runs
+--------------
+
+tests/reference/ellip_reference.py reads design/lpf5.tcl with its own parser and takes the prototype from scipy alone. It finds the stopband attenuation as the largest one for which scipy.signal.ellipord still asks for the fifth order at the ratio 1.6, then takes zeros, poles and gain from scipy.signal.ellip and the response at ngspice's 331 points from 10 kHz to 20 MHz. The committed tests/cases/ellip_lpf5.txt is its output, written by the command in its first lines with scipy 1.17.1, and ``make test`` checks that the script still writes it unchanged. The script runs in build/venv, which ``make venv`` fills from tests/reference/requirements.txt.
+
+tests/gmc.test runs both decks through ``bin/gmc simulate`` and compares them with scipy. The figures below come from ``make test`` on this commit, from the runs it leaves in build/tests/gmc. The edge, ripple and stopband are read from ngspice's sweep of 100 points a decade with the measurement procedures of lib/gmc/measure.tcl, and the notches from a second sweep of 20,000 points a decade.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Check
+     - Result
+   * - Ideal ladder against scipy, 10 kHz to 1.382 MHz
+     - within 0.01 dB, after the 6.02 dB of the equal terminations
+   * - Ideal Gm-C form against scipy, 10 kHz to 1.382 MHz
+     - within 0.01 dB
+   * - Ladder zeros from ngspice's pole-zero analysis
+     - 2.299971 MHz and 3.483843 MHz against scipy's 2.299971 MHz and 3.483843 MHz
+   * - Notches of the ladder and of the Gm-C form
+     - 2.299935 MHz and 3.483885 MHz, within 0.002% of scipy
+
+ngspice's pole-zero analysis finds no zero in the Gm-C deck, whose common mode only has the 1 Tohm of rshunt to ground, so that deck is checked by its notches alone.
+
+.. list-table:: Lossy Gm-C decks in ngspice, 100 points a decade
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Deck
+     - 1 dB edge
+     - Ripple, 10 kHz to 1.3 MHz
+     - Stopband from 2.5 MHz
+   * - Lossless
+     - 1.3977 MHz
+     - 0.500 dB
+     - 54.3 dB
+   * - Predistorted, d = 1%
+     - 1.3976 MHz
+     - 0.498 dB
+     - 53.6 dB
+   * - Predistorted, d = 3%
+     - 1.3986 MHz
+     - 0.480 dB
+     - 49.4 dB
+   * - Lossless values with d = 1%
+     - 1.3774 MHz
+     - 0.643 dB
+     - 54.1 dB
+   * - Lossless values with d = 3%
+     - 1.2354 MHz
+     - 1.060 dB
+     - 53.7 dB
+
+The predistorted decks land within 0.1% of the lossless edge and 0.02 dB of its ripple, against the 0.5% and 0.05 dB of the test. The lossless values with the same loss miss the edge by 1.5% and 11.6%, which the test also checks, so the comparison can tell the two apart. The coarse sweep reads the stopband of the 3% deck 1.3 dB above the tool's finer prediction.
+
+Run time
+--------
+
+The whole chain for design/lpf5.tcl (``gmc ladder``, ``gmc gyrator`` and both reference runs through ``gmc simulate``) took 1.5 s of wall time on this machine. With node_loss at 3%, ``gmc gyrator`` alone took 8.2 s, most of it in the predistortion's continuation. tests/gmc.test takes about 15 s.
+
+Tests
+-----
+
+tests/gmc.test holds these cases besides the reference runs.
+
+- Bad specifications, each refused with its message and no output folder: orders 1, 2, 4 and 5.0, ripple 0 and -0.01 dB, stopband ratios 1 and 0.999, the garbled numbers 0.5x and 0x10, a missing key, a missing file, a repeated key, an unknown key, a line of three words, both stopband forms, the kit nokit, node loss -0.001 and 0.051, five replica units, integration windows of 8 and 17 cycles (k of 1.447 and 3.075), and pin capacitance just over node l4's pair.
+- The same keys just inside their limits are taken: order 3, 0.01 dB of ripple, windows of 9 and 16 cycles, one replica unit, and pin capacitance just under node l4's pair.
+- Hand calculations of the unit capacitance, the pair of node n1 with and without pin capacitance, and the replica's k with its half step and its leak correction.
+- The measurement procedures on short curves: an edge just inside and just past the ceiling, maxima and minima in both orders, curves that stop short of their band, garbled, unequal or falling frequency lists, notches under and past the depth, and missing or garbled result files.

@@ -1,0 +1,152 @@
+namespace eval ::gmc::spec {
+    # Key, kind and range of every entry of a filter specification.
+    variable table {
+        order               integer  {odd 3}
+        ripple_db           number   {above 0}
+        stopband_ratio      number   {above 1}
+        stopband_db         number   {above 0}
+        ripple_edge_hz      number   {above 0}
+        ripple_from_hz      number   {above 0}
+        ripple_to_hz        number   {above 0}
+        edge_below_hz       number   {above 0}
+        stopband_from_hz    number   {above 0}
+        stopband_to_hz      number   {above 0}
+        kit                 word     {kit}
+        gm_s                number   {above 0}
+        node_loss           number   {range 0 0.05}
+        input_capacitance_f number   {range 0 1e-9}
+        output_capacitance_f number  {range 0 1e-9}
+        code_step           number   {range 0 0.2}
+        clock_hz            number   {above 0}
+        integration_cycles  integer  {range 1 1000}
+        replica_units       integer  {range 1 4}
+    }
+    variable kits {ihp-sg13g2}
+    variable keys {}
+    foreach {key kind range} $table {
+        dict set keys $key [list $kind $range]
+    }
+}
+
+# READING
+# A specification is a plain file of "key value" lines, with # comments.
+proc ::gmc::spec::read {path} {
+    variable keys
+    if {![file isfile $path]} {
+        error "specification $path does not exist"
+    }
+    set stream [open $path r]
+    set text [::read $stream]
+    close $stream
+    set spec {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim [regsub {#.*$} $line {}]]
+        if {$line eq {}} {
+            continue
+        }
+        if {[catch {llength $line} count] || $count != 2} {
+            error "$path line $number: expected a key and one value, got '$line'"
+        }
+        lassign $line key value
+        if {![dict exists $keys $key]} {
+            error "$path line $number: unknown key $key"
+        }
+        if {[dict exists $spec $key]} {
+            error "$path line $number: $key is given twice"
+        }
+        dict set spec $key [check_value $key $value]
+    }
+    check_whole $spec $path
+    return $spec
+}
+
+proc ::gmc::spec::check_value {key value} {
+    variable keys
+    variable kits
+    lassign [dict get $keys $key] kind range
+    switch -- $kind {
+        integer {
+            if {![regexp {^[0-9]+$} $value]} {
+                error "$key: '$value' is not a whole number"
+            }
+            set value [scan $value %d]
+        }
+        number {
+            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+                error "$key: '$value' is not a number"
+            }
+            set value [expr {double($value)}]
+        }
+    }
+    switch -- [lindex $range 0] {
+        odd {
+            if {$value < [lindex $range 1] || $value % 2 == 0} {
+                error "$key: $value is not an odd number of at least [lindex $range 1]"
+            }
+        }
+        above {
+            if {$value <= [lindex $range 1]} {
+                error "$key: $value is not above [lindex $range 1]"
+            }
+        }
+        range {
+            lassign [lrange $range 1 2] low high
+            if {$value < $low || $value > $high} {
+                error "$key: $value is outside $low to $high"
+            }
+        }
+        kit {
+            if {$value ni $kits} {
+                error "kit: $value is not a kit this tool knows (it knows [join $kits {, }])"
+            }
+        }
+    }
+    return $value
+}
+
+proc ::gmc::spec::check_whole {spec path} {
+    variable keys
+    set stopband [lmap key {stopband_ratio stopband_db} {
+        if {[dict exists $spec $key]} {set key} else continue
+    }]
+    if {[llength $stopband] != 1} {
+        error "$path: give exactly one of stopband_ratio and stopband_db"
+    }
+    foreach key [dict keys $keys] {
+        if {$key in {stopband_ratio stopband_db}} {
+            continue
+        }
+        if {![dict exists $spec $key]} {
+            error "$path: $key is missing"
+        }
+    }
+    if {[dict exists $spec stopband_db] && [dict get $spec stopband_db] <= [dict get $spec ripple_db]} {
+        error "$path: stopband_db must lie above ripple_db"
+    }
+    foreach {low high} {ripple_from_hz ripple_to_hz ripple_to_hz edge_below_hz stopband_from_hz stopband_to_hz} {
+        if {[dict get $spec $low] >= [dict get $spec $high]} {
+            error "$path: $low must lie below $high"
+        }
+    }
+}
+
+# DERIVED VALUES
+# Stopband ratio from either form of the stopband entry.
+proc ::gmc::spec::stopband_ratio {spec} {
+    if {[dict exists $spec stopband_ratio]} {
+        return [dict get $spec stopband_ratio]
+    }
+    set passband [expr {sqrt(pow(10.0, [dict get $spec ripple_db] / 10.0) - 1.0)}]
+    set stopband [expr {sqrt(pow(10.0, [dict get $spec stopband_db] / 10.0) - 1.0)}]
+    expr {1.0 / [::gmc::elliptic::selectivity [dict get $spec order] [expr {$passband / $stopband}]]}
+}
+
+# Ripple band and edge ceiling, in units of the ripple edge.
+proc ::gmc::spec::band {spec} {
+    set edge [dict get $spec ripple_edge_hz]
+    lmap key {ripple_from_hz ripple_to_hz edge_below_hz} {
+        expr {[dict get $spec $key] / $edge}
+    }
+}

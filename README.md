@@ -53,6 +53,7 @@ We need these tools on the machine. signoff and the EDA tools are on the PATH, a
 | netgen | LVS |
 | tclsh 8.6 with tcllib | the gmc tool and the tests |
 | $PYTHON_EXE | a Python with the klayout module, for the port check and the test cases |
+| scipy and numpy from PyPI | the independent reference of the filter synthesis, in build/venv |
 
 PDK_ROOT must name the folder that holds ihp-sg13g2, and PYTHON_EXE the Python above.
 
@@ -60,7 +61,8 @@ PDK_ROOT must name the folder that holds ihp-sg13g2, and PYTHON_EXE the Python a
 |---|---|
 | gds | builds build/gds/CELL.gds for gm_cell and gm_cell_single from layout/CELL.py and cells/CELL.spice |
 | check-rings | runs the guard-ring check on both built layouts |
-| test | runs tests/all.tcl |
+| test | fills build/venv, then runs tests/all.tcl |
+| venv | makes build/venv with the versions in tests/reference/requirements.txt |
 | signoff | builds the layouts, then runs the sign-off |
 | clean | removes build/ |
 
@@ -68,7 +70,19 @@ PDK_ROOT must name the folder that holds ihp-sg13g2, and PYTHON_EXE the Python a
 
 The last line that signoff prints is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed is listed in signoff/pending, with the reason it is still open. SIGNOFF FAIL and SIGNOFF ERROR fail the build.
 
-CI runs .ci/run in a fresh clone with an empty home folder. It installs make, tcl, tcl8.6 and tcllib from Debian, runs `make test` and `make signoff`, prints signoff/pending and the wall time, and fails on SIGNOFF FAIL, SIGNOFF ERROR or a non-zero exit of the sign-off. The EDA tools and the kit are already on the machine under /usr/local and /opt, and CI does not install them.
+CI runs .ci/run in a fresh clone with an empty home folder. It installs make, tcl, tcl8.6 and tcllib from Debian and the reference's Python packages into build/venv, runs `make test` and `make signoff`, prints signoff/pending and the wall time, and fails on SIGNOFF FAIL, SIGNOFF ERROR or a non-zero exit of the sign-off. The EDA tools and the kit are already on the machine under /usr/local and /opt, and CI does not install them.
+
+## The gmc tool
+
+`bin/gmc` synthesises the filter from a specification in design/. Its steps so far are the ladder and the Gm-C form, each with an ideal reference deck. doc/gmc.rst describes the method, the element values and the capacitor table of design/lpf5.tcl, and the reference runs against scipy.
+
+| Command | Does |
+|---|---|
+| `bin/gmc ladder design/lpf5.tcl` | elliptic prototype, predistorted for the node loss, and the ladder's element values, with ladder.sp |
+| `bin/gmc gyrator design/lpf5.tcl` | capacitor table, transconductors and replica ratio of the Gm-C form, with gyrator.sp |
+| `bin/gmc simulate DECK -out FOLDER` | runs a deck in ngspice in a folder of its own |
+
+Both synthesis steps write into build/gmc/lpf5 unless given `-out FOLDER`. A bad specification stops the tool with a message and exit status 1, and nothing is written.
 
 ## Runs outside sign-off
 
