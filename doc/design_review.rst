@@ -128,6 +128,36 @@ The second review of the plan named three cases. We ran the shortest simulation 
      - The output load range goes into the specification of lpf5, its nominal value comes off C5, and the tuned bench runs at both ends of the range. An output buffer follows if the range is too wide.
      - Later part: lpf5 and rx_filter. Listed in signoff/pending.
 
+Findings from the first cell
+----------------------------
+
+The review of the landed gm_cell added three rows to the plan's review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - Two cells as a gyrator at 11.5 pF per side peak 14.7 dB in their common-mode response near 145 kHz at tt. Each cell inverts its input common mode, and the bias node, under 14,100 um2 of tail gate, stops following above a few kHz.
+     - critical
+     - A compact tail and stronger or faster CM control, so that a gyrator pair at the ladder's smallest node capacitance peaks by at most 3 dB.
+     - benches/gm_cm_loop.sp and the row gm_cm_peaking at every corner and crossing in the sign-off run. Open, listed in signoff/pending. Later part: lpf5 power-up bench.
+   * - R11
+     - The cell is 84,829 um2, so twelve cells would take about 1 mm2 against the 0.2 mm2 area row, and its long gates make the spec check slow.
+     - major
+     - Cell area at most 20,000 um2 through a compact tail.
+     - The row gm_area in the sign-off run and the CI wall time. Open, listed in signoff/pending.
+   * - R12
+     - Over 300 samples at tt on the extracted cell the supply rejection reaches 48.3 dB in the worst sample, so the filter's worst of 30 samples would fall near 37 dB.
+     - critical
+     - The target of 57 dB in every one of 30 samples at tt, slow and fast stands. More output-inverter area, or less common-mode supply current.
+     - The row gm_psrr over 30 samples at tt, slow and fast. Open, listed in signoff/pending. Later part: rx_filter, supply_rejection over mismatch.
+
 Findings from the tool
 ----------------------
 

@@ -310,31 +310,89 @@ benches/gm_common_mode.sp moves both inputs together at the code nearest 50 uS a
 
 With a gain below 1 at DC the cell settles its own common mode, but at 1 MHz the self-bias loop no longer follows and the weak CM load leaves a gain of about 4. Two cells in a gyrator loop would then have a common-mode loop gain well above 1 at 1 MHz. lpf5 must show that the common-mode loops of the ladder are stable before this load is kept (signoff/pending).
 
+Common-mode loop
+~~~~~~~~~~~~~~~~
+
+benches/gm_cm_loop.sp wires two cells as a gyrator, cell a from node x to node y and cell b from y back to x with its inputs crossed, at the code nearest 50 uS. Node x carries 10.7 pF and node y 16 pF per side, the L4 internal node and node 5 of the plan's ladder, its smallest gyrator pair. A common-mode current goes into x, and the bench prints cm_peaking_db, the peak of the common-mode voltage at x from 100 Hz to 100 MHz over its value at 100 Hz, with 50 points a decade. Each cell inverts its input common mode, so the pair is a positive common-mode loop.
+
+.. list-table:: cm_peaking_db, sign-off run on the extracted netlist and schematic run
+   :header-rows: 1
+
+   * - Condition
+     - Extracted
+     - Schematic
+     - Frequency of the peak, schematic
+   * - tt
+     - 6.2 dB
+     - 6.4 dB
+     - 132 kHz
+   * - slow
+     - 1.2 dB
+     - 0.9 dB
+     - 151 kHz
+   * - fast
+     - 0 dB
+     - 0 dB
+     -
+   * - sf
+     - 12.0 dB
+     - 13.0 dB
+     - 132 kHz
+   * - fs
+     - 3.3 dB
+     - 3.4 dB
+     - 138 kHz
+   * - ss_cold
+     - 0 dB
+     -
+     -
+   * - ff_hot
+     - 0 dB
+     -
+     -
+
+The extracted figures come from ``signoff run signoff/rx_filter.toml`` on the commit that added the bench, and the schematic ones from ``signoff sim signoff/rx_filter.toml gm_cm_loop --schematic`` at each corner. The row is at most 3 dB at every corner and crossing, so it is open at tt, sf and fs. The peak lies near 140 kHz, where the bias node no longer follows and the cell's common-mode gain has risen towards 4. With 11.5 pF on both nodes the same bench gives 13.2 dB at tt on the schematic, so the larger capacitance at node y damps the loop.
+
 Crossings
 ~~~~~~~~~
 
-The plan asks for the cell benches at the crossings once outside CI. We ran them on the schematic with ``tclsh benches/standalone.tcl BENCH ss_cold ff_hot``.
+Every cell row also runs in the sign-off at the two crossings of the plan, ss_cold (corner slow at -40 C) and ff_hot (corner fast at 85 C and 1.08 V), on the extracted netlist. The mismatch rows run there without samples. The figures below come from ``signoff run signoff/rx_filter.toml`` on the commit that added these rows.
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench
-     - ss_cold (ss, 1.08 V, -40 C)
-     - ff_hot (ff, 1.08 V, 85 C)
-   * - gm_code
-     - no figures, the operating point at code 37 did not converge
-     - top 109.0 uS, bottom 13.6 uS, monotonic, largest step 2.58%
-   * - gm_gain
-     - fails, the open-loop gain is not positive, so the net output conductance is negative
-     - 38.1 dB, under 40 dB
-   * - gm_large
-     - 1.82%, over 1%
-     - 0.80%
-   * - gm_psrr, no mismatch
-     - 132.0 dB
-     - 135.2 dB
-   * - gm_powerup, common mode and current
-     - 0.47%, 0.45%
+   * - Row
+     - ss_cold
+     - ff_hot
+   * - gm_top, at least 57.5 uS
+     - 91.8 uS
+     - 109.0 uS
+   * - gm_bottom, at most 43.5 uS
+     - 11.9 uS
+     - 13.6 uS
+   * - gm_monotonic
+     - 1
+     - 1
+   * - gm_step, at most 3%
+     - 1.81%
+     - 2.58%
+   * - gm_gain, at least 40 dB
+     - no figure, the open-loop gain is not positive
+     - 38.1 dB
+   * - gm_conductance, 0 to 1%
+     - -0.34%
+     - 1.34%
+   * - gm_large, at most 1%
+     - 1.81%
+     - 0.79%
+   * - gm_psrr without mismatch, at least 57 dB
+     - 74.1 dB
+     - 75.8 dB
+   * - gm_powerup, common mode and current, at most 2%
+     - 0.49%, 0.48%
      - 0.02%, 0.001%
+   * - gm_cm_peaking, at most 3 dB
+     - 0 dB
+     - 0 dB
 
-An earlier run of gm_code at ss_cold, before the cross-coupled load went from 1.45 to 1.42 times the diode load, converged at every code with a top of 91.5 uS and a largest step of 1.81%. Both crossings keep failures, which we list in signoff/pending and have not yet mended. At ss_cold the cross-coupled load outweighs the output conductance, and at ff_hot it cancels too little. The spread of the cell's own output conductance over temperature is wider than one ratio of the load can follow.
+The extracted cell converges at every code at ss_cold, where the schematic run outside CI stopped at code 37. Both crossings keep failures, which signoff/pending lists. At ss_cold the cross-coupled load outweighs the output conductance, so the net conductance turns negative and the gain bench refuses the run. At ff_hot the load cancels too little. The spread of the cell's own output conductance over temperature is wider than one ratio of the load can follow.

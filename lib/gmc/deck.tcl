@@ -120,7 +120,7 @@ proc ::gmc::deck::simulate {deck folder} {
 }
 
 # Response as two lists, frequencies and gains; zeros as a list of rad/s values.
-proc ::gmc::deck::read_response {folder {name response.txt}} {
+proc ::gmc::deck::read_result {folder name} {
     set path [file join $folder $name]
     if {![file isfile $path]} {
         error "no $name in $folder"
@@ -128,6 +128,12 @@ proc ::gmc::deck::read_response {folder {name response.txt}} {
     set stream [open $path r]
     set text [read $stream]
     close $stream
+    return $text
+}
+
+proc ::gmc::deck::read_response {folder {name response.txt}} {
+    set path [file join $folder $name]
+    set text [read_result $folder $name]
     set frequencies {}
     set gains {}
     foreach line [split [string trim $text] \n] {
@@ -144,12 +150,7 @@ proc ::gmc::deck::read_response {folder {name response.txt}} {
 
 proc ::gmc::deck::read_zeros {folder} {
     set path [file join $folder zeros.txt]
-    if {![file isfile $path]} {
-        error "no zeros.txt in $folder"
-    }
-    set stream [open $path r]
-    set text [read $stream]
-    close $stream
+    set text [read_result $folder zeros.txt]
     set zeros {}
     foreach line [split $text \n] {
         if {[regexp {^\s*zero\(\d+\)\s*=\s*(\S+),(\S+)\s*$} $line -> re im]} {
