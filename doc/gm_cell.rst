@@ -396,3 +396,116 @@ Every cell row also runs in the sign-off at the two crossings of the plan, ss_co
      - 0 dB
 
 The extracted cell converges at every code at ss_cold, where the schematic run outside CI stopped at code 37. Both crossings keep failures, which signoff/pending lists. At ss_cold the cross-coupled load outweighs the output conductance, so the net conductance turns negative and the gain bench refuses the run. At ff_hot the load cancels too little. The spread of the cell's own output conductance over temperature is wider than one ratio of the load can follow.
+
+Second pass
+-----------
+
+The second review of the cell (design review, R10 and R11) asks for a compact tail, common-mode control that damps a gyrator pair to at most 3 dB of peaking at every corner and crossing, and a cell under 20,000 um2. We studied both on the schematic before drawing anything. The study generators are copies of cells/write_cells.tcl that we did not keep in the repository, and every figure below comes from schematic runs of gm_code.sp and gm_cm_loop.sp at the seven conditions of benches/standalone.tcl.
+
+Compact tail
+~~~~~~~~~~~~
+
+The present tail puts 14,092 um2 of gate on the two bias nodes. Its small conductances come from long fingers, one step of 2.7% of the bank start per finger, with 37 fingers in the base. A compact tail makes a unit of several steps and builds the small fine bits from series stacks of units, so the lengths shrink by the number of steps in a unit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Candidate
+     - Construction
+     - Gate on the bias nodes
+     - Devices
+   * - Present
+     - one finger per step, base of 37 fingers, both tails coded
+     - 14,092 um2
+     - 248
+   * - Stacked
+     - unit of 16 steps, fine bit i a stack of 16/2^i units, base of 2 units and a stack of 4, both tails coded
+     - 461 um2
+     - 744
+   * - Stacked, unit of 4 steps
+     - as stacked with a unit of 4 steps and a bottom conductance of 0.0098 instead of 0.0118
+     - 1,320 um2
+     - 504
+   * - nmos only
+     - nmos tail coded as stacked, pmos tail one fixed device of W/L 64/1 per half, wider gaps between banks
+     - 1,987 um2
+     - 394
+
+.. list-table:: Code rows and peaking of the candidates, failures in brackets
+   :header-rows: 1
+
+   * - Condition
+     - Stacked, unit of 4 steps
+     - nmos only
+   * - tt
+     - monotonic, step 2.27%, 0 dB
+     - monotonic, step 2.85%, 0 dB
+   * - slow
+     - [not monotonic], step 1.86%, [no figure]
+     - monotonic, step 1.74%, 0 dB
+   * - fast
+     - monotonic, step 2.32%, 0 dB
+     - [not monotonic], [step 3.46%], [6.06 dB]
+   * - sf
+     - monotonic, step 2.27%, 0 dB
+     - monotonic, step 2.48%, 0 dB
+   * - fs
+     - monotonic, step 2.27%, 0 dB
+     - [not monotonic], [step 3.18%], 0 dB
+   * - ss_cold
+     - [not monotonic], step 2.33%, 0 dB
+     - [not monotonic], step 2.00%, 0 dB
+   * - ff_hot
+     - monotonic, step 2.27%, 0 dB
+     - monotonic, step 2.12%, 0 dB
+
+Both candidates keep the top and bottom codes inside their rows at every condition. Both remove the common-mode peaking wherever the bench gives a figure, at tt and sf as well, where the present cell peaks by 6.4 dB and 13.0 dB. We read this as the bias node, with a tenth of the gate or less, following the loop again, but we did not measure the bias node's own bandwidth. The stacked candidate's run at slow lost its operating point at code 64 of the search, so it gives no peaking figure there.
+
+Neither candidate holds every code row yet.
+
+- With the unit of 16 steps, every bank boundary of the stacked candidate steps down, by up to 7.1% at tt and 20.3% at ss_cold. The conductance per square changes with length, and the bank lengths now reach down to 0.5 um. A unit of 4 steps leaves drops of 1.0% at slow and 3.7% at ss_cold. The error at a boundary differs so much between the corners that no single gap between banks clears all of them, since fs already takes a 2.2% step at the same boundary.
+- The nmos-only candidate steps by 3.96% at fast and 4.21% at fs on fine bit 0 of bank 0, and falls at the carries into codes 8, 16 and 24 at fast. The bias node moves by 11 mV between codes 0 and 1 there, and a long idle stack behind a tail-side switch leaks gate current that depends on the bit. We read this as the cause but have not proven it. Moving the bit switches to the rail side cured fast and fs but broke ff_hot, where bit 0 of bank 0 then adds nothing.
+- Series stacks add a device and a node for every unit, so both candidates have more devices than the present cell, which works against the run time that the review also asks to cut.
+
+Common-mode load
+~~~~~~~~~~~~~~~~
+
+A stronger CM load is the other way to damp the pair. We scaled the load's widths by 2, 4 and 8 at constant length and retuned the cross-coupled ratio so that the net conductance at tt without mismatch stays near 0.45% of Gm. The mismatch samples use the kit's mismatch models with the seeds 1 to 30 of the sign-off, and on the unchanged cell they reproduce its gm_conductance figures digit for digit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load
+     - Peaking, five corners
+     - Peaking at ss_cold
+     - Net conductance at fast, 30 samples
+     - Gm at the top code at slow
+     - Load gate area
+   * - 1 x, ratio 1.42
+     - up to 13.0 dB
+     - 0 dB
+     - 0.04% to 0.36%
+     - 69.9 uS
+     - 155 um2
+   * - 2 x, ratio 1.242
+     - 0 dB
+     - 6.6 dB
+     - -0.16% to 0.27%
+     - 67.3 uS
+     - 287 um2
+   * - 4 x, ratio 1.134
+     - 0 dB
+     - 0 dB
+     - -0.25% to 0.33%
+     - 62.6 uS
+     - 546 um2
+   * - 8 x, ratio 1.079
+     - 0 dB
+     - no figure
+     - -0.38% to 0.41%
+     - 54.3 uS
+     - 1,065 um2
+
+The stronger load lowers the cell's common-mode gain at 1 MHz from about 4 to 2.5, 1 and 0.55. But the net conductance is the small difference of two larger conductances, and at the same area per strength its spread grows as the square root of the strength. Every stronger load turns negative at fast in some samples, which the gm_conductance row forbids. Keeping today's spread at 4 x would need about 2,500 um2 of load gate. The load also draws from the tail nodes, so Gm at the top code at slow falls, under its row at 8 x.
+
+The compact tail damps the pair without touching the conductance row, so it is the route we take. The choice of the tail itself is still open.
