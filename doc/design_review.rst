@@ -90,7 +90,7 @@ These changes came out of the first cell's probes. Each keeps the plan's intent,
    * - C3
      - Segments of one bank drawn at different widths, or at different lengths for the nmos tail, differ by up to 35% in conductance per square near threshold, which broke monotonic Gm at the fast corner.
      - major
-     - Every tail segment of a bank uses the same length and one finger width of 0.3 um. Bank c + 1 starts two fine steps above the top of bank c.
+     - Every tail segment of a bank uses the same length and units 0.3 um wide, which the generator merges into gates of up to 5 um (doc/gm_cell.rst, section Second pass). Bank c + 1 starts two fine steps above the top of bank c.
      - gm_code, monotonic and largest step at every corner, and the crossings run of doc/gm_cell.rst.
    * - C4
      - A CM load of ordinary inverters in moderate inversion spread the net output conductance over 1.6% of Gm in 30 mismatch samples, against a window of 1%.

@@ -40,7 +40,7 @@ Code
 
 The code has seven bits. Each half has a pmos and an nmos tail, each of four banks. A bank is a base segment and five binary fine segments, every one gated by the bias node. The bank's select switch sits between the rail and all of its segments, and each fine segment has its own bit switch on the tail node side, so every segment is in series with a switch. The coarse bits pick one bank through a decoder of four NOR gates. Fine bit i adds 2.7% times 2^i of the bank's start, and bank c + 1 starts two fine steps above the top of bank c. Code complements and the decoder run on VDDA.
 
-Every segment of a bank has the same length and fingers of one width, 0.3 um. In a probe of single devices near threshold outside the repository, the conductance per square moved by up to 33% between widths of 0.15 um and 2.4 um at the fast corner, and that of the nmos by up to 35% between lengths of 3 um and 50 um. Binary weights drawn at different widths broke monotonic Gm (design review, change C3). The price is long tail devices, up to 118 um for bank 0 of the nmos tail, which set the width of the layout.
+Every segment of a bank has the same length and is built from units 0.3 um wide, which the generator merges into gates of up to 5 um (section Second pass). In a probe of single devices near threshold outside the repository, the conductance per square moved by up to 33% between widths of 0.15 um and 2.4 um at the fast corner, and that of the nmos by up to 35% between lengths of 3 um and 50 um. Binary weights drawn at different widths broke monotonic Gm (design review, change C3). The price is long tail devices, up to 118 um for bank 0 of the nmos tail, which set the width of the layout.
 
 Sizes
 ~~~~~
@@ -69,7 +69,7 @@ The sizes live in cells/write_cells.tcl, which writes both schematics. The layou
      - 20 / 0.13
      - 4
    * - Tail segments
-     - 0.3 per finger, length per bank
+     - units of 0.3 merged into gates of up to 5, length per bank
      - 1 to 37 units
 
 Layout
@@ -508,4 +508,10 @@ A stronger CM load is the other way to damp the pair. We scaled the load's width
 
 The stronger load lowers the cell's common-mode gain at 1 MHz from about 4 to 2.5, 1 and 0.55. But the net conductance is the small difference of two larger conductances, and at the same area per strength its spread grows as the square root of the strength. Every stronger load turns negative at fast in some samples, which the gm_conductance row forbids. Keeping today's spread at 4 x would need about 2,500 um2 of load gate. The load also draws from the tail nodes, so Gm at the top code at slow falls, under its row at 8 x.
 
-The compact tail damps the pair without touching the conductance row, so it is the route we take. The choice of the tail itself is still open.
+The compact tail damps the pair without touching the conductance row, so it is the route we take.
+
+A third candidate, pairs, keeps the present construction but makes a unit of two steps, so every length halves. Fine bit 0 is a series pair of units, the other bits and the base are units in parallel, and one step is 1/36 of the bank start. It has 264 devices and 3,461 um2 of gate on the bias nodes, a quarter of the present gate. With gates of at most 1.2 um and gaps of 3, 2 and 3 steps between the banks, it held every code row at six of the seven conditions, and gm_cm_loop read 0 dB at all seven. At ff_hot the operating point at code 39 did not converge.
+
+We then wrote it into cells/write_cells.tcl and drew it. The layout passed DRC and LVS at 592 by 110 um, 64,900 um2, still over the area row, because bank 0's base now has five gates of 57 um. On the schematic over the sign-off's rows, runs at several corners and samples lost their operating point (gm_code at ff_hot, gm_large at tt, one sample of gm_conductance and of gm_psrr at tt). A relative tolerance of 1e-4 cured gm_code and gm_large but not every sample, gm_large at tt rose to 1.45%, and gm_psrr's worst sample at slow was 49.6 dB. Rows that the present cell meets would have been lost, so we kept the present cell and did not commit the candidate.
+
+The candidate studies also showed that the present generator merges the 0.3 um units of a segment into gates of up to 5 um, for example three gates of 3.7 um in a base, so the tail segments are not drawn at one gate width as the section Code says. With every unit as its own 0.3 um gate, Gm at the bottom code rose by 13% at tt and by 20% at fast, so the gate width of each segment must be fixed together with the next tail.
