@@ -119,7 +119,6 @@ proc ::gmc::deck::simulate {deck folder} {
     return $folder
 }
 
-# Response as two lists, frequencies and gains; zeros as a list of rad/s values.
 proc ::gmc::deck::read_result {folder name} {
     set path [file join $folder $name]
     if {![file isfile $path]} {
@@ -131,6 +130,7 @@ proc ::gmc::deck::read_result {folder name} {
     return $text
 }
 
+# Response as two lists, frequencies and gains; zeros as a list of rad/s values.
 proc ::gmc::deck::read_response {folder {name response.txt}} {
     set path [file join $folder $name]
     set text [read_result $folder $name]
