@@ -2,6 +2,9 @@
 .lib cornerMOSlv.lib mos_tt
 .include ../cells/gm_cell.spice
 .param vdd=1.2
+* From all nodes at zero, ngspice lost the operating point at some codes, so it starts the outputs at
+* mid-supply. Going straight to gmin stepping found the state without current here.
+.nodeset v(common)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2}
 .param ramp=1u
 
 * SUPPLY AND CODE

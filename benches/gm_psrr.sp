@@ -2,6 +2,10 @@
 .lib cornerMOSlv.lib mos_tt
 .include ../cells/gm_cell.spice
 .param vdd=1.2
+* From all nodes at zero, ngspice lost the operating point at some codes, so it starts the outputs at
+* mid-supply and works to a tighter relative tolerance.
+.nodeset v(common)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2}
+.option reltol=1e-4
 
 * SUPPLY AND CODE
 vdd vdda 0 dc {vdd} ac 0

@@ -13,7 +13,7 @@ set groups {
     load_nmos   {^L..N$}
     load_pmos   {^L..P$}
     tails       {^[TS][PN]}
-    logic_links {^(I|D|MC)}
+    logic_links {^(I|G|E|MC)}
 }
 
 source [file join $root benches files.tcl]

@@ -175,3 +175,53 @@ Findings from the tool
      - major
      - ``gmc ladder`` moves the design ripple, the stopband ratio and a frequency scale together (doc/gmc.rst, section Node loss). The predicted stopband stays at 53.2 dB or more up to 2.5% of loss, so the cell characterisation must hold the node loss near 2% or less.
      - tests/gmc.test, cases gmc-3. Later part: lpf5, with the node loss taken from the cell characterisation.
+
+Review of the second pass
+-------------------------
+
+Before the layout of the thermometer tail was committed, one reviewer who had only the requirements of the cell and its note (gm_cell, the unit transconductor) reviewed the tail and the common-mode control. The reviewer did not run anything. Each finding below keeps the reviewer's failing case, and the last column names what answers it in this repository.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R13
+     - Supply rejection misses its row in every corner, in the median as well as the worst sample, and the second pass does nothing for it. The only sizing that reached 57 dB cut Gm at the top code at slow under its row, and extraction costs about 4 dB more.
+     - critical
+     - None in this pass. The output inverter and the extraction loss are the work of the next pass (R12).
+     - The row gm_psrr over 30 samples at tt, slow and fast. Open, listed in signoff/pending.
+   * - R14
+     - The net output conductance is the small difference of the cross-coupled and diode-connected load, whose ratio (1.42 at the review) is drawn by width alone. It already fails at ss_cold and ff_hot, and the tail nodes that feed the load change with the tail.
+     - major
+     - None adopted. Three larger loads at the same W/L cut the spread but broke either the room between the corners' means or the DC gain at fast (gm_cell note, section Thermometer tail). The note now says that the load study ran on the schematic, which is why its figures at fast differ from the extracted ones.
+     - The rows gm_conductance and gm_gain at every corner and crossing. The crossing rows are open, listed in signoff/pending.
+   * - R15
+     - A peak read from an AC magnitude cannot tell a growing common-mode loop from its stable mirror, so 0 dB of peaking does not prove the gyrator pair stable.
+     - major
+     - benches/gm_cm_kick.sp kicks the pair with 20 nA of common-mode current for 200 ns and reports the undershoot and what is left of the kick after 30 us.
+     - ``tclsh benches/standalone.tcl gm_cm_kick`` on the schematic at every corner and crossing (gm_cell note, section Common-mode loop).
+   * - R16
+     - A bias node with a tenth of the gate follows the loop up to higher frequencies, so the self-bias loop could bring its change of Gm into the passband, where change C1 once halved Gm.
+     - major
+     - None beyond the tail links of change C1.
+     - The rows gm_large and gm_code at 1 MHz at every corner. Gm against frequency in the filter is the later part lpf5 (lpf5:low_frequency_gm in signoff/pending).
+   * - R17
+     - The study reported drops of up to 20% at bank boundaries, which contradicts the claim that a thermometer boundary only adds a lead segment. Idle series stacks could also recreate near-threshold islands that lose the operating point.
+     - major
+     - The drops belonged to the earlier candidates, whose coarse bits selected one bank. The adopted tail adds up as a thermometer and hangs every segment from the rail, so no idle node floats.
+     - The rows gm_monotonic and gm_step at every corner and crossing on the extracted cell.
+   * - R18
+     - Drawing every tail finger at 0.3 um, where the earlier generator merged fingers, raised Gm at the bottom code by 20% at fast, which would take it over its row.
+     - major
+     - The tail is sized with single 0.3 um fingers in the schematic, so the layout draws what was simulated.
+     - The row gm_bottom at fast on the extracted cell.
+   * - R19
+     - No candidate met the area row, the compact candidates had more devices than the first cell, and the table of sizes gave about 1,500 um2 of tail gate where the text gave 14,092 um2.
+     - major
+     - The table of sizes now lists the drawn tail fingers. The area and the run time stay open.
+     - The row gm_area, and the spec check's time in the sign-off run. Open, listed in signoff/pending.

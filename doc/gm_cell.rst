@@ -8,7 +8,7 @@ gm_cell is the one transconductor of the filter. It has two mirrored halves, a a
 
 MC1 and MC2 are wide switches that tie the upper and the lower tail nodes of the two halves together. With the tail nodes tied, the tail is a virtual ground for the differential signal. The bias nodes of the two halves then move in opposite senses and their effects on the shared tail cancel. Weak links left the bias node in the signal path, and Gm at the top code fell to half between DC and 1 MHz (design review, change C1).
 
-Each output carries a common-mode load of four inverters fed from the tail nodes of its own half, one with its input tied to its output and one cross-coupled from the other output. The load inverters run in strong inversion with long channels at about a quarter of the main inverter's gm. The cross-coupled inverter is 1.42 times the diode-connected one, which cancels most of the output inverter's conductance and leaves 0.11% to 0.93% of Gm over 30 mismatch samples at tt, slow and fast.
+Each output carries a common-mode load of four inverters fed from the tail nodes of its own half, one with its input tied to its output and one cross-coupled from the other output. The load inverters run in strong inversion with long channels at about a quarter of the main inverter's gm. The cross-coupled inverter is 1.42 times the diode-connected one, which cancels most of the output inverter's conductance and leaves 0.01% to 0.93% of Gm over 30 mismatch samples at tt, slow and fast.
 
 Ports
 ~~~~~
@@ -38,9 +38,19 @@ Ports
 Code
 ~~~~
 
-The code has seven bits. Each half has a pmos and an nmos tail, each of four banks. A bank is a base segment and five binary fine segments, every one gated by the bias node. The bank's select switch sits between the rail and all of its segments, and each fine segment has its own bit switch on the tail node side, so every segment is in series with a switch. The coarse bits pick one bank through a decoder of four NOR gates. Fine bit i adds 2.7% times 2^i of the bank's start, and bank c + 1 starts two fine steps above the top of bank c. Code complements and the decoder run on VDDA.
+The code has seven bits. Each half has a pmos and an nmos tail, and each tail has four banks that add up as a thermometer. Every tail device is gated by the bias node of its half, and every segment hangs from the rail and reaches the tail node through one switch.
 
-Every segment of a bank has the same length and is built from units 0.3 um wide, which the generator merges into gates of up to 5 um (section Second pass). In a probe of single devices near threshold outside the repository, the conductance per square moved by up to 33% between widths of 0.15 um and 2.4 um at the fast corner, and that of the nmos by up to 35% between lengths of 3 um and 50 um. Binary weights drawn at different widths broke monotonic Gm (design review, change C3). The price is long tail devices, up to 118 um for bank 0 of the nmos tail, which set the width of the layout.
+- Bank 0 holds the bottom segment, which has no switch and is always on, and five binary fine segments.
+- Bank c above it holds a lead segment and five binary fine segments. The lead segment is on once the coarse code reaches c.
+- Fine segment i of bank c is on when the coarse code equals c and fine bit i is set, and it stays on once the coarse code passes c.
+
+Going from fine code 31 of bank c to fine code 0 of bank c + 1 therefore keeps every device of bank c on and adds the lead segment of bank c + 1, one step of the new bank. Gm rises across every bank boundary at every corner, whatever the ratio of the banks' conductance per square. Inside a bank, the fine segments are binary because they are built from one unit device.
+
+A segment that is off has its switch open on the tail node side, so its internal nodes sit at the rail through its own channel. A first version put one switch per bank on the rail side, and then the segments of an idle bank formed islands tied to the tail node only by channels near threshold. ngspice lost the operating point on these islands at some codes of sf, fast and ss_cold, and hanging every segment from the rail cured every case we had seen fail.
+
+The bottom segment is 40 steps of bank 0, so the first step is 2.5% of the tail conductance. The step of each higher bank is a fixed fraction of the tail conductance at its start, 2.7%, 2.8% and 3.3% for banks 1 to 3, and the tail conductance spans 13.5 times from code 0 to code 127. Bank 3 takes the largest fraction because its codes serve the slow corners, where Gm follows the tail conductance least. The enables of the 20 fine segments and 3 lead segments are decoded once per cell on VDDA and shared by both halves and both tails. Three gates form "above 0" (coarse1 or coarse0), "above 1" (coarse1) and "above 2" (coarse1 and coarse0), and one gate and an inverter per fine segment form its enable and complement.
+
+Every tail device is a finger 0.3 um wide, and all devices of a bank have the bank's length. A fine segment smaller than the bank's unit is a series stack of unit fingers, and a larger one is a set of parallel fingers. The unit of bank 0 is 8 steps, of bank 1 and 2 it is 4 steps and of bank 3 it is 2 steps, which keeps the lengths of the four banks within a factor of 2.3 of each other. In a probe of single devices near threshold outside the repository, the conductance per square moved by up to 33% between widths of 0.15 um and 2.4 um at the fast corner, and that of the nmos by up to 35% between lengths of 3 um and 50 um, so a binary weight is never drawn by width or length alone (design review, change C3).
 
 Sizes
 ~~~~~
@@ -68,14 +78,20 @@ The sizes live in cells/write_cells.tcl, which writes both schematics. The layou
    * - Tail links MC1 (pmos), MC2 (nmos)
      - 20 / 0.13
      - 4
-   * - Tail segments
-     - units of 0.3 merged into gates of up to 5, length per bank
-     - 1 to 37 units
+   * - Tail fingers, nmos, banks 0 to 3
+     - 0.3 / 19.95, 0.3 / 20.25, 0.3 / 10.33, 0.3 / 9.08
+     - 1 per finger
+   * - Tail fingers, pmos, banks 0 to 3
+     - 0.3 / 9.97, 0.3 / 10.12, 0.3 / 5.17, 0.3 / 4.54
+     - 1 per finger
+   * - Bank and bit switches
+     - 0.5 and 0.69 / 0.13
+     - 1
 
 Layout
 ------
 
-layout/gm_cell.py places the input devices of both halves in one common-centroid row per device kind, with a dummy at each end, each device next to its twin of the other half. The CM-load devices and the tail links sit in the middle of those rows. The tail segments fill folded rows above and below, half a mirrored by half b about the cell's centre line, and the code logic forms two rows at the top edge, where the code bits enter. Every nmos row sits in a p+ ring on vssa and every pmos row in an n+ ring on vdda.
+layout/gm_cell.py places the input devices of both halves in one common-centroid row per device kind, with a dummy at each end, each device next to its twin of the other half. The CM-load devices and the tail links sit in the middle of those rows. The tails fill folded rows above and below, one bank of both halves to a row, half a mirrored by half b about the cell's centre line, with every tail finger its own entry so that a bank folds between any two fingers. The code logic forms folded rows at the top edge, where the code bits enter. Every nmos row sits in a p+ ring on vssa and every pmos row in an n+ ring on vdda.
 
 Normal operation
 ----------------
@@ -92,17 +108,17 @@ The figures below come from ``make signoff`` (``signoff run signoff/rx_filter.to
      - sf
      - fs
    * - Gm at top code, uS (at least 57.5)
-     - 135.9
-     - 69.9
-     - 263.7
+     - 138.6
+     - 65.5
+     - 288.8
+     - 139.9
      - 138.1
-     - 134.1
    * - Gm at bottom code, uS (at most 43.5)
-     - 18.2
-     - 8.6
-     - 40.7
-     - 18.7
-     - 17.7
+     - 16.2
+     - 6.7
+     - 40.6
+     - 16.5
+     - 16.1
    * - Monotonic (1)
      - 1
      - 1
@@ -110,47 +126,47 @@ The figures below come from ``make signoff`` (``signoff run signoff/rx_filter.to
      - 1
      - 1
    * - Largest step in the window, % (at most 3)
-     - 2.50
-     - 2.27
-     - 2.77
-     - 2.50
-     - 2.57
+     - 2.37
+     - 2.24
+     - 2.03
+     - 2.36
+     - 2.38
    * - Code nearest 50 uS
-     - 58
-     - 102
-     - 10
-     - 57
-     - 60
+     - 65
+     - 109
+     - 11
+     - 64
+     - 65
    * - DC gain, dB (at least 40)
-     - 45.6
-     - 42.5
-     - 54.6
-     - 46.6
-     - 44.8
+     - 45.2
+     - 42.4
+     - 53.7
+     - 46.2
+     - 44.6
    * - Chord Gm at 15 mV against small signal, % (at most 1)
-     - 1.11
-     - 0.73
-     - 1.85
-     - 1.09
-     - 1.12
+     - 0.40
+     - 0.68
+     - 1.44
+     - 0.43
+     - 0.42
    * - Power-up, common mode, % (at most 2)
-     - 0.04
-     - 0.13
-     - 0.01
-     - 0.06
-     - 0.02
+     - 0.00004
+     - 0.00013
+     - 0.00005
+     - 0.00014
+     - 0.00008
    * - Power-up, supply current, % (at most 2)
-     - 0.007
-     - 0.042
-     - 0.057
-     - 0.015
-     - 0.004
+     - 0.00012
+     - 0.00019
+     - 0.00009
+     - 0.00001
+     - 0.00013
    * - Gain over gm_cell_single, dB (stretch, at least 5.5)
-     - 11.6
-     - 9.7
-     - 18.9
-     - 12.7
-     - 10.8
+     - 11.4
+     - 9.6
+     - 18.1
+     - 12.4
+     - 10.7
 
 The rows over 30 mismatch samples come from the same run.
 
@@ -162,15 +178,15 @@ The rows over 30 mismatch samples come from the same run.
      - slow
      - fast
    * - Net output conductance, % of Gm (0 to 1), least and greatest
-     - 0.51, 0.67
-     - 0.80, 0.93
-     - 0.11, 0.33
+     - 0.44, 0.67
+     - 0.75, 0.93
+     - 0.01, 0.34
    * - Supply rejection, dB (at least 57), worst and median
-     - 49.7, 56.8
-     - 48.6, 55.7
-     - 47.1, 54.5
+     - 50.6, 64.5
+     - 49.2, 63.1
+     - 52.4, 65.3
 
-The layout of gm_cell is 84,829 um2 with 4.27 pF of extracted wiring capacitance, and that of gm_cell_single 44,240 um2 with 2.28 pF. The long tail devices set the width, and much of the wiring capacitance is their gate poly.
+The layout of gm_cell is 32,484 um2 and that of gm_cell_single 21,234 um2 in the same run. The tail fingers fill most of the rows (section Thermometer tail).
 
 The gain over gm_cell_single is larger than the 6 dB of equations (3) and (7) of the reference paper, because the CM load of gm_cell cancels most of its output conductance and gm_cell_single has no such load.
 
@@ -180,7 +196,7 @@ Special cases
 Supply rejection
 ~~~~~~~~~~~~~~~~
 
-The cell misses its supply-rejection row by 8 to 10 dB in the worst sample, and it is the main open risk of the design. Without mismatch the schematic rejects VDDA by more than 130 dB and the extracted layout by 72.7 dB at tt. VDDA ripple moves the upper tail node and the common mode of every node, and each device of the output inverter turns that into a current in proportion to its gm. The two halves cancel this current only as far as their output inverters match.
+The cell misses its supply-rejection row by 4.6 to 7.8 dB in the worst sample, and it is the main open risk of the design. The split below was measured on the first cell, before the thermometer tail. Without mismatch the schematic rejects VDDA by more than 130 dB and the extracted layout by 72.7 dB at tt. VDDA ripple moves the upper tail node and the common mode of every node, and each device of the output inverter turns that into a current in proportion to its gm. The two halves cancel this current only as far as their output inverters match.
 
 benches/psrr_groups.tcl splits the rejection by device group. It runs gm_psrr on the schematic at tt with mismatch in one group at a time over 20 samples, and prints the rms and worst figure of each group.
 
@@ -217,12 +233,12 @@ benches/psrr_groups.tcl splits the rejection by device group. It runs gm_psrr on
 
 The groups add to 60.0 dB rms, so the output inverter sets the figure, its nmos M4 first. The input inverter sits inside the self-bias loop and costs little alone. In one sample of a probe outside the repository, its mismatch and that of the output inverter together cost about 1.5 dB more than the output inverter alone, which we read as a shifted bias point changing how much supply current each half draws.
 
-On the same 30 seeds, the schematic gives 53.4 dB in the worst sample at tt where the extracted netlist gives 49.7 dB, so the layout costs about 4 dB that we have not yet traced. In a sizing probe that we did not keep in the repository, M4 at 180 um2 and M3 at 90 um2 raised the worst sample at tt to 57.9 dB on the schematic, but cut Gm at the top code at slow to 42 uS, under its row. A later sizing pass, with the gmc tool, has to trade the output inverter's area against the slow corner's Gm range.
+For the first cell, on the same 30 seeds, the schematic gives 53.4 dB in the worst sample at tt where the extracted netlist gives 49.7 dB, so the layout costs about 4 dB that we have not yet traced. In a sizing probe that we did not keep in the repository, M4 at 180 um2 and M3 at 90 um2 raised the worst sample at tt to 57.9 dB on the schematic, but cut Gm at the top code at slow to 42 uS, under its row. A later sizing pass, with the gmc tool, has to trade the output inverter's area against the slow corner's Gm range.
 
 Large signal
 ~~~~~~~~~~~~
 
-gm_large steps the input to +15 mV and -15 mV and reads the output current 0.3 us later, about the replica's integration window, and compares the chord Gm with the one from steps of 0.5 mV. The cell compresses by 1.1% at tt and 1.85% at fast against 1%. At the low codes of the fast corner the tail of each half limits the current, so the input and output inverters of a half share a nearly fixed current like a differential pair. The fix is more overdrive in the output inverter or a stiffer tail at the signal frequencies, and both are left to the sizing pass.
+gm_large steps the input to +15 mV and -15 mV and reads the output current 0.3 us later, about the replica's integration window, and compares the chord Gm with the one from steps of 0.5 mV. The cell compresses by 0.40% at tt and 1.44% at fast against 1%, where the first cell compressed by 1.11% and 1.85%. At the low codes of the fast corner the tail of each half limits the current, so the input and output inverters of a half share a nearly fixed current like a differential pair. The fix is more overdrive in the output inverter or a stiffer tail at the signal frequencies, and both are left to the sizing pass.
 
 Held code
 ~~~~~~~~~
@@ -270,7 +286,7 @@ Gm follows the overdrive of the inverters, so it rises by 0.2% to 0.44% for each
 Common mode
 ~~~~~~~~~~~
 
-benches/gm_common_mode.sp moves both inputs together at the code nearest 50 uS and reads the output common mode with the outputs shorted together. We ran it on the schematic with ``tclsh benches/standalone.tcl gm_common_mode``.
+benches/gm_common_mode.sp moves both inputs together at the code nearest 50 uS and reads the output common mode with the outputs shorted together. We ran it on the schematic of this commit with ``tclsh benches/standalone.tcl gm_common_mode``.
 
 .. list-table::
    :header-rows: 1
@@ -280,83 +296,93 @@ benches/gm_common_mode.sp moves both inputs together at the code nearest 50 uS a
      - Gain at 10 Hz
      - Gain at 1 MHz
    * - tt
-     - 58
-     - 0.76
-     - 4.34
-   * - slow
-     - 102
-     - 0.73
-     - 3.52
-   * - fast
-     - 10
-     - 0.81
-     - 3.23
-   * - sf
-     - 57
+     - 65
      - 0.77
-     - 4.19
-   * - fs
-     - 60
-     - 0.76
-     - 4.49
-   * - ss_cold
-     - 83
-     - 0.81
-     - 3.72
-   * - ff_hot
-     - 73
      - 0.70
-     - 3.58
+   * - slow
+     - 109
+     - 0.74
+     - 0.73
+   * - fast
+     - 11
+     - 0.81
+     - 0.72
+   * - sf
+     - 64
+     - 0.78
+     - 0.70
+   * - fs
+     - 65
+     - 0.77
+     - 0.69
+   * - ss_cold
+     - 97
+     - 0.84
+     - 0.81
+   * - ff_hot
+     - 74
+     - 0.70
+     - 0.64
 
-With a gain below 1 at DC the cell settles its own common mode, but at 1 MHz the self-bias loop no longer follows and the weak CM load leaves a gain of about 4. Two cells in a gyrator loop would then have a common-mode loop gain well above 1 at 1 MHz. lpf5 must show that the common-mode loops of the ladder are stable before this load is kept (signoff/pending).
+With a gain below 1 the cell settles its own common mode. In the first cell the gain rose to 3.2 to 4.5 at 1 MHz, because the self-bias loop, slowed by 14,100 um2 of tail gate, no longer followed there. With the thermometer tail the bias node carries 1,018 um2 of gate, and the gain is between 0.64 and 0.84 at 10 Hz and at 1 MHz at every corner and crossing. lpf5 must still show that the common-mode loops of the whole ladder are stable (signoff/pending).
 
 Common-mode loop
 ~~~~~~~~~~~~~~~~
 
 benches/gm_cm_loop.sp wires two cells as a gyrator, cell a from node x to node y and cell b from y back to x with its inputs crossed, at the code nearest 50 uS. Node x carries 10.7 pF and node y 16 pF per side, the L4 internal node and node 5 of the plan's ladder, its smallest gyrator pair. A common-mode current goes into x, and the bench prints cm_peaking_db, the peak of the common-mode voltage at x from 100 Hz to 100 MHz over its value at 100 Hz, with 50 points a decade. Each cell inverts its input common mode, so the pair is a positive common-mode loop.
 
-.. list-table:: cm_peaking_db, sign-off run on the extracted netlist and schematic run
+.. list-table:: Common-mode loop of the gyrator pair
    :header-rows: 1
 
    * - Condition
-     - Extracted
-     - Schematic
-     - Frequency of the peak, schematic
+     - cm_peaking_db, first cell, extracted
+     - cm_peaking_db, thermometer tail, extracted
+     - Kick undershoot, schematic
+     - Kick left after 30 us, schematic
    * - tt
      - 6.2 dB
-     - 6.4 dB
-     - 132 kHz
+     - 0 dB
+     - under 0.01%
+     - 0.47%
    * - slow
      - 1.2 dB
-     - 0.9 dB
-     - 151 kHz
+     - 0 dB
+     - under 0.01%
+     - 0.26%
    * - fast
      - 0 dB
      - 0 dB
-     -
+     - under 0.01%
+     - 1.02%
    * - sf
      - 12.0 dB
-     - 13.0 dB
-     - 132 kHz
+     - 0 dB
+     - under 0.01%
+     - 0.50%
    * - fs
      - 3.3 dB
-     - 3.4 dB
-     - 138 kHz
+     - 0 dB
+     - under 0.01%
+     - 0.49%
    * - ss_cold
      - 0 dB
-     -
-     -
+     - 0 dB
+     - under 0.01%
+     - 1.28%
    * - ff_hot
      - 0 dB
-     -
-     -
+     - 0 dB
+     - under 0.01%
+     - 0.16%
 
-The extracted figures come from ``signoff run signoff/rx_filter.toml`` on the commit that added the bench, and the schematic ones from ``signoff sim signoff/rx_filter.toml gm_cm_loop --schematic`` at each corner. The row is at most 3 dB at every corner and crossing, so it is open at tt, sf and fs. The peak lies near 140 kHz, where the bias node no longer follows and the cell's common-mode gain has risen towards 4. With 11.5 pF on both nodes the same bench gives 13.2 dB at tt on the schematic, so the larger capacitance at node y damps the loop.
+The first cell's figures come from ``signoff run signoff/rx_filter.toml`` on the commit that added the bench, and those of the thermometer tail from the same command on this commit. The first cell peaked near 140 kHz, where its bias node no longer followed and its common-mode gain had risen towards 4. With the thermometer tail the row holds at every corner and crossing.
+
+An AC peak cannot tell a growing loop from its stable mirror, so benches/gm_cm_kick.sp kicks the same pair with 20 nA of common-mode current for 200 ns at node x and reads the common mode of x until 40 us. We ran it on the schematic of this commit with ``tclsh benches/standalone.tcl gm_cm_kick``. The kick peaks at 174 uV to 177 uV, never swings below its resting value by more than 0.002% of its peak, and has decayed to at most 1.3% of its peak after 30 us.
 
 Crossings
 ~~~~~~~~~
 
-Every cell row also runs in the sign-off at the two crossings of the plan, ss_cold (corner slow at -40 C) and ff_hot (corner fast at 85 C and 1.08 V), on the extracted netlist. The mismatch rows run there without samples. The figures below come from ``signoff run signoff/rx_filter.toml`` on the commit that added these rows.
+Every cell row also runs in the sign-off at the two crossings of the plan, ss_cold (corner slow at -40 C) and ff_hot (corner fast at 85 C and 1.08 V), on the extracted netlist. The mismatch rows run there without samples. The figures below come from ``signoff run signoff/rx_filter.toml`` on this commit.
 
 .. list-table::
    :header-rows: 1
@@ -365,37 +391,37 @@ Every cell row also runs in the sign-off at the two crossings of the plan, ss_co
      - ss_cold
      - ff_hot
    * - gm_top, at least 57.5 uS
-     - 91.8 uS
-     - 109.0 uS
+     - 84.0 uS
+     - 117.2 uS
    * - gm_bottom, at most 43.5 uS
-     - 11.9 uS
+     - 8.9 uS
      - 13.6 uS
    * - gm_monotonic
      - 1
      - 1
    * - gm_step, at most 3%
-     - 1.81%
-     - 2.58%
+     - 2.76%
+     - 2.19%
    * - gm_gain, at least 40 dB
      - no figure, the open-loop gain is not positive
      - 38.1 dB
    * - gm_conductance, 0 to 1%
-     - -0.34%
-     - 1.34%
+     - -0.33%
+     - 1.33%
    * - gm_large, at most 1%
-     - 1.81%
-     - 0.79%
+     - 1.48%
+     - 0.26%
    * - gm_psrr without mismatch, at least 57 dB
-     - 74.1 dB
-     - 75.8 dB
+     - 79.2 dB
+     - 75.1 dB
    * - gm_powerup, common mode and current, at most 2%
-     - 0.49%, 0.48%
-     - 0.02%, 0.001%
+     - 0.00007%, 0.00003%
+     - 0.00009%, 0.00001%
    * - gm_cm_peaking, at most 3 dB
      - 0 dB
      - 0 dB
 
-The extracted cell converges at every code at ss_cold, where the schematic run outside CI stopped at code 37. Both crossings keep failures, which signoff/pending lists. At ss_cold the cross-coupled load outweighs the output conductance, so the net conductance turns negative and the gain bench refuses the run. At ff_hot the load cancels too little. The spread of the cell's own output conductance over temperature is wider than one ratio of the load can follow.
+The extracted cell converges at every code at both crossings. Both crossings keep failures, which signoff/pending lists. At ss_cold the cross-coupled load outweighs the output conductance, so the net conductance turns negative and the gain bench refuses the run. At ff_hot the load cancels too little. The spread of the cell's own output conductance over temperature is wider than one ratio of the load can follow.
 
 Second pass
 -----------
@@ -470,7 +496,7 @@ Neither candidate holds every code row yet.
 Common-mode load
 ~~~~~~~~~~~~~~~~
 
-A stronger CM load is the other way to damp the pair. We scaled the load's widths by 2, 4 and 8 at constant length and retuned the cross-coupled ratio so that the net conductance at tt without mismatch stays near 0.45% of Gm. The mismatch samples use the kit's mismatch models with the seeds 1 to 30 of the sign-off, and on the unchanged cell they reproduce its gm_conductance figures digit for digit.
+A stronger CM load is the other way to damp the pair. We scaled the load's widths by 2, 4 and 8 at constant length and retuned the cross-coupled ratio so that the net conductance at tt without mismatch stays near 0.45% of Gm. The mismatch samples use the kit's mismatch models with the seeds 1 to 30 of the sign-off, and on the unchanged cell at tt they reproduce the gm_conductance figures of ``signoff sim signoff/rx_filter.toml gm_conductance --schematic --samples 30 --corner tt`` digit for digit. The study ran on the schematic, so its figures differ from the extracted ones of section Normal operation, for example 0.04% to 0.36% against 0.11% to 0.33% at fast.
 
 .. list-table::
    :header-rows: 1
@@ -515,3 +541,60 @@ A third candidate, pairs, keeps the present construction but makes a unit of two
 We then wrote it into cells/write_cells.tcl and drew it. The layout passed DRC and LVS at 592 by 110 um, 64,900 um2, still over the area row, because bank 0's base now has five gates of 57 um. On the schematic over the sign-off's rows, runs at several corners and samples lost their operating point (gm_code at ff_hot, gm_large at tt, one sample of gm_conductance and of gm_psrr at tt). A relative tolerance of 1e-4 cured gm_code and gm_large but not every sample, gm_large at tt rose to 1.45%, and gm_psrr's worst sample at slow was 49.6 dB. Rows that the present cell meets would have been lost, so we kept the present cell and did not commit the candidate.
 
 The candidate studies also showed that the present generator merges the 0.3 um units of a segment into gates of up to 5 um, for example three gates of 3.7 um in a base, so the tail segments are not drawn at one gate width as the section Code says. With every unit as its own 0.3 um gate, Gm at the bottom code rose by 13% at tt and by 20% at fast, so the gate width of each segment must be fixed together with the next tail.
+
+Thermometer tail
+~~~~~~~~~~~~~~~~
+
+Every earlier candidate selected one bank with the coarse bits, so a bank boundary compared devices of two different lengths and its step moved with the corner. The adopted tail adds the banks up as a thermometer (section Code), so a boundary only ever adds one segment and Gm rises across it at every corner. The banks may then differ in length, and we chose the units so that the four banks stay within a factor of 2.3 of each other in length.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Candidate
+     - Gate on the bias nodes
+     - Devices
+     - Layout
+   * - Present, first cell
+     - 14,092 um2
+     - 248
+     - 84,829 um2
+   * - Pairs, drawn and not adopted
+     - 3,461 um2
+     - 264
+     - 64,900 um2
+   * - Thermometer, adopted
+     - 1,018 um2
+     - 484
+     - 32,484 um2
+
+We first drew every finger at 0.15 um, which would have halved the tail's length. On the schematic, Gm at the top code at slow fell to 57.0 uS and Gm at the bottom code at fast rose to 46.5 uS, both outside their rows, because the conductance per square of such narrow fingers spreads more between the corners. At 0.3 um both rows hold.
+
+Three changes came out of the first runs of the thermometer tail.
+
+- A first version put one switch per bank on the rail side. ngspice then lost the operating point at some codes of sf, fast and ss_cold, on islands of idle segments (section Code). Every segment now hangs from the rail behind one switch, and the enables are decoded in logic.
+- Even so, some runs lost the operating point when ngspice started from all nodes at zero. Every bench now starts the outputs at mid-supply with a nodeset and, except the power-up bench, works to a relative tolerance of 1e-4. Going straight to gmin stepping instead cured some runs but lost others, and in the power-up bench it found the state without current.
+- On the extracted cell with the first layout of this tail, one sample of the net output conductance at fast read -0.02% of Gm, under its row. Splitting the mismatch by device group on the schematic at fast over 30 samples gave a spread (one standard deviation) of 0.060% of Gm from the CM load, 0.011% from the inverters and 0.0004% from the tail. We tried three larger loads at the same W/L, all on the schematic, and kept none.
+
+.. list-table:: Larger CM loads, schematic, net output conductance in % of Gm
+   :header-rows: 1
+
+   * - Load device
+     - Spread at fast, 30 samples
+     - Net conductance at fast and at slow
+     - Result
+   * - Width and length doubled
+     - 0.036
+     - -0.57 and 0.27, medians of 30 samples at ratio 1.42
+     - fast and slow lie 0.84 apart, which leaves no room for the spread
+   * - Width and length times 1.41
+     - not run
+     - -0.04 and 0.68 without mismatch at ratio 1.40
+     - DC gain not positive at fast at ratios 1.40 and 1.44
+   * - Two fingers of a series pair of unit devices
+     - 0.034
+     - 0.23 and 0.87 without mismatch at ratio 1.53
+     - net conductance met, DC gain not positive at fast
+
+In the last one the long stacked load cancels differently at DC and at 1 MHz, so the ratio that centres the conductance at 1 MHz leaves a negative conductance at DC at fast, which the gain row forbids. The load therefore stays as in the first cell, and the margin of the conductance row at fast depends on the samples drawn (section Normal operation).
+
+The thermometer tail has more devices than the first cell, because every fine segment below a bank's unit is a series stack and the 20 segment enables take 140 logic devices. The layout is still 1.6 times the area row. Its tail fingers need about 3,400 um of gate length in rows at 0.3 um width, and the row builder's rings and routing channels take the rest of a pitch of about 6 um.

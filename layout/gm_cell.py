@@ -11,37 +11,29 @@ def mirrored(names):
     return " ".join(names + [name[:2] + "b" + name[3:] for name in reversed(names)])
 
 
-def mains(kind, banks):
-    return mirrored(gm_rows.mains(kind, banks))
+def bank(kind, number):
+    return mirrored(gm_rows.bank(netlist, "gm_cell", kind, number))
 
 
-def segments(kind, bit):
-    return mirrored(gm_rows.segments(kind, bit))
-
-
+# Rows fold to at least 100 um, the narrowest width we found that packs the tails best.
 build(netlist, out, gm_rows.LOGIC + [
     # PMOS TAILS
-    # A row holds one segment of every bank, so that the banks line up from row to row and each fine bit
-    # stays in one row.
-    ("pmos", segments("P", 4)),
-    ("pmos", segments("P", 3)),
-    ("pmos", segments("P", 2)),
-    ("pmos", segments("P", 1)),
-    ("pmos", segments("P", 0)),
-    ("pmos", mains("P", range(4))),
+    # A row holds one bank of both halves, half b mirrored, and folds where it is too wide.
+    ("pmos", bank("P", 3)),
+    ("pmos", bank("P", 2)),
+    ("pmos", bank("P", 1)),
+    ("pmos", bank("P", 0)),
     # INPUTS AND LOADS
     # Each device sits next to its twin of the other half, so that the halves share their surroundings and
-    # a gradient curved about the centre still meets them alike.
-    ("pmos", "dummy M3a:1of2 M3b:1of2 M1a:1of2 M1b:1of2 LXaP LDaP MC1 LDbP LXbP "
-             "M1b:2of2 M1a:2of2 M3b:2of2 M3a:2of2 dummy"),
-    ("nmos", "dummy M4a:1of2 M4b:1of2 M2a:1of2 M2b:1of2 LXaN LDaN MC2 LDbN LXbN "
-             "M2b:2of2 M2a:2of2 M4b:2of2 M4a:2of2 dummy"),
+    # a gradient curved about the centre still meets them alike. The long CM-load devices have rows of
+    # their own, so that the input rows, which never fold, stay narrower than the tail rows.
+    ("pmos", "LXaP LDaP LDbP LXbP"),
+    ("pmos", "dummy M3a:1of2 M3b:1of2 M1a:1of2 M1b:1of2 MC1 M1b:2of2 M1a:2of2 M3b:2of2 M3a:2of2 dummy"),
+    ("nmos", "dummy M4a:1of2 M4b:1of2 M2a:1of2 M2b:1of2 MC2 M2b:2of2 M2a:2of2 M4b:2of2 M4a:2of2 dummy"),
+    ("nmos", "LXaN LDaN LDbN LXbN"),
     # NMOS TAILS
-    ("nmos", mains("N", range(1, 4))),
-    ("nmos", mains("N", [0])),
-    ("nmos", segments("N", 0)),
-    ("nmos", segments("N", 1)),
-    ("nmos", segments("N", 2)),
-    ("nmos", segments("N", 3)),
-    ("nmos", segments("N", 4)),
-])
+    ("nmos", bank("N", 0)),
+    ("nmos", bank("N", 1)),
+    ("nmos", bank("N", 2)),
+    ("nmos", bank("N", 3)),
+], width=100000)

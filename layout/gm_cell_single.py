@@ -6,32 +6,23 @@ from lib import build
 import gm_rows
 
 
-def mains(kind):
-    return " ".join(gm_rows.mains(kind))
+def bank(kind, number):
+    return " ".join(gm_rows.bank(netlist, "gm_cell_single", kind, number))
 
 
-def segments(kind, bit):
-    return " ".join(gm_rows.segments(kind, bit))
-
-
+# Half a alone folds to one tail device a row at its narrowest, so its rows fold to the width of gm_cell.
 build(netlist, out, gm_rows.LOGIC + [
     # PMOS TAILS
-    # A row holds one segment of every bank, so that the banks line up from row to row and each fine bit
-    # stays in one row.
-    ("pmos", segments("P", 4)),
-    ("pmos", segments("P", 3)),
-    ("pmos", segments("P", 2)),
-    ("pmos", segments("P", 1)),
-    ("pmos", segments("P", 0)),
-    ("pmos", mains("P")),
+    ("pmos", bank("P", 3)),
+    ("pmos", bank("P", 2)),
+    ("pmos", bank("P", 1)),
+    ("pmos", bank("P", 0)),
     # INPUTS
     ("pmos", "dummy M1a:1of2 M3a:1of2 M3a:2of2 M1a:2of2 dummy"),
     ("nmos", "dummy M2a:1of2 M4a:1of2 M4a:2of2 M2a:2of2 dummy"),
     # NMOS TAILS
-    ("nmos", mains("N")),
-    ("nmos", segments("N", 0)),
-    ("nmos", segments("N", 1)),
-    ("nmos", segments("N", 2)),
-    ("nmos", segments("N", 3)),
-    ("nmos", segments("N", 4)),
-])
+    ("nmos", bank("N", 0)),
+    ("nmos", bank("N", 1)),
+    ("nmos", bank("N", 2)),
+    ("nmos", bank("N", 3)),
+], width=105000)

@@ -1,17 +1,50 @@
+import re
+
+from lib import read
+
 # LOGIC
-# Code complements and bank decoder, the same in gm_cell and gm_cell_single.
-LOGIC = [
-    ("pmos", "Ifine4P Ifine3P Ifine2P D0IP D0PB D0PA D1PA D1PB D1IP Icoarse0P Icoarse1P "
-             "D2IP D2PB D2PA D3PA D3PB D3IP Ifine1P Ifine0P"),
-    ("nmos", "Ifine4N Ifine3N Ifine2N D0IN D0NB D0NA D1NA D1NB D1IN Icoarse0N Icoarse1N "
-             "D2IN D2NB D2NA D3NA D3NB D3IN Ifine1N Ifine0N"),
-]
+# Code complements, bank gates and segment enables, the same in gm_cell and gm_cell_single. Each pmos row has
+# as many entries as the nmos row below it, so that their gate columns line up.
+def gate(name, pmos, nmos):
+    return ["%sP%s" % (name, part) for part in pmos], ["%sN%s" % (name, part) for part in nmos]
+
+
+def logic():
+    groups = [gate("Ifine4", [""], [""]), gate("Ifine3", [""], [""]), gate("Ifine2", [""], [""]),
+              (["G0IP", "G0PB", "G0PA"], ["G0IN", "G0NB", "G0NA"]), (["G1P", "G1IP"], ["G1N", "G1IN"]),
+              gate("Icoarse0", [""], [""]), gate("Icoarse1", [""], [""]),
+              (["G2PA", "G2PB", "G2IP"], ["G2NA", "G2NB", "G2IN"]),
+              gate("Ifine1", [""], [""]), gate("Ifine0", [""], [""])]
+    rows = [sum((pmos for pmos, _ in groups), []), sum((nmos for _, nmos in groups), [])]
+    for bit in range(5):
+        pmos, nmos = [], []
+        for bank, parts in ((0, "AB"), (1, "ABC"), (2, "ABC"), (3, "AB")):
+            name = "E%d%d" % (bank, bit)
+            pmos += ["%sP%s" % (name, part) for part in parts] + [name + "IP"]
+            nmos += ["%sN%s" % (name, part) for part in parts] + [name + "IN"]
+        rows[0] += pmos
+        rows[1] += nmos
+    return [("pmos", " ".join(rows[0])), ("nmos", " ".join(rows[1]))]
+
+
+LOGIC = logic()
 
 
 # TAILS OF HALF A
-def mains(kind, banks=range(4)):
-    return [name % (kind, bank) for bank in banks for name in ("T%sa%d", "S%sa%d")]
-
-
-def segments(kind, bit):
-    return [name % (kind, bank, bit) for bank in range(4) for name in ("T%sa%dF%d", "S%sa%dF%d")]
+# A bank's devices in netlist order, each tail finger its own entry, so that a long bank folds between any two
+# fingers.
+def bank(netlist, cell, kind, number):
+    circuit = read(netlist, cell)
+    pattern = re.compile(r"^[TSA]%sa%d(F\d)?(K\d+)?$" % (kind, number))
+    names = []
+    for key, device in circuit.devices.items():
+        name = key[1:] if key[0] in "Xx" else key
+        if not pattern.match(name):
+            continue
+        if name.startswith("T") and device.fingers > 1:
+            names += ["%s:%dof%d" % (name, part, device.fingers) for part in range(1, device.fingers + 1)]
+        else:
+            names.append(name)
+    if not names:
+        raise ValueError("%s has no tail devices of %s bank %d" % (cell, kind, number))
+    return names

@@ -59,8 +59,9 @@ class Row:
 
 
 class Drawing:
-    def __init__(self, circuit, rails=None):
+    def __init__(self, circuit, rails=None, width=0):
         self.circuit = circuit
+        self.least_width = width
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.layout.technology_name = TECHNOLOGY
@@ -167,6 +168,7 @@ class Drawing:
 
     def fold(self):
         width = max(span(row.transistors) if row.array else narrowest(row.transistors) for row in self.rows)
+        width = max(width, self.least_width)
         width = max([width] + [span(row.transistors) for row in self.rows
                                if span(row.transistors) <= width * FOLD_SLACK])
         rows = []
@@ -378,15 +380,16 @@ def ring_contacts(middle):
     return sorted(points)
 
 
-def build(netlist, out, rows, cell=None, rails=None):
-    """Draw the subcircuit in the given rows, listed top to bottom, and write it to out."""
+def build(netlist, out, rows, cell=None, rails=None, width=0):
+    """Draw the subcircuit in the given rows, listed top to bottom, and write it to out. Rows fold to
+    width nm or to the narrowest width every row can fold to, whichever is wider."""
     try:
         circuit = read(netlist, cell)
     except NetlistError:
         if cell is not None:
             raise
         circuit = read(netlist, os.path.splitext(os.path.basename(out))[0])
-    drawing = Drawing(circuit, rails)
+    drawing = Drawing(circuit, rails, width)
     for kind, entries in rows:
         drawing.row(kind, entries)
     drawing.finish()
