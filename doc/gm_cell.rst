@@ -91,7 +91,7 @@ The sizes live in cells/write_cells.tcl, which writes both schematics. The layou
 Layout
 ------
 
-layout/gm_cell.py places the input devices of both halves in one common-centroid row per device kind, with a dummy at each end, each device next to its twin of the other half. The CM-load devices and the tail links sit in the middle of those rows. The tails fill folded rows above and below, one bank of both halves to a row, half a mirrored by half b about the cell's centre line, with every tail finger its own entry so that a bank folds between any two fingers. The code logic forms folded rows at the top edge, where the code bits enter. Every nmos row sits in a p+ ring on vssa and every pmos row in an n+ ring on vdda.
+layout/gm_cell.py places the input devices of both halves in one common-centroid row per device kind, with a dummy at each end, each device next to its twin of the other half. The tail links sit in the middle of those rows, and the CM-load devices of each kind form a row of their own beside them, so that the input rows, which never fold, stay narrower than the tail rows. The tails fill folded rows above and below, one bank of both halves to a row, half a mirrored by half b about the cell's centre line, with every tail finger its own entry so that a bank folds between any two fingers. The code logic forms folded rows at the top edge, where the code bits enter. Every nmos row sits in a p+ ring on vssa and every pmos row in an n+ ring on vdda.
 
 Normal operation
 ----------------

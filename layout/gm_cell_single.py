@@ -10,7 +10,7 @@ def bank(kind, number):
     return " ".join(gm_rows.bank(netlist, "gm_cell_single", kind, number))
 
 
-# Half a alone folds to one tail device a row at its narrowest, so its rows fold to the width of gm_cell.
+# Half a alone folds to one tail device a row at its narrowest, so its rows fold to about the width of gm_cell.
 build(netlist, out, gm_rows.LOGIC + [
     # PMOS TAILS
     ("pmos", bank("P", 3)),

@@ -1,3 +1,4 @@
+import functools
 import re
 
 from lib import read
@@ -31,13 +32,17 @@ LOGIC = logic()
 
 
 # TAILS OF HALF A
+@functools.lru_cache(maxsize=None)
+def circuit(netlist, cell):
+    return read(netlist, cell)
+
+
 # A bank's devices in netlist order, each tail finger its own entry, so that a long bank folds between any two
 # fingers.
 def bank(netlist, cell, kind, number):
-    circuit = read(netlist, cell)
-    pattern = re.compile(r"^[TSA]%sa%d(F\d)?(K\d+)?$" % (kind, number))
+    pattern = re.compile(r"^[TS]%sa%d(F\d)?(K\d+)?$" % (kind, number))
     names = []
-    for key, device in circuit.devices.items():
+    for key, device in circuit(netlist, cell).devices.items():
         name = key[1:] if key[0] in "Xx" else key
         if not pattern.match(name):
             continue
