@@ -3,14 +3,16 @@
 
 # SIZES (um)
 # Inverters of each half, CM load, tail links
-set size(input_nmos)   {w 20 l 2 ng 4}
-set size(input_pmos)   {w 40 l 1 ng 8}
-set size(output_nmos)  {w 20 l 2 ng 4}
-set size(output_pmos)  {w 40 l 1 ng 8}
-set size(load_nmos)    {w 2 l 8 ng 1}
-set size(load_pmos)    {w 4 l 4 ng 1}
-set size(cross_nmos)   {w 2.84 l 8 ng 1}
-set size(cross_pmos)   {w 5.68 l 4 ng 1}
+set size(input_nmos)   {w 49.2 l 4.92 ng 12}
+set size(input_pmos)   {w 80 l 2 ng 16}
+set size(output_nmos)  {w 49.2 l 4.92 ng 12}
+set size(output_pmos)  {w 80 l 2 ng 16}
+# The CM load has the output inverter's lengths at a twentieth of its W/L, so that its share of Gm
+# stays the same over the corners and temperature.
+set size(load_nmos)    {w 2.46 l 4.92 ng 1}
+set size(load_pmos)    {w 4 l 2 ng 1}
+set size(cross_nmos)   {w 3 l 4.92 ng 1}
+set size(cross_pmos)   {w 4.88 l 2 ng 1}
 set size(link_nmos)    {w 20 l 0.13 ng 4}
 set size(link_pmos)    {w 20 l 0.13 ng 4}
 

@@ -8,7 +8,7 @@ gm_cell is the one transconductor of the filter. It has two mirrored halves, a a
 
 MC1 and MC2 are wide switches that tie the upper and the lower tail nodes of the two halves together. With the tail nodes tied, the tail is a virtual ground for the differential signal. The bias nodes of the two halves then move in opposite senses and their effects on the shared tail cancel. Weak links left the bias node in the signal path, and Gm at the top code fell to half between DC and 1 MHz (design review, change C1).
 
-Each output carries a common-mode load of four inverters fed from the tail nodes of its own half, one with its input tied to its output and one cross-coupled from the other output. The load inverters run in strong inversion with long channels at about a quarter of the main inverter's gm. The cross-coupled inverter is 1.42 times the diode-connected one, which cancels most of the output inverter's conductance and leaves 0.01% to 0.93% of Gm over 30 mismatch samples at tt, slow and fast.
+Each output carries a common-mode load of four inverters fed from the tail nodes of its own half, one with its input tied to its output and one cross-coupled from the other output. The load inverters have the output inverter's lengths at a twentieth of its W/L, so their gm is a fixed share of Gm, about 5%, over process and temperature. The cross-coupled inverter is 1.22 times the diode-connected one, which cancels most of the output inverter's conductance (section Third pass).
 
 Ports
 ~~~~~
@@ -64,16 +64,16 @@ The sizes live in cells/write_cells.tcl, which writes both schematics. The layou
      - W / L (um)
      - Fingers
    * - Input inverter M1 (pmos), M2 (nmos)
-     - 40 / 1, 20 / 2
-     - 8, 4
+     - 80 / 2, 49.2 / 4.92
+     - 16, 12
    * - Output inverter M3 (pmos), M4 (nmos)
-     - 40 / 1, 20 / 2
-     - 8, 4
+     - 80 / 2, 49.2 / 4.92
+     - 16, 12
    * - CM load, diode-connected (pmos, nmos)
-     - 4 / 4, 2 / 8
+     - 4 / 2, 2.46 / 4.92
      - 1, 1
    * - CM load, cross-coupled (pmos, nmos)
-     - 5.68 / 4, 2.84 / 8
+     - 4.88 / 2, 3 / 4.92
      - 1, 1
    * - Tail links MC1 (pmos), MC2 (nmos)
      - 20 / 0.13
@@ -91,7 +91,7 @@ The sizes live in cells/write_cells.tcl, which writes both schematics. The layou
 Layout
 ------
 
-layout/gm_cell.py places the input devices of both halves in one common-centroid row per device kind, with a dummy at each end, each device next to its twin of the other half. The tail links sit in the middle of those rows, and the CM-load devices of each kind form a row of their own beside them, so that the input rows, which never fold, stay narrower than the tail rows. The tails fill folded rows above and below, one bank of both halves to a row, half a mirrored by half b about the cell's centre line, with every tail finger its own entry so that a bank folds between any two fingers. The code logic forms folded rows at the top edge, where the code bits enter. Every nmos row sits in a p+ ring on vssa and every pmos row in an n+ ring on vdda.
+layout/gm_cell.py places the inverters of both halves in two common-centroid rows per device kind, with a dummy at each end, each device next to its twin of the other half and the halves swapped between the two rows. The tail links sit in the middle of the inner rows, and the CM-load devices of each kind form a row of their own beside them. The nmos inverter rows never fold and are the widest rows of the cell, 157 um, so every tail row folds to that width. The tails fill folded rows above and below, one bank of both halves to a row, half a mirrored by half b about the cell's centre line, with every tail finger its own entry so that a bank folds between any two fingers. The code logic forms folded rows at the top edge, where the code bits enter. Every nmos row sits in a p+ ring on vssa and every pmos row in an n+ ring on vdda.
 
 Normal operation
 ----------------
@@ -108,17 +108,17 @@ The figures below come from ``make signoff`` (``signoff run signoff/rx_filter.to
      - sf
      - fs
    * - Gm at top code, uS (at least 57.5)
-     - 138.6
-     - 65.5
-     - 288.8
-     - 139.9
-     - 138.1
+     - 139.6
+     - 66.7
+     - 290.3
+     - 141.1
+     - 139.0
    * - Gm at bottom code, uS (at most 43.5)
+     - 16.4
+     - 6.8
+     - 40.8
+     - 16.7
      - 16.2
-     - 6.7
-     - 40.6
-     - 16.5
-     - 16.1
    * - Monotonic (1)
      - 1
      - 1
@@ -127,46 +127,40 @@ The figures below come from ``make signoff`` (``signoff run signoff/rx_filter.to
      - 1
    * - Largest step in the window, % (at most 3)
      - 2.37
-     - 2.24
-     - 2.03
-     - 2.36
+     - 2.27
+     - 2.11
+     - 2.35
      - 2.38
-   * - Code nearest 50 uS
-     - 65
-     - 109
-     - 11
-     - 64
-     - 65
    * - DC gain, dB (at least 40)
      - 45.2
-     - 42.4
-     - 53.7
-     - 46.2
-     - 44.6
+     - 42.8
+     - 50.7
+     - 45.1
+     - 45.4
    * - Chord Gm at 15 mV against small signal, % (at most 1)
-     - 0.40
-     - 0.68
-     - 1.44
-     - 0.43
-     - 0.42
+     - 0.35
+     - 0.71
+     - 1.40
+     - 0.32
+     - 0.35
    * - Power-up, common mode, % (at most 2)
-     - 0.00004
-     - 0.00013
-     - 0.00005
-     - 0.00014
-     - 0.00008
+     - under 0.001
+     - under 0.001
+     - under 0.001
+     - under 0.001
+     - under 0.001
    * - Power-up, supply current, % (at most 2)
-     - 0.00012
-     - 0.00019
-     - 0.00009
-     - 0.00001
-     - 0.00013
+     - under 0.001
+     - under 0.001
+     - under 0.001
+     - under 0.001
+     - under 0.001
    * - Gain over gm_cell_single, dB (stretch, at least 5.5)
-     - 11.4
-     - 9.6
-     - 18.1
-     - 12.4
-     - 10.7
+     - 9.1
+     - 7.9
+     - 12.9
+     - 9.0
+     - 9.3
 
 The rows over 30 mismatch samples come from the same run.
 
@@ -178,15 +172,15 @@ The rows over 30 mismatch samples come from the same run.
      - slow
      - fast
    * - Net output conductance, % of Gm (0 to 1), least and greatest
-     - 0.44, 0.67
-     - 0.75, 0.93
-     - 0.01, 0.34
+     - 0.48, 0.71
+     - 0.74, 0.93
+     - 0.15, 0.46
    * - Supply rejection, dB (at least 57), worst and median
-     - 50.6, 64.5
-     - 49.2, 63.1
-     - 52.4, 65.3
+     - 58.1, 65.0
+     - 56.2, 63.3
+     - 60.6, 65.3
 
-The layout of gm_cell is 32,484 um2 and that of gm_cell_single 21,234 um2 in the same run. The tail fingers fill most of the rows (section Thermometer tail).
+The layout of gm_cell is 39,101 um2 and that of gm_cell_single 20,896 um2 in the same run. The tail fingers fill most of the rows (section Thermometer tail), and the nmos inverter rows set the width.
 
 The gain over gm_cell_single is larger than the 6 dB of equations (3) and (7) of the reference paper, because the CM load of gm_cell cancels most of its output conductance and gm_cell_single has no such load.
 
@@ -196,7 +190,7 @@ Special cases
 Supply rejection
 ~~~~~~~~~~~~~~~~
 
-The cell misses its supply-rejection row by 4.6 to 7.8 dB in the worst sample, and it is the main open risk of the design. The split below was measured on the first cell, before the thermometer tail. Without mismatch the schematic rejects VDDA by more than 130 dB and the extracted layout by 72.7 dB at tt. VDDA ripple moves the upper tail node and the common mode of every node, and each device of the output inverter turns that into a current in proportion to its gm. The two halves cancel this current only as far as their output inverters match.
+The cell meets its supply-rejection row in every sample at tt and fast and misses it at slow by 0.8 dB in the worst sample, and it is the main open risk of the design. The inverters are now larger than in the first cell (section Third pass). The split below was measured on the first cell, before the thermometer tail. Without mismatch the schematic rejects VDDA by more than 130 dB. VDDA ripple moves the upper tail node and the common mode of every node, and each device of the output inverter turns that into a current in proportion to its gm. The two halves cancel this current only as far as their output inverters match.
 
 benches/psrr_groups.tcl splits the rejection by device group. It runs gm_psrr on the schematic at tt with mismatch in one group at a time over 20 samples, and prints the rms and worst figure of each group.
 
@@ -233,12 +227,12 @@ benches/psrr_groups.tcl splits the rejection by device group. It runs gm_psrr on
 
 The groups add to 60.0 dB rms, so the output inverter sets the figure, its nmos M4 first. The input inverter sits inside the self-bias loop and costs little alone. In one sample of a probe outside the repository, its mismatch and that of the output inverter together cost about 1.5 dB more than the output inverter alone, which we read as a shifted bias point changing how much supply current each half draws.
 
-For the first cell, on the same 30 seeds, the schematic gives 53.4 dB in the worst sample at tt where the extracted netlist gives 49.7 dB, so the layout costs about 4 dB that we have not yet traced. In a sizing probe that we did not keep in the repository, M4 at 180 um2 and M3 at 90 um2 raised the worst sample at tt to 57.9 dB on the schematic, but cut Gm at the top code at slow to 42 uS, under its row. A later sizing pass, with the gmc tool, has to trade the output inverter's area against the slow corner's Gm range.
+In a sizing probe on the first cell that we did not keep in the repository, M4 at 180 um2 and M3 at 90 um2 raised the worst sample at tt to 57.9 dB on the schematic, but cut Gm at the top code at slow to 42 uS, under its row. Scaling the input inverter with the output inverter keeps the code range, and the adopted cell has M4 at 242 um2 and M3 at 160 um2 (section Third pass).
 
 Large signal
 ~~~~~~~~~~~~
 
-gm_large steps the input to +15 mV and -15 mV and reads the output current 0.3 us later, about the replica's integration window, and compares the chord Gm with the one from steps of 0.5 mV. The cell compresses by 0.40% at tt and 1.44% at fast against 1%, where the first cell compressed by 1.11% and 1.85%. At the low codes of the fast corner the tail of each half limits the current, so the input and output inverters of a half share a nearly fixed current like a differential pair. The fix is more overdrive in the output inverter or a stiffer tail at the signal frequencies, and both are left to the sizing pass.
+gm_large steps the input to +15 mV and -15 mV and reads the output current 0.3 us later, about the replica's integration window, and compares the chord Gm with the one from steps of 0.5 mV. The cell compresses by 0.35% at tt and 1.40% at fast against 1%, where the first cell compressed by 1.11% and 1.85%. At the low codes of the fast corner the tail of each half limits the current, so the input and output inverters of a half share a nearly fixed current like a differential pair. At slow and ss_cold the chord Gm is higher than the small-signal Gm instead. Three attempts are in section Third pass, and none is adopted for this row.
 
 Held code
 ~~~~~~~~~
@@ -296,35 +290,35 @@ benches/gm_common_mode.sp moves both inputs together at the code nearest 50 uS a
      - Gain at 10 Hz
      - Gain at 1 MHz
    * - tt
-     - 65
-     - 0.77
-     - 0.70
+     - 64
+     - 0.85
+     - 0.79
    * - slow
-     - 109
-     - 0.74
-     - 0.73
+     - 108
+     - 0.83
+     - 0.78
    * - fast
      - 11
-     - 0.81
-     - 0.72
+     - 0.87
+     - 0.79
    * - sf
      - 64
+     - 0.85
      - 0.78
-     - 0.70
    * - fs
      - 65
-     - 0.77
-     - 0.69
+     - 0.85
+     - 0.79
    * - ss_cold
-     - 97
-     - 0.84
-     - 0.81
+     - 96
+     - 0.87
+     - 0.83
    * - ff_hot
      - 74
-     - 0.70
-     - 0.64
+     - 0.77
+     - 0.68
 
-With a gain below 1 the cell settles its own common mode. In the first cell the gain rose to 3.2 to 4.5 at 1 MHz, because the self-bias loop, slowed by 14,100 um2 of tail gate, no longer followed there. With the thermometer tail the bias node carries 1,018 um2 of gate, and the gain is between 0.64 and 0.84 at 10 Hz and at 1 MHz at every corner and crossing. lpf5 must still show that the common-mode loops of the whole ladder are stable (signoff/pending).
+With a gain below 1 the cell settles its own common mode. In the first cell the gain rose to 3.2 to 4.5 at 1 MHz, because the self-bias loop, slowed by 14,100 um2 of tail gate, no longer followed there. With the thermometer tail the bias node carries 1,018 um2 of gate, and the gain of the adopted cell is between 0.68 and 0.87 at 10 Hz and at 1 MHz at every corner and crossing. lpf5 must still show that the common-mode loops of the whole ladder are stable (signoff/pending).
 
 Common-mode loop
 ~~~~~~~~~~~~~~~~
@@ -336,48 +330,48 @@ benches/gm_cm_loop.sp wires two cells as a gyrator, cell a from node x to node y
 
    * - Condition
      - cm_peaking_db, first cell, extracted
-     - cm_peaking_db, thermometer tail, extracted
+     - cm_peaking_db, adopted cell, extracted
      - Kick undershoot, schematic
      - Kick left after 30 us, schematic
    * - tt
      - 6.2 dB
      - 0 dB
      - under 0.01%
-     - 0.47%
+     - 1.43%
    * - slow
      - 1.2 dB
      - 0 dB
      - under 0.01%
-     - 0.26%
+     - 0.80%
    * - fast
      - 0 dB
      - 0 dB
      - under 0.01%
-     - 1.02%
+     - 2.52%
    * - sf
      - 12.0 dB
      - 0 dB
      - under 0.01%
-     - 0.50%
+     - 1.33%
    * - fs
      - 3.3 dB
      - 0 dB
      - under 0.01%
-     - 0.49%
+     - 1.43%
    * - ss_cold
      - 0 dB
      - 0 dB
      - under 0.01%
-     - 1.28%
+     - 2.60%
    * - ff_hot
      - 0 dB
      - 0 dB
      - under 0.01%
-     - 0.16%
+     - 0.22%
 
-The first cell's figures come from ``signoff run signoff/rx_filter.toml`` on the commit that added the bench, and those of the thermometer tail from the same command on this commit. The first cell peaked near 140 kHz, where its bias node no longer followed and its common-mode gain had risen towards 4. With the thermometer tail the row holds at every corner and crossing.
+The first cell's figures come from ``signoff run signoff/rx_filter.toml`` on the commit that added the bench, and those of the adopted cell from the same command on this commit. The first cell peaked near 140 kHz, where its bias node no longer followed and its common-mode gain had risen towards 4. With the thermometer tail the row holds at every corner and crossing.
 
-An AC peak cannot tell a growing loop from its stable mirror, so benches/gm_cm_kick.sp kicks the same pair with 20 nA of common-mode current for 200 ns at node x and reads the common mode of x until 40 us. We ran it on the schematic of this commit with ``tclsh benches/standalone.tcl gm_cm_kick``. The kick peaks at 174 uV to 177 uV, never swings below its resting value by more than 0.002% of its peak, and has decayed to at most 1.3% of its peak after 30 us.
+An AC peak cannot tell a growing loop from its stable mirror, so benches/gm_cm_kick.sp kicks the same pair with 20 nA of common-mode current for 200 ns at node x and reads the common mode of x until 40 us. We ran it on the schematic of this commit with ``tclsh benches/standalone.tcl gm_cm_kick``. The kick peaks at 159 uV to 162 uV, never swings below its resting value by more than 0.002% of its peak, and has decayed to at most 2.6% of its peak after 30 us. The thermometer cell with the first inverters had decayed to at most 1.3%, since its common-mode gain was lower.
 
 Crossings
 ~~~~~~~~~
@@ -391,37 +385,37 @@ Every cell row also runs in the sign-off at the two crossings of the plan, ss_co
      - ss_cold
      - ff_hot
    * - gm_top, at least 57.5 uS
-     - 84.0 uS
-     - 117.2 uS
+     - 87.3 uS
+     - 117.4 uS
    * - gm_bottom, at most 43.5 uS
-     - 8.9 uS
+     - 9.3 uS
      - 13.6 uS
    * - gm_monotonic
      - 1
      - 1
    * - gm_step, at most 3%
-     - 2.76%
+     - 2.73%
      - 2.19%
    * - gm_gain, at least 40 dB
-     - no figure, the open-loop gain is not positive
-     - 38.1 dB
+     - 56.2 dB
+     - 39.1 dB
    * - gm_conductance, 0 to 1%
-     - -0.33%
-     - 1.33%
+     - 0.18%
+     - 1.19%
    * - gm_large, at most 1%
-     - 1.48%
-     - 0.26%
+     - 1.88%
+     - 0.12%
    * - gm_psrr without mismatch, at least 57 dB
-     - 79.2 dB
-     - 75.1 dB
+     - 67.2 dB
+     - 69.2 dB
    * - gm_powerup, common mode and current, at most 2%
-     - 0.00007%, 0.00003%
-     - 0.00009%, 0.00001%
+     - under 0.001%
+     - under 0.001%
    * - gm_cm_peaking, at most 3 dB
      - 0 dB
      - 0 dB
 
-The extracted cell converges at every code at both crossings. Both crossings keep failures, which signoff/pending lists. At ss_cold the cross-coupled load outweighs the output conductance, so the net conductance turns negative and the gain bench refuses the run. At ff_hot the load cancels too little. The spread of the cell's own output conductance over temperature is wider than one ratio of the load can follow.
+The extracted cell converges at every code at both crossings. ss_cold now holds its gain and conductance rows, which the thermometer cell missed with -0.33% of Gm. At ff_hot the load still cancels too little, because the output conductance itself spreads by about 0.96% of Gm between -40 C and 85 C (section Third pass). gm_large at ss_cold misses, and signoff/pending lists all three.
 
 Second pass
 -----------
@@ -597,4 +591,228 @@ Three changes came out of the first runs of the thermometer tail.
 
 In the last one the long stacked load cancels differently at DC and at 1 MHz, so the ratio that centres the conductance at 1 MHz leaves a negative conductance at DC at fast, which the gain row forbids. The load therefore stays as in the first cell, and the margin of the conductance row at fast depends on the samples drawn (section Normal operation).
 
-The thermometer tail has more devices than the first cell, because every fine segment below a bank's unit is a series stack and the 20 segment enables take 140 logic devices. The layout is still 1.6 times the area row. Its tail fingers need about 3,400 um of gate length in rows at 0.3 um width, and the row builder's rings and routing channels take the rest of a pitch of about 6 um.
+The thermometer tail has more devices than the first cell, because every fine segment below a bank's unit is a series stack and the 20 segment enables take 140 logic devices. Its layout was still 1.6 times the area row, and the larger inverters of the third pass make it 2.0 times. Its tail fingers need about 3,400 um of gate length in rows at 0.3 um width, and the row builder's rings and routing channels take the rest of a pitch of about 6 um.
+
+Third pass
+----------
+
+The third pass takes the rows that the thermometer cell still missed at the crossings and the supply-rejection row. The study figures come from the schematic unless a table says extracted, on copies of cells/write_cells.tcl with changed sizes that we did not keep in the repository. We ran ``tclsh benches/standalone.tcl BENCH CONDITION`` for the rows without mismatch and ``signoff sim signoff/rx_filter.toml gm_psrr --corner CORNER --schematic --samples 30`` for supply rejection, in each copy.
+
+Output conductance over temperature
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The net output conductance is the output inverter's own conductance less the part of the CM load that the cross-coupled inverter cancels. With the cross-coupled inverter equal to the diode-connected one, the bench reads the output conductance alone. In the thermometer cell that is 1.62% of Gm at ss_cold and 2.61% at ff_hot, and it rises with temperature at every corner. The long CM load cancels the opposite way, 1.95% of Gm at ss_cold and 1.28% at ff_hot at the ratio of 1.42, because it runs in strong inversion while the inverters run near threshold. We made four attempts and one variant of the last.
+
+.. list-table:: Net output conductance without mismatch, % of Gm, schematic
+   :header-rows: 1
+
+   * - Attempt
+     - tt
+     - fast
+     - slow
+     - ss_cold
+     - ff_hot
+     - Result
+   * - 1. Thermometer cell, ratio 1.42, and the same at ratio 1.00
+     - 0.59, 2.09
+     - 0.21, 1.74
+     - 0.86, 2.37
+     - -0.33, 1.62
+     - 1.33, 2.61
+     - ss_cold needs a ratio of at most 1.35 and ff_hot one of at least 1.53, so no ratio meets both
+   * - 2. Output inverter at twice its W and L, ratio 1.00
+     - 1.61
+     - 1.36
+     - 1.86
+     - 1.22
+     - 2.67
+     - Gm at the top code at slow fell to 41.0 uS, and the conductance at ff_hot did not fall
+   * - 3. CM load at the output inverter's lengths and a twentieth of its W/L, ratio 1.32
+     - 0.91
+     - 0.62
+     - 1.15
+     - 0.43
+     - 1.43
+     - the load cancels 1.19% to 1.34% of Gm at every condition, so the spread is the inverter's own, 1.04%
+   * - 4. As 3 with both inverters at twice their W and L, ratio 1.26
+     - 0.60
+     - 0.33
+     - 0.84
+     - 0.20
+     - 1.17
+     - ss_cold met and ff_hot 0.17% over, the basis of the adopted cell
+   * - 4a. As 3 with both inverters at 1.41 times their W and L, ratio 1.42
+     - 0.15
+     - -0.11
+     - 0.38
+     - -0.29
+     - 0.67
+     - spread 0.96%, no better than attempt 4
+
+Attempt 2 broke the match between the input inverter, which sets the bias, and the output inverter, so the output inverter carried less current at the same code. Scaling both inverters together keeps the code nearest 50 uS within one step of the thermometer cell at every condition.
+
+The CM load of attempt 3 sees the same gate and source voltages as the output inverter and has its lengths, so its share of Gm follows the inverter over process and temperature. It then cancels a fixed share, and the temperature spread of the output conductance itself is what is left. Doubling the inverters' length lowered that spread only from 1.04% to 0.96%, which leaves about 0.02% at each end of the 1% window. With mismatch and extraction on top, ff_hot stays over the row. The extracted adopted cell reads 0.18% at ss_cold and 1.19% at ff_hot (section Crossings).
+
+Supply rejection remedies
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The thermometer cell's worst sample is set by the output inverter's mismatch (section Supply rejection). We tried three sizes of both inverters over the same 30 seeds, each with a CM load at its own inverter's lengths as in attempt 3 above. The figures are the worst sample on the schematic.
+
+.. list-table:: Worst of 30 samples, schematic, dB
+   :header-rows: 1
+
+   * - Inverters
+     - Input capacitance
+     - tt
+     - slow
+     - fast
+   * - Thermometer cell, first cell's inverters
+     - 0.46 pF
+     - 50.5
+     - not run
+     - not run
+   * - W and L times 1.41
+     - 0.89 pF
+     - 51.9
+     - not run
+     - not run
+   * - W and L times 2
+     - 1.72 pF
+     - 58.0
+     - 56.7
+     - 59.1
+   * - As above with the nmos at W and L times 2.45
+     - 2.07 pF
+     - 59.7
+     - 58.5
+     - 60.9
+
+The input capacitance is that of one input pin at code 64 and tt with the outputs held at mid-supply, from an AC analysis at 1 MHz. It falls on the filter nodes, which carry 10.7 pF per side at the smallest, and the tool must subtract it from the MIM values (Receive channel filter: architecture, section Gm-C realisation). With the adopted cell's 2.08 pF, a node that three cells read carries 6.2 pF of it. The 1.41 times step gains far less than the 3 dB that the area alone predicts, because the same seeds then draw other values for the devices, and 30 samples cannot resolve a step that small.
+
+With the inverters at twice their W and L, the split by device group (``tclsh benches/psrr_groups.tcl 20`` on the copy) gives the output nmos 67.8 dB rms and the output pmos 73.2 dB, 6.5 dB and 7.2 dB better than before. The CM load, now smaller, gives 78.9 dB for its nmos and 81.6 dB for its pmos. The output nmos still leads.
+
+The adopted cell takes the nmos of both inverters to 2.46 times their first W and L (49.2 / 4.92 um in fingers of 4.1 um), close to the last row above. The longer nmos also lowers the output conductance by about 0.2% of Gm, so we ran the extracted cell at three ratios of the cross-coupled load, each with ``signoff run signoff/rx_filter.toml``.
+
+.. list-table:: Extracted cell, nmos at 2.46 times, worst of 30 samples
+   :header-rows: 1
+
+   * - Cross-coupled ratio
+     - Supply rejection at tt, slow, fast
+     - Net conductance, least at fast, greatest at slow
+     - Result
+   * - 1.26
+     - 60.6, 59.6, 61.6 dB
+     - -0.11%, 0.75%
+     - conductance row lost at fast, and ss_cold at -0.05%
+   * - 1.24
+     - not kept, 55.6 dB at slow
+     - not kept
+     - three samples under 57 dB at slow
+   * - 1.22, adopted
+     - 58.1, 56.2, 60.6 dB
+     - 0.15%, 0.93%
+     - every conductance row holds at the corners and at ss_cold
+
+A change of the ratio by 2% moves the worst sample at slow by up to 4 dB, far more than the mean. We read this as the worst of 30 samples being one draw near the edge of a wide spread, so that any change of the cell picks other samples, but we have not shown it. The row is a 30-sample bar, so the adopted cell still misses it at slow (signoff/pending).
+
+Schematic against layout
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+We ran the adopted cell's gm_psrr at tt on both netlists over the sign-off's 30 seeds with ``signoff sim signoff/rx_filter.toml gm_psrr --corner tt --schematic --samples 30`` and took the extracted figures from the sign-off run. Without mismatch we compare the crossings of the same run with ``signoff sim signoff/rx_filter.toml gm_psrr --corner tt --samples 0``, with and without ``--schematic``, which runs gm_psrr at tt at -40 C and at 85 C with 1.08 V.
+
+.. list-table:: gm_psrr at tt, dB
+   :header-rows: 1
+
+   * - Figure
+     - Schematic
+     - Extracted
+   * - Worst of 30 samples
+     - 59.7
+     - 58.1
+   * - rms over 30 samples
+     - 65.9
+     - 63.8
+   * - Median of 30 samples
+     - 68.3
+     - 65.0
+   * - Without mismatch, -40 C
+     - 134.6
+     - 65.8
+   * - Without mismatch, 85 C and 1.08 V
+     - 132.4
+     - 68.3
+
+Both effects are present. The same seed draws other values on the two netlists, since the worst schematic sample, number 18 at 59.7 dB, reads 68.4 dB on the extracted netlist, and the worst extracted one, number 25 at 58.1 dB, reads 61.0 dB on the schematic. The extracted cell also has a systematic imbalance of its own near 66 dB to 68 dB without mismatch, where the schematic is above 130 dB. Added in power to the schematic's rms it predicts 62.9 dB, near the 63.8 dB of the extracted cell, so the imbalance of the layout, not the draw, costs the 2.1 dB of rms. An imbalance shared by all cells adds linearly in the ladder and costs 22.4 dB there (Receive channel filter: architecture, section Supply rejection), which would leave the filter near 44 dB from this term alone. signoff/pending lists it, and we have not yet found which wiring of the layout causes it.
+
+
+Large signal attempts
+~~~~~~~~~~~~~~~~~~~~~
+
+gm_large errs in two senses. At fast the chord Gm at 15 mV falls below the small-signal Gm, because at the low codes of fast the tail limits the current of each half. At slow and ss_cold it rises above it, because the inverters run near threshold there, where the current grows faster than linearly with the input. A change that moves one error tends to move the other the opposite way.
+
+.. list-table:: Chord Gm at 15 mV against small signal, %
+   :header-rows: 1
+
+   * - Attempt
+     - Netlist
+     - tt
+     - slow
+     - fast
+     - ss_cold
+   * - Thermometer cell
+     - extracted
+     - 0.40
+     - 0.68
+     - 1.44
+     - 1.48
+   * - 1. Both inverters at twice their W and L
+     - extracted
+     - 0.29
+     - 0.82
+     - 1.36
+     - 2.22
+   * - 2. As 1 at 0.8 times the W/L
+     - schematic
+     - 0.15
+     - 0.96
+     - 1.18
+     - 2.88
+   * - 3. As 1 with 5 pF from each tail node to its rail
+     - schematic
+     - no figure
+     - no figure
+     - no figure
+     - no figure
+
+On the schematic, attempt 1 reads 1.26% at slow, 1.30% at fast and 3.35% at ss_cold, so attempt 2 gains 0.1 to 0.5 points over it. But attempt 2 lost the operating point at some codes of gm_code at fast, slow and ss_cold, rows that the cell meets now, so we did not adopt it. Attempt 3 was meant to hold the tail nodes during the 0.3 us window. Its capacitors were ideal elements of the study only, and every transient stopped with a time step too small at a tail node, so it gave no figure. The figures of the adopted cell are in section Normal operation.
+
+We also saw that the inverters' finger width moves this row. With fingers of 10 um instead of 5 um at the same W and L, gm_large at slow rose from 1.26% to 2.02% on the schematic and to 1.47% on the extracted cell. The net output conductance at ff_hot rose from 1.17% to 1.66%, so the inverter fingers stay at 4.1 um (nmos) and 5 um (pmos).
+
+Score over 300 samples
+~~~~~~~~~~~~~~~~~~~~~~
+
+Outside CI we ran ``signoff sim signoff/rx_filter.toml gm_psrr --corner tt --samples 300`` on the extracted adopted cell. The first cell's figures are those of the same command at the review that asked for this pass.
+
+.. list-table:: gm_psrr at tt, extracted, 300 samples
+   :header-rows: 1
+
+   * - Figure
+     - First cell
+     - Adopted cell
+   * - Worst sample
+     - 48.3 dB
+     - 54.6 dB
+   * - 1st percentile, the third lowest sample
+     - 48.8 dB
+     - 55.5 dB
+   * - Median
+     - 60.5 dB
+     - 65.7 dB
+   * - Power mean of the supply current, as dB
+     - 56.9 dB
+     - 63.5 dB
+   * - Samples under 57 dB
+     - 103 of 300
+     - 6 of 300
+
+The first 30 samples are the sign-off's, whose worst is 58.1 dB. The cell gains 6.6 dB in its power mean, and with the ladder's 12.3 dB of node gain a cell at 63.5 dB rms leaves the filter near 51 dB rms from mismatch alone. The layout's systematic imbalance (section Schematic against layout) is not in that estimate.
