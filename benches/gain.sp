@@ -45,41 +45,10 @@ chold single_inn 0 1
 cloadsingle single_out 0 1p
 
 .control
-* CODE NEAREST TARGET
-* Gm rises with the code, so a binary search finds the last code at or under the target.
 let target = 50
-let code = 0
-let bit = 64
-while bit ge 1
-  let trial = code + bit
-  alter vcode dc = trial
-  ac lin 1 1meg 1meg
-  let trial_gm = abs(i(vshort)) * 1e6
-  set trial_gm = "$&trial_gm"
-  destroy
-  if $trial_gm le target
-    let code = trial
-  end
-  let bit = floor(bit / 2)
-end
-alter vcode dc = code
-ac lin 1 1meg 1meg
-let low_gm = abs(i(vshort)) * 1e6
-set low_gm = "$&low_gm"
-destroy
-let target_code = code
-if code lt 127
-  alter vcode dc = code + 1
-  ac lin 1 1meg 1meg
-  let high_gm = abs(i(vshort)) * 1e6
-  set high_gm = "$&high_gm"
-  destroy
-  if abs($high_gm - target) lt abs($low_gm - target)
-    let target_code = code + 1
-  end
-end
-alter vcode dc = target_code
-
+.endc
+.include ../benches/code_search.inc
+.control
 * OPEN-LOOP GAINS
 alter rshort = 1e15
 ac lin 1 10 10

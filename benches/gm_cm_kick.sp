@@ -45,41 +45,10 @@ iinjectp 0 xp dc 0 pulse(0 10n 1u 10n 10n 200n 1)
 iinjectn 0 xn dc 0 pulse(0 10n 1u 10n 10n 200n 1)
 
 .control
-* CODE NEAREST TARGET
-* Gm rises with the code, so a binary search finds the last code at or under the target.
 let target = 50
-let code = 0
-let bit = 64
-while bit ge 1
-  let trial = code + bit
-  alter vcode dc = trial
-  ac lin 1 1meg 1meg
-  let trial_gm = abs(i(vshort)) * 1e6
-  set trial_gm = "$&trial_gm"
-  destroy
-  if $trial_gm le target
-    let code = trial
-  end
-  let bit = floor(bit / 2)
-end
-alter vcode dc = code
-ac lin 1 1meg 1meg
-let low_gm = abs(i(vshort)) * 1e6
-set low_gm = "$&low_gm"
-destroy
-let target_code = code
-if code lt 127
-  alter vcode dc = code + 1
-  ac lin 1 1meg 1meg
-  let high_gm = abs(i(vshort)) * 1e6
-  set high_gm = "$&high_gm"
-  destroy
-  if abs($high_gm - target) lt abs($low_gm - target)
-    let target_code = code + 1
-  end
-end
-alter vcode dc = target_code
-
+.endc
+.include ../benches/code_search.inc
+.control
 * KICK AT NODE X
 * An AC peak cannot tell a growing loop from its stable mirror, so the pair is kicked in time.
 tran 20n 40u

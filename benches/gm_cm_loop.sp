@@ -4,8 +4,10 @@
 .param vdd=1.2
 * From all nodes at zero, ngspice lost the operating point at some codes, so it starts the outputs at
 * mid-supply and works to a tighter relative tolerance.
+* The first Newton pass from the initial guess ends in NaN here and ngspice falls back to gmin
+* stepping, so the deck starts with gmin stepping.
 .nodeset v(common)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2} v(xp)={vdd/2} v(xn)={vdd/2} v(yp)={vdd/2} v(yn)={vdd/2}
-.option reltol=1e-4
+.option reltol=1e-4 noopiter
 
 * SUPPLY AND CODE
 vdd vdda 0 dc {vdd} ac 0
@@ -34,8 +36,19 @@ vshort outp outn 0
 * Cell a drives node y from node x, cell b drives x from y with its inputs crossed, as the
 * cells around the L4 internal node and node 5 do. The per-side capacitance is that of the
 * plan's smallest gyrator pair, 10.7 pF at x and 16 pF at y.
-xa xp xn yp yn coarse1 coarse0 fine4 fine3 fine2 fine1 fine0 vdda 0 gm_cell
-xb yn yp xp xn coarse1 coarse0 fine4 fine3 fine2 fine1 fine0 vdda 0 gm_cell
+* Resistors of 1 mohm and 1e15 ohm open the loop for the code search, where the inputs of both cells
+* sit at the common mode of the cell under test, and close it for the measurement. An operating
+* point of the closed pair costs several times that of three open cells.
+xa ap an yp yn coarse1 coarse0 fine4 fine3 fine2 fine1 fine0 vdda 0 gm_cell
+xb bn bp xp xn coarse1 coarse0 fine4 fine3 fine2 fine1 fine0 vdda 0 gm_cell
+rloopap xp ap 1e15
+rloopan xn an 1e15
+rloopbn yn bn 1e15
+rloopbp yp bp 1e15
+ropenap ap common 1m
+ropenan an common 1m
+ropenbn bn common 1m
+ropenbp bp common 1m
 cxp xp 0 10.7p
 cxn xn 0 10.7p
 cyp yp 0 16p
@@ -44,42 +57,19 @@ iinjectp 0 xp dc 0 ac 0
 iinjectn 0 xn dc 0 ac 0
 
 .control
-* CODE NEAREST TARGET
-* Gm rises with the code, so a binary search finds the last code at or under the target.
 let target = 50
-let code = 0
-let bit = 64
-while bit ge 1
-  let trial = code + bit
-  alter vcode dc = trial
-  ac lin 1 1meg 1meg
-  let trial_gm = abs(i(vshort)) * 1e6
-  set trial_gm = "$&trial_gm"
-  destroy
-  if $trial_gm le target
-    let code = trial
-  end
-  let bit = floor(bit / 2)
-end
-alter vcode dc = code
-ac lin 1 1meg 1meg
-let low_gm = abs(i(vshort)) * 1e6
-set low_gm = "$&low_gm"
-destroy
-let target_code = code
-if code lt 127
-  alter vcode dc = code + 1
-  ac lin 1 1meg 1meg
-  let high_gm = abs(i(vshort)) * 1e6
-  set high_gm = "$&high_gm"
-  destroy
-  if abs($high_gm - target) lt abs($low_gm - target)
-    let target_code = code + 1
-  end
-end
-alter vcode dc = target_code
-
+.endc
+.include ../benches/code_search.inc
+.control
 * COMMON-MODE RESPONSE AT NODE X
+alter rloopap = 1m
+alter rloopan = 1m
+alter rloopbn = 1m
+alter rloopbp = 1m
+alter ropenap = 1e15
+alter ropenan = 1e15
+alter ropenbn = 1e15
+alter ropenbp = 1e15
 alter vdiff acmag = 0
 alter iinjectp acmag = 0.5
 alter iinjectn acmag = 0.5

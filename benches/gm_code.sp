@@ -1,11 +1,13 @@
-* gm_cell transconductance against code
+* gm_cell transconductance against code, and large-signal Gm and gain at the code nearest target
 .lib cornerMOSlv.lib mos_tt
 .include ../cells/gm_cell.spice
 .param vdd=1.2
 * From all nodes at zero, ngspice lost the operating point at some codes, so it starts the outputs at
 * mid-supply and works to a tighter relative tolerance.
+* The first Newton pass from the initial guess ends in NaN here and ngspice falls back to gmin
+* stepping, so the deck starts with gmin stepping.
 .nodeset v(common)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2}
-.option reltol=1e-4
+.option reltol=1e-4 noopiter
 
 * SUPPLY AND CODE
 vdd vdda 0 dc {vdd} ac 0
@@ -28,7 +30,9 @@ ecommonn half 0 outn 0 0.5
 einp inp common diff 0 0.5
 einn inn common diff 0 -0.5
 xdut inp inn outp outn coarse1 coarse0 fine4 fine3 fine2 fine1 fine0 vdda 0 gm_cell
-vshort outp outn 0
+vshort outp short 0
+* The short opens to 1e15 ohm for the open-loop gain.
+rshort short outn 1m
 
 .control
 let target = 50
@@ -89,5 +93,61 @@ echo "target_code = $&target_code"
 if window_codes gt 0
   echo "max_step_pct = $&max_step_pct"
 end
+
+* CODE NEAREST TARGET
+* The scan has found the code nearest target, so the large-signal and gain figures need no search.
+alter vcode dc = target_code
+
+* OPEN-LOOP GAIN
+alter rshort = 1e15
+ac lin 1 10 10
+* A negative net conductance makes the open outputs latch, and the balanced operating point then
+* gives a negative real gain, which must not pass as a high one.
+let gain = abs(v(outp) - v(outn))
+if real(v(outp) - v(outn)) le 0
+  echo "Error: the open-loop gain is not positive"
+  quit 1
+end
+let gain_db = 20 * log10(gain)
+set gain_db = "$&gain_db"
+destroy
+echo "gain_db = $gain_db"
+alter rshort = 1m
+
+* CHORD TRANSCONDUCTANCE
+* The replica integrates a constant input for about 0.3 us, so Gm is the output current 0.3 us after
+* steps to +15 mV and -15 mV over 30 mV. Steps of +-0.5 mV with the same transient settings give the
+* small-signal Gm, so that the ratio carries no error of the time step.
+let chords = vector(2)
+let steps = vector(2)
+let steps[0] = 0.5m
+let steps[1] = 15m
+let index = 0
+while index lt 2
+  let step = steps[index]
+  alter vdiff pwl = [ 0 0 10n $&step ]
+  tran 1n 300n 0 1n
+  let plus = i(vshort)[length(i(vshort)) - 1]
+  set plus = "$&plus"
+  destroy
+  let step = steps[index]
+  alter vdiff pwl = [ 0 0 10n -$&step ]
+  tran 1n 300n 0 1n
+  let minus = i(vshort)[length(i(vshort)) - 1]
+  set minus = "$&minus"
+  destroy
+  let chords[index] = ($plus - $minus) / (2 * steps[index])
+  let index = index + 1
+end
+if chords[0] le 0
+  echo "Error: no small-signal Gm"
+  quit 1
+end
+let large_signal_error_pct = 100 * abs(1 - chords[1] / chords[0])
+let gm_small_us = chords[0] * 1e6
+let gm_large_us = chords[1] * 1e6
+echo "gm_small_us = $&gm_small_us"
+echo "gm_large_us = $&gm_large_us"
+echo "large_signal_error_pct = $&large_signal_error_pct"
 .endc
 .end

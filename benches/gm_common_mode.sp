@@ -32,41 +32,10 @@ xdut inp inn outp outn coarse1 coarse0 fine4 fine3 fine2 fine1 fine0 vdda 0 gm_c
 vshort outp outn 0
 
 .control
-* CODE NEAREST TARGET
-* Gm rises with the code, so a binary search finds the last code at or under the target.
 let target = 50
-let code = 0
-let bit = 64
-while bit ge 1
-  let trial = code + bit
-  alter vcode dc = trial
-  ac lin 1 1meg 1meg
-  let trial_gm = abs(i(vshort)) * 1e6
-  set trial_gm = "$&trial_gm"
-  destroy
-  if $trial_gm le target
-    let code = trial
-  end
-  let bit = floor(bit / 2)
-end
-alter vcode dc = code
-ac lin 1 1meg 1meg
-let low_gm = abs(i(vshort)) * 1e6
-set low_gm = "$&low_gm"
-destroy
-let target_code = code
-if code lt 127
-  alter vcode dc = code + 1
-  ac lin 1 1meg 1meg
-  let high_gm = abs(i(vshort)) * 1e6
-  set high_gm = "$&high_gm"
-  destroy
-  if abs($high_gm - target) lt abs($low_gm - target)
-    let target_code = code + 1
-  end
-end
-alter vcode dc = target_code
-
+.endc
+.include ../benches/code_search.inc
+.control
 * COMMON-MODE GAIN
 * The inputs are cut from the output common mode and held at its operating value by vhold, which
 * then moves both inputs together. The short keeps the outputs together, so the output node carries

@@ -25,11 +25,11 @@ if {![string is integer -strict $samples] || $samples < 2} {
 if {![info exists ::env(PDK_ROOT)]} {
     fail "PDK_ROOT is not set"
 }
-set deck [read_text [file join $root benches gm_psrr.sp]]
+set deck [read_text [file join $root benches gm_small_signal.sp]]
 set cell [read_text [file join $root cells gm_cell.spice]]
 set init [read_text [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]]
 if {![regsub -line {^\.lib cornerMOSlv\.lib mos_tt$} $deck ".lib cornerMOSlv.lib mos_tt_mismatch" deck]} {
-    fail "gm_psrr.sp has no typical model line to replace"
+    fail "gm_small_signal.sp has no typical model line to replace"
 }
 
 # RUNS
@@ -51,6 +51,7 @@ foreach {group pattern} $groups {
     for {set seed 1} {$seed <= $samples} {incr seed} {
         set text $deck
         regsub -line {^\.include \.\./cells/gm_cell\.spice$} $text ".include gm_cell.spice\n.option seed=$seed" text
+        regsub -all -line {^\.include \.\./} $text ".include $root/" text
         write_text [file join $folder run.sp] $text
         set here [pwd]
         cd $folder

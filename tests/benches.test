@@ -95,7 +95,7 @@ test benches-1.4 {the tolerance holds just inside and fails just outside, in bot
 
 # BROKEN CELL
 test benches-1.5 {a bench on a garbled cell netlist gives no figure} -body {
-    set text [read_file [file join $root benches gm_psrr.sp]]
+    set text [read_file [file join $root benches gm_small_signal.sp]]
     regsub -line {^\.include \.\./cells/gm_cell\.spice$} $text ".include [file join $root tests cases garbled_cell.spice]" text
     set failed [catch {figures [run_deck garbled $text] {psrr_db}} message]
     list $failed [regexp {ngspice failed|figure psrr_db missing} $message]
@@ -104,8 +104,8 @@ test benches-1.5 {a bench on a garbled cell netlist gives no figure} -body {
 # HAND CHECK OF GM
 # Gm of the two mirrored halves is the mean gm of the output inverter's devices, M3a and M4a, when the
 # tail nodes are a virtual ground. A factor of 2 or a swapped device would move it far past 5%.
-test benches-2.0 {Gm of gm_psrr at its target code equals the op-point gm of the output inverter} -body {
-    set bench [figures [run_deck gm_psrr [read_file [file join $root benches gm_psrr.sp]]] {target_code gm_us}]
+test benches-2.0 {Gm of gm_small_signal at its target code equals the op-point gm of the output inverter} -body {
+    set bench [figures [run_deck gm_small_signal [read_file [file join $root benches gm_small_signal.sp]]] {target_code gm_us}]
     set code [dict get $bench target_code]
     set bits {}
     foreach weight {64 32 16 8 4 2 1} {
@@ -138,5 +138,125 @@ echo "gm_nmos = $&gm_nmos"
     set hand [expr {([dict get $op gm_pmos] + [dict get $op gm_nmos]) / 2.0}]
     within [dict get $bench gm_us] $hand 5
 } -result 1
+
+# CODE SEARCH
+# A stand-in transconductor whose Gm in uS is LAW of the code drives the short, so that the search
+# of benches/code_search.inc runs on known values without a cell.
+proc search_deck {law target {short vshort}} {
+    return "* code search on a stand-in
+vcode code 0 0
+vdiff diff 0 dc 0 ac 1
+bgm 0 outp i = ($law) * 1e-6 * v(diff)
+$short outp 0 0
+.control
+let target = $target
+.endc
+.include ../benches/code_search.inc
+.control
+echo \"target_code = \$&target_code\"
+echo \"target_gm = \$&target_gm\"
+echo \"trials = \$&search_trials_used\"
+.endc
+.end
+"
+}
+
+# Runs a search deck and returns the code, or the search's error line where ngspice failed.
+proc search {name law target {short vshort}} {
+    global scratch
+    if {[catch {run_deck $name [search_deck $law $target $short]} log]} {
+        set text [read_file [file join $scratch $name run.log]]
+        if {[regexp -line {^Error: (the .*)$} $text -> line]} {
+            return "error: $line"
+        }
+        return "error: no search error in the log"
+    }
+    return [dict get [figures $log {target_code target_gm trials}] target_code]
+}
+
+set linear {10 + 0.5 * v(code)}
+
+test benches-3.0 {a target exactly on a code's Gm gives that code} -body {
+    search boundary $linear 30
+} -result 40
+
+test benches-3.1 {between two codes the search picks the nearer, lower one} -body {
+    search nearer_lower $linear 30.2
+} -result 40
+
+test benches-3.2 {between two codes the search picks the nearer, upper one} -body {
+    search nearer_upper $linear 30.3
+} -result 41
+
+test benches-3.3 {a target on Gm of either end code gives that end} -body {
+    list [search bottom_end $linear 10] [search top_end $linear 73.5]
+} -result {0 127}
+
+test benches-3.4 {a target just under Gm at code 0 exhausts the range} -body {
+    search past_bottom $linear 9.99
+} -result {error: the target lies under Gm at code 0, so the code range is exhausted}
+
+test benches-3.5 {a target just over Gm at code 127 exhausts the range} -body {
+    search past_top $linear 73.51
+} -result {error: the target lies over Gm at code 127, so the code range is exhausted}
+
+test benches-3.6 {an AC result without the short's current fails} -body {
+    search missing_short $linear 30 vother
+} -result {error: the AC analysis at code 64 gave no Gm}
+
+test benches-3.7 {an AC result of zero Gm fails} -body {
+    search zero_gm {0 * v(code)} 30
+} -result {error: the AC analysis at code 64 gave no Gm}
+
+test benches-3.10 {an AC result whose Gm is not a number fails} -body {
+    search garbled_gm {(10 + 0.5 * v(code)) / (v(code) - 64)} 30
+} -result {error: the AC analysis at code 64 gave no Gm}
+
+# A law with the ratio of the cell's corners needs at most four trials, against nine for a
+# binary search with its check of the next code.
+test benches-3.8 {the search closes in four trials on the cell's laws at tt, slow and fast} -body {
+    set trials {}
+    foreach {name law} {
+        law_tt   {16.37 * exp(0.0169 * v(code))}
+        law_slow {6.83 * exp(0.018 * v(code))}
+        law_fast {40.8 * exp(0.0155 * v(code))}
+    } {
+        set log [run_deck $name [search_deck $law 50]]
+        lappend trials [expr {[dict get [figures $log {target_code target_gm trials}] trials] <= 4}]
+    }
+    set trials
+} -result {1 1 1}
+
+# A law with uneven steps, like the bank boundaries of the tail, must give the code of a full scan.
+test benches-3.9 {on uneven steps the search agrees with a scan of every code} -body {
+    set law {10 + 0.4 * v(code) + 3 * (v(code) > 31.5) + 2 * (v(code) > 63.5) + 1.5 * (v(code) > 95.5)}
+    set found {}
+    foreach target {22.1 23.2 36.7 51.9 66.9} {
+        set best 0
+        set best_distance Inf
+        for {set code 0} {$code < 128} {incr code} {
+            set gm [expr {10 + 0.4 * $code + 3 * ($code > 31.5) + 2 * ($code > 63.5) + 1.5 * ($code > 95.5)}]
+            if {abs($gm - $target) < $best_distance} {
+                set best $code
+                set best_distance [expr {abs($gm - $target)}]
+            }
+        }
+        lappend found [expr {[search uneven_[string map {. _} $target] $law $target] == $best}]
+    }
+    set found
+} -result {1 1 1 1 1}
+
+# POWER-UP GUARD
+# A transient that gives up early leaves a window that linearize fills, so the bench must check
+# where the transient ended. A stop at 5 us stands for a solver that gives up.
+test benches-4.0 {a power-up transient that ends early fails the bench} -body {
+    set text [read_file [file join $root benches gm_powerup.sp]]
+    if {![regsub -line {^tran 100n 101u 0 100n$} $text "stop when time > 5u\ntran 100n 101u 0 100n" text]} {
+        error "gm_powerup.sp has no fast-ramp transient to stop"
+    }
+    set failed [catch {run_deck powerup_stopped $text}]
+    set log [read_file [file join $scratch powerup_stopped run.log]]
+    list $failed [regexp -line {^Error: the transient of the fast ramp stopped at } $log]
+} -result {1 1}
 
 cleanupTests

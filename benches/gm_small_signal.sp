@@ -1,11 +1,13 @@
-* gm_cell supply rejection at 1 MHz
+* gm_cell small-signal figures at the code nearest target, outputs shorted
 .lib cornerMOSlv.lib mos_tt
 .include ../cells/gm_cell.spice
 .param vdd=1.2
 * From all nodes at zero, ngspice lost the operating point at some codes, so it starts the outputs at
 * mid-supply and works to a tighter relative tolerance.
+* The first Newton pass from the initial guess ends in NaN here and ngspice falls back to gmin
+* stepping, so the deck starts with gmin stepping.
 .nodeset v(common)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2}
-.option reltol=1e-4
+.option reltol=1e-4 noopiter
 
 * SUPPLY AND CODE
 vdd vdda 0 dc {vdd} ac 0
@@ -31,47 +33,25 @@ xdut inp inn outp outn coarse1 coarse0 fine4 fine3 fine2 fine1 fine0 vdda 0 gm_c
 vshort outp outn 0
 
 .control
-* CODE NEAREST TARGET
-* Gm rises with the code, so a binary search finds the last code at or under the target.
 let target = 50
-let code = 0
-let bit = 64
-while bit ge 1
-  let trial = code + bit
-  alter vcode dc = trial
-  ac lin 1 1meg 1meg
-  let trial_gm = abs(i(vshort)) * 1e6
-  set trial_gm = "$&trial_gm"
-  destroy
-  if $trial_gm le target
-    let code = trial
-  end
-  let bit = floor(bit / 2)
-end
-alter vcode dc = code
-ac lin 1 1meg 1meg
-let low_gm = abs(i(vshort)) * 1e6
-set low_gm = "$&low_gm"
-destroy
-let target_code = code
-if code lt 127
-  alter vcode dc = code + 1
-  ac lin 1 1meg 1meg
-  let high_gm = abs(i(vshort)) * 1e6
-  set high_gm = "$&high_gm"
-  destroy
-  if abs($high_gm - target) lt abs($low_gm - target)
-    let target_code = code + 1
-  end
-end
-alter vcode dc = target_code
-
-* SIGNAL AND SUPPLY PATHS
-ac lin 1 1meg 1meg
-let signal_current = abs(i(vshort))
+.endc
+.include ../benches/code_search.inc
+.control
+* OUTPUT CONDUCTANCE
+* The search's reading at the target code is the signal current. The short then drives 1 V across
+* the outputs with no input, and its common mode stays free.
+let signal_current = target_gm * 1e-6
 set signal_current = "$&signal_current"
-destroy
 alter vdiff acmag = 0
+alter vshort acmag = 1
+ac lin 1 1meg 1meg
+let conductance = -real(i(vshort))
+let conductance_pct = 100 * conductance / $signal_current
+set conductance_pct = "$&conductance_pct"
+destroy
+
+* SUPPLY PATH
+alter vshort acmag = 0
 alter vdd acmag = 1
 ac lin 1 1meg 1meg
 let supply_current = abs(i(vshort))
@@ -79,10 +59,10 @@ if supply_current le 0
   echo "Error: the supply path gave no current"
   quit 1
 end
-let gm_us = $signal_current * 1e6
 let psrr_db = 20 * log10($signal_current / supply_current)
 echo "target_code = $&target_code"
-echo "gm_us = $&gm_us"
+echo "gm_us = $&target_gm"
+echo "conductance_pct = $conductance_pct"
 echo "psrr_db = $&psrr_db"
 .endc
 .end

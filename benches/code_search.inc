@@ -1,0 +1,105 @@
+* The deck sets target in uS and names the code source vcode and the output short vshort.
+* Every vector here lives in the constant plot, because each AC plot is destroyed after its reading.
+.control
+* CODE NEAREST TARGET
+* Gm rises with the code by a near-constant ratio, so each trial lies where a straight line in
+* log Gm meets the target, between the last code at or under it and the first code over it.
+* Where two trials in a row move the same end of a closed bracket, the next one halves it instead.
+* The search ends when those two codes are neighbours, and it fails where the target lies
+* outside the range, where a trial gives no Gm or where twelve trials do not close the bracket.
+* A one-sided estimate uses 0.017, the mean log step per code of the cell at tt.
+let search_lower = -1
+let search_upper = 128
+let search_lower_gm = 0
+let search_upper_gm = 0
+let search_slope = 0.017
+let search_trials = 0
+let search_side = 0
+let search_repeat = 0
+let trial = 64
+while search_upper - search_lower gt 1
+  if search_trials ge 12
+    echo "Error: the code search did not close its bracket in 12 trials"
+    quit 1
+  end
+  let search_trials = search_trials + 1
+  alter vcode dc = trial
+  let trial_gm = -1
+  ac lin 1 1meg 1meg
+  let trial_gm = abs(i(vshort)) * 1e6
+  set trial_text = "$&trial_gm"
+  destroy
+  let trial_gm = $trial_text
+  let trial_valid = 0
+  if trial_gm gt 0
+    if trial_gm lt 1e9
+      let trial_valid = 1
+    end
+  end
+  if trial_valid eq 0
+    echo "Error: the AC analysis at code $&trial gave no Gm"
+    quit 1
+  end
+  let search_repeat = 0
+  if trial_gm le target
+    if search_side eq -1
+      let search_repeat = 1
+    end
+    let search_side = -1
+    let search_lower = trial
+    let search_lower_gm = trial_gm
+  else
+    if search_side eq 1
+      let search_repeat = 1
+    end
+    let search_side = 1
+    let search_upper = trial
+    let search_upper_gm = trial_gm
+  end
+  if search_upper - search_lower gt 1
+    if search_lower lt 0
+      let estimate = search_upper - ln(search_upper_gm / target) / search_slope
+    else
+      if search_upper gt 127
+        let estimate = search_lower + ln(target / search_lower_gm) / search_slope
+      else
+        let estimate = search_lower + (search_upper - search_lower) * ln(target / search_lower_gm) / ln(search_upper_gm / search_lower_gm)
+        if search_repeat eq 1
+          let estimate = (search_lower + search_upper) / 2
+        end
+      end
+    end
+    let trial = floor(estimate)
+    if trial le search_lower
+      let trial = search_lower + 1
+    end
+    if trial ge search_upper
+      let trial = search_upper - 1
+    end
+  end
+end
+
+* RANGE ENDS
+if search_lower lt 0
+  echo "Error: the target lies under Gm at code 0, so the code range is exhausted"
+  quit 1
+end
+if search_upper gt 127
+  if search_lower_gm lt target
+    echo "Error: the target lies over Gm at code 127, so the code range is exhausted"
+    quit 1
+  end
+end
+
+* NEARER NEIGHBOUR
+let target_code = search_lower
+let target_gm = search_lower_gm
+if search_upper le 127
+  if abs(search_upper_gm - target) lt abs(search_lower_gm - target)
+    let target_code = search_upper
+    let target_gm = search_upper_gm
+  end
+end
+let search_trials_used = search_trials
+alter vcode dc = target_code
+.endc

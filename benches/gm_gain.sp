@@ -1,85 +1,0 @@
-* gm_cell DC gain with open outputs
-.lib cornerMOSlv.lib mos_tt
-.include ../cells/gm_cell.spice
-.param vdd=1.2
-* From all nodes at zero, ngspice lost the operating point at some codes, so it starts the outputs at
-* mid-supply and works to a tighter relative tolerance.
-.nodeset v(common)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2}
-.option reltol=1e-4
-
-* SUPPLY AND CODE
-vdd vdda 0 dc {vdd} ac 0
-vcode code 0 0
-bcoarse1 coarse1 0 v={vdd}*(floor(v(code)/64+1e-3)-2*floor(v(code)/128+1e-3))
-bcoarse0 coarse0 0 v={vdd}*(floor(v(code)/32+1e-3)-2*floor(v(code)/64+1e-3))
-bfine4 fine4 0 v={vdd}*(floor(v(code)/16+1e-3)-2*floor(v(code)/32+1e-3))
-bfine3 fine3 0 v={vdd}*(floor(v(code)/8+1e-3)-2*floor(v(code)/16+1e-3))
-bfine2 fine2 0 v={vdd}*(floor(v(code)/4+1e-3)-2*floor(v(code)/8+1e-3))
-bfine1 fine1 0 v={vdd}*(floor(v(code)/2+1e-3)-2*floor(v(code)/4+1e-3))
-bfine0 fine0 0 v={vdd}*(floor(v(code)+1e-3)-2*floor(v(code)/2+1e-3))
-
-* CELL WITH SHORTED OUTPUTS
-* The inputs follow the output common mode through an ideal buffer. Referred to outp alone,
-* their gate current would flow through the short and read as an output current.
-vdiff diff 0 dc 0 ac 1
-* Two linear sources form the mean. A behavioural source failed to converge at the hot fast crossing.
-ecommonp common half outp 0 0.5
-ecommonn half 0 outn 0 0.5
-einp inp common diff 0 0.5
-einn inn common diff 0 -0.5
-xdut inp inn outp outn coarse1 coarse0 fine4 fine3 fine2 fine1 fine0 vdda 0 gm_cell
-vshort outp short 0
-* The short opens to 1e15 ohm where a bench needs open outputs.
-rshort short outn 1m
-
-.control
-* CODE NEAREST TARGET
-* Gm rises with the code, so a binary search finds the last code at or under the target.
-let target = 50
-let code = 0
-let bit = 64
-while bit ge 1
-  let trial = code + bit
-  alter vcode dc = trial
-  ac lin 1 1meg 1meg
-  let trial_gm = abs(i(vshort)) * 1e6
-  set trial_gm = "$&trial_gm"
-  destroy
-  if $trial_gm le target
-    let code = trial
-  end
-  let bit = floor(bit / 2)
-end
-alter vcode dc = code
-ac lin 1 1meg 1meg
-let low_gm = abs(i(vshort)) * 1e6
-set low_gm = "$&low_gm"
-destroy
-let target_code = code
-if code lt 127
-  alter vcode dc = code + 1
-  ac lin 1 1meg 1meg
-  let high_gm = abs(i(vshort)) * 1e6
-  set high_gm = "$&high_gm"
-  destroy
-  if abs($high_gm - target) lt abs($low_gm - target)
-    let target_code = code + 1
-  end
-end
-alter vcode dc = target_code
-
-* OPEN-LOOP GAIN
-alter rshort = 1e15
-ac lin 1 10 10
-* A negative net conductance makes the open outputs latch, and the balanced operating point then
-* gives a negative real gain, which must not pass as a high one.
-let gain = abs(v(outp) - v(outn))
-if real(v(outp) - v(outn)) le 0
-  echo "Error: the open-loop gain is not positive"
-  quit 1
-end
-let gain_db = 20 * log10(gain)
-echo "target_code = $&target_code"
-echo "gain_db = $&gain_db"
-.endc
-.end
