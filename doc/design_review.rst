@@ -3,7 +3,7 @@ Design review findings
 
 We keep one row for each finding of the review of the plan (Design review of the channel filter plan). Each row says what fails, how badly, what the plan now does about it, and which test or run in this repository shows that the fix holds. A row that belongs to a block we have not built yet names that block as a later part.
 
-The gm_cell rows come from the cell benches that the sign-off run measures at every corner. These are gm_code, gm_gain, gm_conductance, gm_large, gm_psrr and gm_powerup.
+The gm_cell rows come from the cell benches that the sign-off run measures at every corner. These are gm_code, gm_small_signal, gm_powerup and gm_cm_loop. gm_code also measures the rows gm_gain and gm_large at the code its scan finds, and gm_small_signal measures the rows gm_conductance and gm_psrr in shared runs.
 
 First review
 ------------
@@ -26,7 +26,7 @@ First review
      - The replica integrates a 52 mV input while the filter works at small signal. Its large-signal Gm is 4% to 11% low, so the loop tunes high and the edge reaches 1.55 MHz at ss and -40 C.
      - critical
      - The replica input is at most 15 mV. The comparator stores its output offset, and the residual offset stays under 2% of V_ref.
-     - gm_large in the sign-off run, with Gm at 15 mV within 1% of the small-signal Gm at every corner. Later part: tuner, for the comparator offset over mismatch.
+     - The row gm_large in the sign-off run, with Gm at 15 mV within 1% of the small-signal Gm at every corner. Later part: tuner, for the comparator offset over mismatch.
    * - R3
      - Six transients of the whole extracted macro in every run, over 270 runs, take far longer than CI allows.
      - critical
@@ -36,7 +36,7 @@ First review
      - Node loss is left out of the budget. A 4% loss per node moves the tuned edge to 1.285 MHz with 1.03 dB of ripple, and a large k makes the replica over-tune by several times the loss.
      - critical
      - Cell DC gain at least 40 dB, net output conductance between 0 and 1% of Gm over mismatch, k between 1.5 and 3, and a prototype predistorted for the measured loss.
-     - gm_gain and gm_conductance in the sign-off run. tests/gmc.test, cases gmc-3, in which the predistorted Gm-C deck with 1% and 3% of node loss lands on the lossless edge and ripple in ngspice and the plain one misses.
+     - The rows gm_gain and gm_conductance in the sign-off run. tests/gmc.test, cases gmc-3, in which the predistorted Gm-C deck with 1% and 3% of node loss lands on the lossless edge and ripple in ngspice and the plain one misses.
    * - R5
      - A CM load whose tails follow the bias node has a second, low-current DC state that a supply ramp from 0 V reaches at tt. Benches that start from .op never see it.
      - major
@@ -179,7 +179,57 @@ Findings from the tool
 Review of the second pass
 -------------------------
 
-Before the layout of the thermometer tail was committed, one reviewer who had only the requirements of the cell and its note (gm_cell, the unit transconductor) reviewed the tail and the common-mode control. The reviewer did not run anything. Each finding below keeps the reviewer's failing case, and the last column names what answers it in this repository.
+Before the layout of the thermometer tail was committed, one reviewer who had only the requirements of the cell and its note (gm_cell, the unit transconductor) reviewed the tail and the common-mode control. The reviewer did not run anything. Each finding below keeps the reviewer's failing case, and the last column names what answers it in this repository. Its rows are numbered P1 to P7, because the plan's own review uses R13 and up for the findings on the third cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - Supply rejection misses its row in every corner, in the median as well as the worst sample, and the second pass does nothing for it. The only sizing that reached 57 dB cut Gm at the top code at slow under its row, and extraction costs about 4 dB more.
+     - critical
+     - None in this pass. The output inverter and the extraction loss are the work of the next pass (R12).
+     - The row gm_psrr over 30 samples at tt, slow and fast. Open, listed in signoff/pending.
+   * - P2
+     - The net output conductance is the small difference of the cross-coupled and diode-connected load, whose ratio (1.42 at the review) is drawn by width alone. It already fails at ss_cold and ff_hot, and the tail nodes that feed the load change with the tail.
+     - major
+     - None adopted. Three larger loads at the same W/L cut the spread but broke either the room between the corners' means or the DC gain at fast (gm_cell note, section Thermometer tail). The note now says that the load study ran on the schematic, which is why its figures at fast differ from the extracted ones.
+     - The rows gm_conductance and gm_gain at every corner and crossing. The crossing rows are open, listed in signoff/pending.
+   * - P3
+     - A peak read from an AC magnitude cannot tell a growing common-mode loop from its stable mirror, so 0 dB of peaking does not prove the gyrator pair stable.
+     - major
+     - benches/gm_cm_kick.sp kicks the pair with 20 nA of common-mode current for 200 ns and reports the undershoot and what is left of the kick after 30 us.
+     - ``tclsh benches/standalone.tcl gm_cm_kick`` on the schematic at every corner and crossing (gm_cell note, section Common-mode loop).
+   * - P4
+     - A bias node with a tenth of the gate follows the loop up to higher frequencies, so the self-bias loop could bring its change of Gm into the passband, where change C1 once halved Gm.
+     - major
+     - None beyond the tail links of change C1.
+     - The rows gm_large and gm_code at 1 MHz at every corner. Gm against frequency in the filter is the later part lpf5 (lpf5:low_frequency_gm in signoff/pending).
+   * - P5
+     - The study reported drops of up to 20% at bank boundaries, which contradicts the claim that a thermometer boundary only adds a lead segment. Idle series stacks could also recreate near-threshold islands that lose the operating point.
+     - major
+     - The drops belonged to the earlier candidates, whose coarse bits selected one bank. The adopted tail adds up as a thermometer and hangs every segment from the rail, so no idle node floats.
+     - The rows gm_monotonic and gm_step at every corner and crossing on the extracted cell.
+   * - P6
+     - Drawing every tail finger at 0.3 um, where the earlier generator merged fingers, raised Gm at the bottom code by 20% at fast, which would take it over its row.
+     - major
+     - The tail is sized with single 0.3 um fingers in the schematic, so the layout draws what was simulated.
+     - The row gm_bottom at fast on the extracted cell.
+   * - P7
+     - No candidate met the area row, the compact candidates had more devices than the first cell, and the table of sizes gave about 1,500 um2 of tail gate where the text gave 14,092 um2.
+     - major
+     - The table of sizes now lists the drawn tail fingers. The area and the run time stay open.
+     - The row gm_area, and the spec check's time in the sign-off run. Open, listed in signoff/pending.
+
+Findings on the third cell
+--------------------------
+
+The plan's review of the third cell (Design review of the channel filter plan, section Findings on the third cell) added five rows. Each names the run that covers it or the row of signoff/pending that holds it until the part exists.
 
 .. list-table::
    :header-rows: 1
@@ -191,37 +241,27 @@ Before the layout of the thermometer tail was committed, one reviewer who had on
      - Fix
      - Covered by
    * - R13
-     - Supply rejection misses its row in every corner, in the median as well as the worst sample, and the second pass does nothing for it. The only sizing that reached 57 dB cut Gm at the top code at slow under its row, and extraction costs about 4 dB more.
+     - On two cores the cell sign-off alone took about 130 core-minutes, nearly all of it in a code search of nine AC analyses that every mismatch sample repeated, so CI would overrun 60 minutes before the filter benches.
      - critical
-     - None in this pass. The output inverter and the extraction loss are the work of the next pass (R12).
-     - The row gm_psrr over 30 samples at tt, slow and fast. Open, listed in signoff/pending.
+     - The whole CI run ends within 60 minutes on two cores, and the cell benches take at most 40 core-minutes, with no row, corner, crossing, sample or limit dropped. One search of the code from the near-constant ratio of Gm, shared by every bench (benches/code_search.inc), the conductance and supply-rejection rows in shared runs, the gain and large-signal rows in the runs of gm_code, no repeated analysis at one code, an open gyrator loop during the search of gm_cm_loop, and breakpoints in place of a 10 ns step limit in the power-up bench.
+     - The per-bench table and the two-core CI time in the README, section CI time. tests/benches.test, cases benches-3, for the search.
    * - R14
-     - The net output conductance is the small difference of the cross-coupled and diode-connected load, whose ratio (1.42 at the review) is drawn by width alone. It already fails at ss_cold and ff_hot, and the tail nodes that feed the load change with the tail.
-     - major
-     - None adopted. Three larger loads at the same W/L cut the spread but broke either the room between the corners' means or the DC gain at fast (gm_cell note, section Thermometer tail). The note now says that the load study ran on the schematic, which is why its figures at fast differ from the extracted ones.
-     - The rows gm_conductance and gm_gain at every corner and crossing. The crossing rows are open, listed in signoff/pending.
+     - Without mismatch the extracted cell rejects the supply by 65.8 to 68.3 dB where the schematic gives over 130 dB. Shared by 11 cells, this term costs the filter up to 22.4 dB.
+     - critical
+     - Halves routed as mirror images, a cell row of at least 80 dB without mismatch at every corner and crossing, and alternating cell polarity at every node in ``gmc netlist``.
+     - Open, listed in signoff/pending as gm_cell:layout_balance until the row gm_psrr_balance and the alternation exist. Later part: lpf5, with its supply rejection with and without the alternation.
    * - R15
-     - A peak read from an AC magnitude cannot tell a growing common-mode loop from its stable mirror, so 0 dB of peaking does not prove the gyrator pair stable.
+     - Gate capacitance is 6.2 pF of a 10.7 pF node, its share differs from node to node and from the replica, and it moves against the MIM at slow and fast. A one-unit replica moves the tuned edge by 2.6% at fast.
      - major
-     - benches/gm_cm_kick.sp kicks the pair with 20 nA of common-mode current for 200 ns and reports the undershoot and what is left of the kick after 30 us.
-     - ``tclsh benches/standalone.tcl gm_cm_kick`` on the schematic at every corner and crossing (gm_cell note, section Common-mode loop).
+     - The replica node carries dummy inputs and MIM in the filter's weighted gate share, k is set by the integration window, and the replica input is at most 10 mV.
+     - Later part: tuner and rx_filter, with passband_edge over mismatch at slow and fast and the code against a control-script search. Listed in signoff/pending as tuner:cell and rx_filter:spec:passband_edge.
    * - R16
-     - A bias node with a tenth of the gate follows the loop up to higher frequencies, so the self-bias loop could bring its change of Gm into the passband, where change C1 once halved Gm.
+     - Halving both MIM capacitors of the L4 internal node leaves 54.6 dB of stopband, because gate capacitance holds 58% of that node, so that fault would escape the stopband row.
      - major
-     - None beyond the tail links of change C1.
-     - The rows gm_large and gm_code at 1 MHz at every corner. Gm against frequency in the filter is the later part lpf5 (lpf5:low_frequency_gm in signoff/pending).
+     - The fault halves the L2 pair and must fail stopband_attenuation. The L4 pair and one-sided halving are measured and listed where no row catches them.
+     - Later part: lpf5 and the tuned bench. Listed in signoff/pending as fault:gyrator_capacitor_halved.
    * - R17
-     - The study reported drops of up to 20% at bank boundaries, which contradicts the claim that a thermometer boundary only adds a lead segment. Idle series stacks could also recreate near-threshold islands that lose the operating point.
+     - A fault with one half mis-sized, judged on gm_psrr, proves nothing while the unpatched cell already misses that row at slow, and the alternating polarity cancels a systematic half error in the filter.
      - major
-     - The drops belonged to the earlier candidates, whose coarse bits selected one bank. The adopted tail adds up as a thermometer and hangs every segment from the rail, so no idle node floats.
-     - The rows gm_monotonic and gm_step at every corner and crossing on the extracted cell.
-   * - R18
-     - Drawing every tail finger at 0.3 um, where the earlier generator merged fingers, raised Gm at the bottom code by 20% at fast, which would take it over its row.
-     - major
-     - The tail is sized with single 0.3 um fingers in the schematic, so the layout draws what was simulated.
-     - The row gm_bottom at fast on the extracted cell.
-   * - R19
-     - No candidate met the area row, the compact candidates had more devices than the first cell, and the table of sizes gave about 1,500 um2 of tail gate where the text gave 14,092 um2.
-     - major
-     - The table of sizes now lists the drawn tail fingers. The area and the run time stay open.
-     - The row gm_area, and the spec check's time in the sign-off run. Open, listed in signoff/pending.
+     - The fault is judged on the cell row gm_psrr and is added once that row holds at tt, slow and fast.
+     - Listed in signoff/pending as fault:half_mis_sized, with the row gm_psrr open there.

@@ -96,7 +96,7 @@ layout/gm_cell.py places the inverters of both halves in two common-centroid row
 Normal operation
 ----------------
 
-The figures below come from ``make signoff`` (``signoff run signoff/rx_filter.toml``) on the extracted netlists of this commit, at the five corners of the locked limits. Gm is the current into outp per volt of differential input, read by an AC analysis at 1 MHz with the outputs shorted together and the inputs at the output common mode. Each bench first finds the code nearest 50 uS by a binary search, which relies on monotonic Gm.
+The figures below come from ``make signoff`` (``signoff run signoff/rx_filter.toml``) on the extracted netlists of this commit, at the five corners of the locked limits. Gm is the current into outp per volt of differential input, read by an AC analysis at 1 MHz with the outputs shorted together and the inputs at the output common mode. Each bench first finds the code nearest 50 uS with the search of benches/code_search.inc, which places each trial from the near-constant ratio of Gm between codes and relies on monotonic Gm. The rows gm_conductance and gm_psrr share the runs of one bench, gm_small_signal, and gm_code measures the rows gm_gain and gm_large at the code its scan finds, with no search. Study commands further down that name a bench gm_psrr, gm_conductance, gm_gain or gm_large were run before those benches were merged, and the merged benches print the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -232,7 +232,7 @@ In a sizing probe on the first cell that we did not keep in the repository, M4 a
 Large signal
 ~~~~~~~~~~~~
 
-gm_large steps the input to +15 mV and -15 mV and reads the output current 0.3 us later, about the replica's integration window, and compares the chord Gm with the one from steps of 0.5 mV. The cell compresses by 0.35% at tt and 1.40% at fast against 1%, where the first cell compressed by 1.11% and 1.85%. At the low codes of the fast corner the tail of each half limits the current, so the input and output inverters of a half share a nearly fixed current like a differential pair. At slow and ss_cold the chord Gm is higher than the small-signal Gm instead. Three attempts are in section Third pass, and none is adopted for this row.
+The gm_large row steps the input to +15 mV and -15 mV and reads the output current 0.3 us later, about the replica's integration window, and compares the chord Gm with the one from steps of 0.5 mV. The cell compresses by 0.35% at tt and 1.40% at fast against 1%, where the first cell compressed by 1.11% and 1.85%. At the low codes of the fast corner the tail of each half limits the current, so the input and output inverters of a half share a nearly fixed current like a differential pair. At slow and ss_cold the chord Gm is higher than the small-signal Gm instead. Three attempts are in section Third pass, and none is adopted for this row.
 
 Held code
 ~~~~~~~~~
