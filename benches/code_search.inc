@@ -1,7 +1,7 @@
-* The deck sets target in uS and names the code source vcode and the output short vshort.
-* Every vector here lives in the constant plot, because each AC plot is destroyed after its reading.
 .control
 * CODE NEAREST TARGET
+* The deck sets target in uS, and its code source and output short are vcode and vshort. Every
+* vector here lives in the constant plot, because each AC plot is destroyed after its reading.
 * Gm rises with the code by a near-constant ratio, so each trial lies where a straight line in
 * log Gm meets the target, between the last code at or under it and the first code over it.
 * Where two trials in a row move the same end of a closed bracket, the next one halves it instead.

@@ -72,6 +72,48 @@ The last line that signoff prints is its verdict. Only SIGNOFF PASS is signed of
 
 CI runs .ci/run in a fresh clone with an empty home folder. It installs make, tcl, tcl8.6 and tcllib from Debian and the reference's Python packages into build/venv, runs `make test` and `make signoff`, prints signoff/pending and the wall time, and fails on SIGNOFF FAIL, SIGNOFF ERROR or a non-zero exit of the sign-off. The EDA tools and the kit are already on the machine under /usr/local and /opt, and CI does not install them.
 
+## CI time
+
+The whole CI run must end within 60 minutes on two cores, and the cell benches may take at most 40 core-minutes of it (Receive channel filter: architecture, section Sign-off). Each run of a bench uses one core, so we read its core-seconds from the times of its deck and its log in build/signoff/rx_filter/spec.
+
+In the sign-off run of commit 9d53a08 on eight cores, the runs of the cell benches add up to 144 core-minutes, and the whole sign-off used 132 minutes of user time, since eight runs at once slow each other. Most of it went into a code search of nine AC analyses, with two more analyses repeated at the codes it had found, in each of the 90 mismatch samples of gm_conductance and again in those of gm_psrr.
+
+| Bench | Runs | Core-seconds per run | Core-seconds |
+|---|---|---|---|
+| gm_code, corners and crossings | 7 | 254 | 1,776 |
+| gm_conductance, samples and crossings | 92 | 23 | 2,127 |
+| gm_psrr, samples and crossings | 92 | 23 | 2,159 |
+| gm_powerup | 7 | 169 | 1,186 |
+| gm_cm_loop | 7 | 103 | 719 |
+| gm_large | 7 | 49 | 342 |
+| gain | 5 | 42 | 211 |
+| gm_gain | 7 | 21 | 145 |
+
+We changed how the benches measure and kept every row, corner, crossing, seed, sample count and limit.
+
+- Every bench finds the code nearest target with benches/code_search.inc. Each trial lies where a line in log Gm through the nearest measured codes meets the target, so the search takes two AC analyses at tt and four or five at slow and fast, and it measures no code twice.
+- gm_small_signal measures the rows gm_conductance and gm_psrr in one run for each sample. A seed draws the same mismatch in both rows, as it did in two benches.
+- gm_code scans every code, so it also measures gm_gain and gm_large at the code nearest target, with no search.
+- gm_cm_loop searches with its gyrator loop open and closes it for the measurement. An operating point of the closed pair took 21 s at slow, against about 4 s for the three open cells.
+- gm_powerup crosses the 1 us ramp in steps of at most 10 ns through breakpoints and may then step by up to 100 ns, where a limit of 10 ns held for all 101 us. Limits of 200 ns and 1 us after the ramp stopped the transient at ss_cold just after the ramp, so we kept 100 ns.
+- The decks whose first Newton pass ends in NaN start with gmin stepping (option noopiter). gain.sp keeps the Newton pass, because without it its open-loop operating point gave no positive gain at any corner.
+
+Every figure that the benches print agrees with the run of 9d53a08 at every corner and sample, except those of the chord Gm, which move by up to 0.004 points of a percentage, and those of the power-up, which move by under 0.001 points.
+
+We measured the result as a two-core machine sees it, with `taskset -c 0,1 bash .ci/run` in a clean clone of commit 9dab4bf and an empty home folder. The whole CI run took 1,490 s (24.8 minutes) of wall time and 47.1 minutes of user time. The spec check took 1,424 s, and its runs add up to 46.7 core-minutes, which misses the 40 core-minutes of the plan (signoff/pending, ci:cell_bench_time).
+
+| Bench | Runs | Core-seconds per run | Core-seconds |
+|---|---|---|---|
+| gm_code, with the gain and large-signal rows | 7 | 209 | 1,465 |
+| gm_small_signal, samples and crossings | 92 | 8.3 | 760 |
+| gm_powerup | 7 | 34 | 240 |
+| gm_cm_loop | 7 | 32 | 227 |
+| gain | 5 | 22 | 109 |
+
+gm_code now takes more than half. Its 896 AC analyses each need an operating point from gmin stepping, and ngspice starts every one from scratch. We tried other solver settings on single operating points and on whole runs of the extracted cell. Other gmin factors helped at some codes and hurt at others, a larger gmin floor saved no iterations, the default relative tolerance saved no time, node damping alone took twice the iterations, and KLU, faster at one code, made the first runs of a sign-off no faster, so none is kept.
+
+The two tables come from different loads. The first had eight runs at once and the second two. The deck of gm_code from 9d53a08 at tt, run alone on one core, took 218 s of user time beside one other run just after the first table's run and 232 s alone after the second, so the machine itself changed by about 6% between them.
+
 ## The gmc tool
 
 `bin/gmc` synthesises the filter from a specification in design/. Its steps so far are the ladder and the Gm-C form, each with an ideal reference deck. doc/gmc.rst describes the method, the element values and the capacitor table of design/lpf5.tcl, and the reference runs against scipy.
