@@ -100,6 +100,5 @@ if search_upper le 127
     let target_gm = search_upper_gm
   end
 end
-let search_trials_used = search_trials
 alter vcode dc = target_code
 .endc

@@ -155,7 +155,7 @@ let target = $target
 .control
 echo \"target_code = \$&target_code\"
 echo \"target_gm = \$&target_gm\"
-echo \"trials = \$&search_trials_used\"
+echo \"trials = \$&search_trials\"
 .endc
 .end
 "
