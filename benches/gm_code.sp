@@ -5,9 +5,10 @@
 * From all nodes at zero, ngspice lost the operating point at some codes, so it starts the outputs at
 * mid-supply and works to a tighter relative tolerance.
 * The first Newton pass from the initial guess ends in NaN here and ngspice falls back to gmin
-* stepping, so the deck starts with gmin stepping.
+* stepping, so the deck starts with gmin stepping. Each gmin step that fails costs 50 iterations.
+* A factor of 2.5 between steps, in place of 10, fails less often and cut gm_code by a third.
 .nodeset v(common)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2}
-.option reltol=1e-4 noopiter
+.option reltol=1e-4 noopiter gminfactor=2.5
 
 * SUPPLY AND CODE
 vdd vdda 0 dc {vdd} ac 0
