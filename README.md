@@ -114,6 +114,24 @@ gm_code now takes more than half. Its 896 AC analyses each need an operating poi
 
 The two tables come from different loads. The first had eight runs at once and the second two. The deck of gm_code from 9d53a08 at tt, run alone on one core, took 218 s of user time beside one other run just after the first table's run and 232 s alone after the second, so the machine itself changed by about 6% between them.
 
+The decks whose operating points start with gmin stepping now lower gmin by a factor of 2.5 per step in place of ngspice's 10 (gm_code, gm_small_signal and gm_cm_loop). A step that fails costs up to 50 iterations and a retry, and the smaller factor fails less often. Run alone on the extracted cell of commit 4891117 with six runs beside it, gm_code took 185 s in place of 259 s at tt, 165 s in place of 253 s at fast and 179 s in place of 284 s at ss_cold. The figures of gm_code moved only in the chord Gm, by at most 0.005 points of a percentage, and three samples of gm_small_signal at tt, slow and fast gave the same figures to the digit.
+
+In the two-core CI run of commit ee3f2a0 (`taskset -c 0,1 bash .ci/run` in a clean clone with an empty home folder), the whole run took 1,416 s (23.6 minutes) of wall time and the spec check 1,340 s. The runs of the cell benches add up to 44.0 core-minutes, which still misses the 40 core-minutes of the plan (signoff/pending, ci:cell_bench_time). Every figure of its report equals that of the run of commit 4891117 except gm_large, which moved by at most 0.005 points of a percentage, and every verdict is the same.
+
+| Bench | Runs | Core-seconds per run | Core-seconds |
+|---|---|---|---|
+| gm_code, with the gain and large-signal rows | 7 | 186 | 1,305 |
+| gm_small_signal, samples and crossings | 92 | 8.1 | 749 |
+| gm_powerup | 7 | 41 | 284 |
+| gm_cm_loop | 7 | 27 | 187 |
+| gain | 5 | 23 | 117 |
+
+gm_powerup is unchanged since the run of commit 9dab4bf and still took 41 s a run in place of 34 s, so two runs on the same machine differ by up to about 20% for one bench. We tried three more ways to cut the operating points of gm_code and kept none.
+
+- The first Newton pass from all nodes at zero never converges on the extracted cell at code 64, with 100, 300 or 1,000 iterations, with a 1 ohm short, without the nodeset or with the inputs held at a fixed common mode.
+- A nodeset of all 298 nodes taken from the solution at code 63 converges in 6 iterations at code 63 itself, but at the codes around it the first pass fails and the nodeset slows gmin stepping, so eight codes took 10.3 s in place of 6.2 s on the schematic.
+- A limit of 20 iterations for each gmin step cut gm_code by 3.5% at tt and fast and by 7% at ss_cold.
+
 ## The gmc tool
 
 `bin/gmc` synthesises the filter from a specification in design/. Its steps so far are the ladder and the Gm-C form, each with an ideal reference deck. doc/gmc.rst describes the method, the element values and the capacitor table of design/lpf5.tcl, and the reference runs against scipy.
