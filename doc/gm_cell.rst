@@ -55,7 +55,7 @@ Every tail device is a finger 0.3 um wide, and all devices of a bank have the ba
 Sizes
 ~~~~~
 
-The sizes live in cells/write_cells.tcl, which writes both schematics. The layout reads them from the schematic.
+The sizes live in design/gm_cell.tcl, and ``bin/gmc gmid`` and ``bin/gmc netlist`` write both schematics from it (The gmc tool, section Cell netlists). The layout reads them from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -183,6 +183,33 @@ The rows over 30 mismatch samples come from the same run.
 The layout of gm_cell is 39,101 um2 and that of gm_cell_single 20,896 um2 in the same run. The tail fingers fill most of the rows (section Thermometer tail), and the nmos inverter rows set the width.
 
 The gain over gm_cell_single is larger than the 6 dB of equations (3) and (7) of the reference paper, because the CM load of gm_cell cancels most of its output conductance and gm_cell_single has no such load.
+
+Gain equations
+~~~~~~~~~~~~~~
+
+tests/reference/gain_equations.py derives the gains with sympy from the node equations of one half. A half has the input inverter on the bias node, the output inverter on the output and the two tails with their gates on the bias node, and every transistor carries gm, gds and the body term. A differential signal moves the two halves of gm_cell in opposite senses, so each link is a conductance to a virtual ground at its middle, and the cross-coupled load sees minus its own output.
+
+Under the reference paper's assumptions, equal input and output inverters and every output conductance and link small against every gm, with no body effect and no CM load, the single stage gives (gm1 + gm2) / (gd3 + gd4), its equation (7), and the parallel stage twice that, its equation (3), whatever the tails (CMOS Low-voltage Filter for RFID Reader Using a Self-biased Transconductor, section 2). The self-bias loop doubles the single stage. It holds the input inverter's own current, so the whole differential input reaches the output inverter. With links far stronger than the output conductances, as MC1 and MC2 are, the tails of the two halves are tied, and the parallel stage falls to (gm1 + gm2) / (gd3 + gd4), the single stage's gain.
+
+The script then takes gm, gds and gmb of every device from an ngspice operating point of both cells at tt and the code nearest target, folds each tail bank into one device by its own node equations, and compares the derived gains with those of an AC analysis at 10 Hz in the same run. The figures below come from ``make test`` on this commit, from the run that tests/gain.test leaves in build/tests/gain.
+
+.. list-table:: Open-loop gain at tt, schematic, code nearest target
+   :header-rows: 1
+
+   * - Cell
+     - Simulated
+     - Derived
+     - Equation (7) or (3)
+   * - gm_cell_single
+     - 63.90
+     - 63.90
+     - 63.95, equation (7)
+   * - gm_cell
+     - 182.95
+     - 183.13
+     - 125.70, equation (3)
+
+Both derived gains lie within 0.1% of the simulated ones, and equation (7) within 0.1% of gm_cell_single. The simulated ratio is 2.863, 9.14 dB, against the paper's 2. Equation (3) misses gm_cell by 31%, for two reasons outside the paper's model that pull in opposite senses. The strong links tie the tails, which alone would bring the ratio down to 1, and the CM load's cross-coupled inverter cancels most of the output conductance, which raises gm_cell's gain by about 2.9 times over the single stage.
 
 Special cases
 -------------

@@ -1,5 +1,5 @@
-The gmc tool: ladder and gyrator
-================================
+The gmc tool
+============
 
 Design
 ------
@@ -260,6 +260,52 @@ ngspice's pole-zero analysis finds no zero in the Gm-C deck, whose common mode o
 
 The predistorted decks land within 0.1% of the lossless edge and 0.02 dB of its ripple, against the 0.5% and 0.05 dB of the test. The lossless values with the same loss miss the edge by 1.5% and 11.6%, which the test also checks, so the comparison can tell the two apart. The coarse sweep reads the stopband of the 3% deck 1.3 dB above the tool's finer prediction.
 
+Device tables
+-------------
+
+``bin/gmc gmid CORNER`` sweeps sg13_lv_nmos and sg13_lv_pmos at a corner of the locked limits. Each device is one finger 5 um wide, the widest finger the cell draws, at the lengths 0.13, 0.25, 0.5, 1, 2, 4, 8 and 16 um and at any lengths given with ``-lengths``. VGS runs from 0 to the corner's supply in 10 mV steps and VDS takes 20 mV, for the tails, and every 50 mV up to the supply. Each of the sweeps runs in a folder of its own under build/gmid/runs with the kit's start-up file, PDK=ihp-sg13g2 and one thread, as many at once as the process may use cores, and the tool prints a line as each one ends.
+
+The tables build/gmid/CORNER/nmos.txt and pmos.txt hold, for each point, ID/W in A/um, gm/ID, gm/gds and fT from gm and the gate capacitance. PMOS figures are magnitudes. The tool refuses a corner that the lock does not name and any kit but the lock's, so the made-up kit nokit is refused. A failed run, a sweep with a point missing, a point that is not a positive number and a table with a missing, repeated or garbled row are errors, and no table is written from them.
+
+tests/gmid.test compares three points of the tt tables with direct operating points of the same device. Two lie on the grid and one lies between grid points, and ID and gm agree within 1% at all three.
+
+Cell netlists
+-------------
+
+``bin/gmc netlist design/gm_cell.tcl`` writes cells/gm_cell.spice and cells/gm_cell_single.spice, with a first line naming the generator, from the cell specification and the tables of slow and fast in build/gmid. The specification holds the inverter sizes, the ratios of the CM load, the links, the tail plan in units of conductance, and the logic sizes. The tool derives the CM load from the output inverter, the length of each tail bank from its unit of conductance and the finger width, and each switch from the conductance it carries. The netlists it writes equal those of the hand sizing before it, apart from the first line.
+
+Before it writes anything, the tool estimates Gm from the tables at every corner it reads and checks the sizing limits of the specification.
+
+- Gm at the top code must reach 1.15 times the target at every corner, so the least of them is judged.
+- Gm at the bottom code must stay under 0.87 times the target at every corner, so the greatest of them is judged.
+- The step at the codes around the one nearest target must stay at or under 3% at every corner.
+- Every finger must lie between 0.15 um and 5 um.
+
+The estimate takes each half as one self-biased inverter in its tails, with input, output and bias node at the voltage where the nmos and pmos carry the same current. The tails have their gates at that voltage and carry the current of both inverters and of the CM load. Gm is half the sum of the output inverter's gm. A missed limit stops the tool with a line for each, and nothing is written. build/gmc/gm_cell/sizing.txt keeps the estimates.
+
+.. list-table:: Table estimates against the extracted cell, from ``make test`` and the two-core CI run of commit ee3f2a0
+   :header-rows: 1
+
+   * - Figure
+     - Estimate (uS)
+     - Extracted (uS)
+   * - Gm at the top code, slow
+     - 64.48
+     - 66.68
+   * - Gm at the bottom code, fast
+     - 31.56
+     - 40.80
+
+The estimate lies 3% and 23% low. It reads the tails from 5 um fingers at one table length, where the cell draws 0.3 um fingers at four lengths, and the conductance per square moves by up to 33% with width near threshold (gm_cell note, section Code). tests/netlist.test holds the estimate within 30% of these two figures, which a factor of 2 would break. The tool does not yet choose the inverter sizes or the tail plan from the tables, and it does not write the cell benches, so signoff/pending lists both.
+
+The charts of the tables that the estimate reads are doc/gmid_slow.png and doc/gmid_fast.png. They were made with these commands, and their PNG description names the script.
+
+::
+
+    bin/gmc gmid slow -lengths 4.92
+    bin/gmc gmid fast -lengths 4.92
+    build/venv/bin/python doc/gmid_charts.py build/gmid doc
+
 Run time
 --------
 
@@ -268,7 +314,11 @@ The whole chain for design/lpf5.tcl (``gmc ladder``, ``gmc gyrator`` and both re
 Tests
 -----
 
-tests/gmc.test holds these cases besides the reference runs.
+tests/gmc.test holds these cases besides the reference runs. tests/gmid.test and tests/netlist.test hold the cases of the device tables and the cell netlists.
+
+- Tables with a missing, garbled, repeated or nan row, a missing table, a point just past the grid and a length off it are refused. So are a corner that the lock does not name, the kit nokit, a lock with an unreadable corner line, a run without ngspice on the PATH and a failed run.
+- Cell specifications with a missing key, a garbled size, a negative or non-numeric value, a short list and an unknown key are refused, and nothing is written.
+- Each sizing limit is checked just past it, and the least top code, the greatest bottom code and the greatest step are each checked with unequal corners in both orders. Fingers just past 5 um and under 0.15 um, an estimate that does not rise and one that is not a number are reported.
 
 - Bad specifications, each refused with its message and no output folder: orders 1, 2, 4 and 5.0, ripple 0 and -0.01 dB, stopband ratios 1 and 0.999, the garbled numbers 0.5x and 0x10, a missing key, a missing file, a repeated key, an unknown key, a line of three words, both stopband forms, the kit nokit, node loss -0.001 and 0.051, five replica units, integration windows of 8 and 17 cycles (k of 1.447 and 3.075), and pin capacitance just over node l4's pair.
 - The same keys just inside their limits are taken: order 3, 0.01 dB of ripple, windows of 9 and 16 cycles, one replica unit, and pin capacitance just under node l4's pair.

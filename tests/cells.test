@@ -2,7 +2,6 @@ package require tcltest 2
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-set scratch [file join $root build tests cells]
 
 proc read_file {path} {
     set stream [open $path r]
@@ -12,20 +11,6 @@ proc read_file {path} {
 }
 
 # GENERATED NETLISTS
-test cells-1.0 {the committed schematics equal what their generator writes} -setup {
-    file delete -force $scratch
-    file mkdir $scratch
-} -body {
-    exec tclsh [file join $root cells write_cells.tcl] $scratch
-    set differ {}
-    foreach name {gm_cell gm_cell_single} {
-        if {[read_file [file join $scratch $name.spice]] ne [read_file [file join $root cells $name.spice]]} {
-            lappend differ $name
-        }
-    }
-    set differ
-} -result {}
-
 test cells-1.1 {every tail segment and switch keeps its fingers at or under 5 um} -body {
     set wide {}
     foreach line [split [read_file [file join $root cells gm_cell.spice]] \n] {

@@ -3,7 +3,7 @@ package require Tcl 8.6
 namespace eval ::gmc {
     variable library [file dirname [file normalize [info script]]]
 }
-foreach part {poly elliptic measure ladder spec gyrator deck} {
+foreach part {poly elliptic measure ladder spec gyrator deck lock gmid netlist} {
     source [file join $::gmc::library $part.tcl]
 }
 
@@ -125,7 +125,7 @@ proc ::gmc::row {key value} {
 
 # COMMANDS
 proc ::gmc::usage {} {
-    return "usage: gmc ladder SPEC ?-out FOLDER?\n       gmc gyrator SPEC ?-out FOLDER?\n       gmc simulate DECK -out FOLDER"
+    return "usage: gmc ladder SPEC ?-out FOLDER?\n       gmc gyrator SPEC ?-out FOLDER?\n       gmc gmid CORNER ?-kit KIT? ?-lengths LIST? ?-out FOLDER?\n       gmc netlist CELLSPEC ?-tables FOLDER? ?-out FOLDER?\n       gmc simulate DECK -out FOLDER"
 }
 
 proc ::gmc::main {arguments} {
@@ -158,6 +158,66 @@ proc ::gmc::run {{command {}} args} {
             }
             puts -nonewline [lindex [dict values $files] 0]
         }
+        gmid {
+            set options [dict create -kit {} -lengths {} -out [file join build gmid] -lock [lock_path]]
+            set corner [lindex $args 0]
+            if {[llength $args] % 2 != 1 || [string match -* $corner]} {
+                error [usage]
+            }
+            foreach {key value} [lrange $args 1 end] {
+                if {![dict exists $options $key]} {
+                    error [usage]
+                }
+                dict set options $key $value
+            }
+            set lock [::gmc::lock::read [dict get $options -lock]]
+            set kit [dict get $options -kit]
+            if {$kit eq {}} {
+                set kit [dict get $lock kit]
+            }
+            foreach path [::gmc::gmid::sweep $lock $corner $kit [dict get $options -lengths] [dict get $options -out]] {
+                puts "gmid: wrote $path"
+            }
+        }
+        netlist {
+            set source [lindex $args 0]
+            set options [dict create -tables [file join build gmid] -out cells -report [file join build gmc gm_cell] \
+                -lock [lock_path]]
+            if {[llength $args] % 2 != 1 || [string match -* $source]} {
+                error [usage]
+            }
+            foreach {key value} [lrange $args 1 end] {
+                if {![dict exists $options $key]} {
+                    error [usage]
+                }
+                dict set options $key $value
+            }
+            set design [::gmc::netlist::read $source]
+            set lock [::gmc::lock::read [dict get $options -lock]]
+            set estimates {}
+            foreach corner {slow fast} {
+                dict set estimates $corner [::gmc::netlist::estimator $design \
+                    {*}[::gmc::netlist::tables [dict get $options -tables] $corner $lock]]
+            }
+            set cells [::gmc::netlist::cells $design $source]
+            lassign [::gmc::netlist::limits $design $estimates $cells] report missed
+            if {[llength $missed]} {
+                error "the sizing misses its limits:\n[join $missed \n]"
+            }
+            # Everything is made before anything is written, so an error leaves no file behind.
+            set files $cells
+            file mkdir [dict get $options -out] [dict get $options -report]
+            dict for {name text} $files {
+                set stream [open [file join [dict get $options -out] $name] w]
+                puts -nonewline $stream $text
+                close $stream
+            }
+            set text [::gmc::netlist::report_text $source $report]
+            set stream [open [file join [dict get $options -report] sizing.txt] w]
+            puts -nonewline $stream $text
+            close $stream
+            puts -nonewline $text
+        }
         simulate {
             set deck [lindex $args 0]
             if {[llength $args] != 3 || [lindex $args 1] ne "-out"} {
@@ -172,6 +232,11 @@ proc ::gmc::run {{command {}} args} {
             error [usage]
         }
     }
+}
+
+# The copy of the locked limits in the repository that holds this library.
+proc ::gmc::lock_path {} {
+    file join [file dirname [file dirname $::gmc::library]] signoff rx_filter.limits.toml
 }
 
 proc ::gmc::options {arguments} {

@@ -32,13 +32,20 @@ namespace eval ::gmc::spec {
 # A specification is a plain file of "key value" lines, with # comments.
 proc ::gmc::spec::read {path} {
     variable keys
+    set spec [entries $path specification $keys {apply {{key value number} {::gmc::spec::check_value $key $value}}}]
+    check_whole $spec $path
+    return $spec
+}
+
+# Entries of such a file, each passed with its line number through the check, which returns the value.
+proc ::gmc::spec::entries {path what keys check} {
     if {![file isfile $path]} {
-        error "specification $path does not exist"
+        error "$what $path does not exist"
     }
     set stream [open $path r]
     set text [::read $stream]
     close $stream
-    set spec {}
+    set entries {}
     set number 0
     foreach line [split $text \n] {
         incr number
@@ -53,13 +60,12 @@ proc ::gmc::spec::read {path} {
         if {![dict exists $keys $key]} {
             error "$path line $number: unknown key $key"
         }
-        if {[dict exists $spec $key]} {
+        if {[dict exists $entries $key]} {
             error "$path line $number: $key is given twice"
         }
-        dict set spec $key [check_value $key $value]
+        dict set entries $key [{*}$check $key $value $number]
     }
-    check_whole $spec $path
-    return $spec
+    return $entries
 }
 
 proc ::gmc::spec::check_value {key value} {

@@ -1,0 +1,187 @@
+package require tcltest 2
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set scratch [file join $root build tests netlist]
+lappend auto_path [file join $root lib]
+package require gmc
+
+file delete -force $scratch
+file mkdir $scratch
+
+# HELPERS
+proc read_file {path} {
+    set stream [open $path r]
+    set text [read $stream]
+    close $stream
+    return $text
+}
+
+proc write_file {path text} {
+    file mkdir [file dirname $path]
+    set stream [open $path w]
+    puts -nonewline $stream $text
+    close $stream
+}
+
+proc gmc {args} {
+    global root
+    set status [catch {exec tclsh [file join $root bin gmc] {*}$args 2>@1} output options]
+    if {$status} {
+        set code [lindex [dict get $options -errorcode] 0]
+        if {$code ne "CHILDSTATUS"} {
+            error "gmc did not run: $output"
+        }
+        set status [lindex [dict get $options -errorcode] 2]
+        regsub {\nchild process exited abnormally$} $output {} output
+    }
+    list $status $output
+}
+
+# A copy of design/gm_cell.tcl with one key's line replaced, or removed where value is {}.
+proc design_case {name key value} {
+    global root scratch
+    set lines {}
+    set found 0
+    foreach line [split [read_file [file join $root design gm_cell.tcl]] \n] {
+        if {[lindex [split [string trim $line]] 0] eq $key} {
+            set found 1
+            if {$value eq {}} {
+                continue
+            }
+            set line "$key $value"
+        }
+        lappend lines $line
+    }
+    if {!$found} {
+        lappend lines "$key $value"
+    }
+    set path [file join $scratch cases $name.tcl]
+    write_file $path [join $lines \n]
+    return $path
+}
+
+# Gm rising by a constant ratio from the bottom code, as an estimate for the limits.
+proc law {bottom ratio code} {
+    expr {$bottom * pow($ratio, $code)}
+}
+
+set design [::gmc::netlist::read [file join $root design gm_cell.tcl]]
+set cells [::gmc::netlist::cells $design design/gm_cell.tcl]
+
+# Both corners span 40 uS to 60 uS with steps of about 0.32%.
+proc range_law {bottom top} {
+    list law $bottom [expr {pow($top / $bottom, 1.0 / 127)}]
+}
+
+proc missed {estimates} {
+    global design cells
+    lindex [::gmc::netlist::limits $design $estimates $cells] 1
+}
+
+# GENERATED NETLISTS
+foreach corner {slow fast} {
+    gmc gmid $corner -lengths 4.92 -out [file join $scratch tables]
+}
+
+test netlist-1.0 {the committed schematics equal what gmc netlist writes from the tables} -body {
+    lassign [gmc netlist design/gm_cell.tcl -tables [file join $scratch tables] -out [file join $scratch cells] \
+        -report [file join $scratch report]] status output
+    set differ {}
+    foreach name {gm_cell gm_cell_single} {
+        if {[read_file [file join $scratch cells $name.spice]] ne [read_file [file join $root cells $name.spice]]} {
+            lappend differ $name
+        }
+    }
+    list $status $differ [string match "* Written by gmc netlist from design/gm_cell.tcl*" \
+        [read_file [file join $root cells gm_cell.spice]]]
+} -result {0 {} 1}
+
+# The extracted figures of the two-core CI run of ee3f2a0 are 66.68 uS at the top code at slow and
+# 40.80 uS at the bottom code at fast. The estimate ignores the narrow tail fingers and reads the tails
+# at one table length, and it lies low by 3% and 23% there.
+test netlist-1.1 {the table estimates lie within 30% of the extracted figures of the sign-off} -body {
+    set report [read_file [file join $scratch report sizing.txt]]
+    regexp -line {^slow_top_us\s+(\S+)} $report -> top
+    regexp -line {^fast_bottom_us\s+(\S+)} $report -> bottom
+    list [expr {abs($top / 66.68 - 1) < 0.3}] [expr {abs($bottom / 40.80 - 1) < 0.3}]
+} -result {1 1}
+
+test netlist-1.2 {tables missing for a corner are an error and write nothing} -body {
+    lassign [gmc netlist design/gm_cell.tcl -tables [file join $scratch none] -out [file join $scratch none_cells]] \
+        status output
+    list $status [string match "*gm/ID table * does not exist" $output] [file exists [file join $scratch none_cells]]
+} -result {1 1 0}
+
+test netlist-1.3 {a table of the wrong corner is refused} -setup {
+    file mkdir [file join $scratch swapped slow] [file join $scratch swapped fast]
+    foreach name {nmos.txt pmos.txt} {
+        file copy -force [file join $scratch tables fast $name] [file join $scratch swapped slow $name]
+        file copy -force [file join $scratch tables fast $name] [file join $scratch swapped fast $name]
+    }
+} -body {
+    lassign [gmc netlist design/gm_cell.tcl -tables [file join $scratch swapped] -out [file join $scratch swapped_cells]] \
+        status output
+    list $status [string match "*holds corner fast, not slow" $output]
+} -result {1 1}
+
+# SPECIFICATION ERRORS
+foreach {number name key value message} {
+    2.0 missing   load_ratio     {}             {*load_ratio is missing}
+    2.1 garbled   inverter_nmos  {{w 49.2 l}}   {*inverter_nmos: expected w, l and ng*}
+    2.2 negative  tail_bottom    -0.0094        {*tail_bottom: -0.0094 is not above 0}
+    2.3 word      cross_ratio    large          {*cross_ratio: 'large' is not a number}
+    2.4 short     tail_fractions {{0.027 0.028}} {*tail_fractions: expected 3 values, got 2}
+    2.5 stray     tail_width     0.3            {*unknown key tail_width}
+} {
+    test netlist-$number "a cell specification with a $name entry is refused" -body {
+        lassign [gmc netlist [design_case $name $key $value] -tables [file join $scratch tables] \
+            -out [file join $scratch refused]] status output
+        list $status [string match $message $output] [file exists [file join $scratch refused]]
+    } -result {1 1 0}
+}
+
+# SIZING LIMITS
+test netlist-3.0 {the estimates of the specification meet every limit} -body {
+    missed [dict create slow [range_law 40e-6 60e-6] fast [range_law 40e-6 60e-6]]
+} -result {}
+
+test netlist-3.1 {a top code just under the top ratio is reported} -body {
+    missed [dict create slow [range_law 40e-6 57.49e-6] fast [range_law 40e-6 60e-6]]
+} -result {{Gm at the top code at slow is 57.49 uS against at least 57.50 uS}}
+
+test netlist-3.2 {the least top code is judged, in the other order} -body {
+    missed [dict create slow [range_law 40e-6 60e-6] fast [range_law 40e-6 57.49e-6]]
+} -result {{Gm at the top code at fast is 57.49 uS against at least 57.50 uS}}
+
+test netlist-3.3 {a bottom code just over the bottom ratio is reported} -body {
+    missed [dict create slow [range_law 43.51e-6 60e-6] fast [range_law 40e-6 60e-6]]
+} -result {{Gm at the bottom code at slow is 43.51 uS against at most 43.50 uS}}
+
+test netlist-3.4 {the greatest bottom code is judged, in the other order} -body {
+    missed [dict create slow [range_law 40e-6 60e-6] fast [range_law 43.51e-6 60e-6]]
+} -result {{Gm at the bottom code at fast is 43.51 uS against at most 43.50 uS}}
+
+test netlist-3.5 {a code step just over the limit is reported} -body {
+    missed [dict create slow {law 2e-6 1.0301} fast [range_law 40e-6 60e-6]]
+} -match glob -result {{the code step near target at slow is 3.01% against at most 3.00%}}
+
+test netlist-3.6 {the greatest step is judged, in the other order, and one just under passes} -body {
+    list [missed [dict create slow {law 2e-6 1.0299} fast {law 2e-6 1.0301}]] \
+        [missed [dict create slow {law 2e-6 1.0299} fast {law 2e-6 1.0299}]]
+} -result {{{the code step near target at fast is 3.01% against at most 3.00%}} {}}
+
+test netlist-3.7 {fingers just past both finger limits are reported} -body {
+    set text "XWIDE a b c vdda sg13_lv_pmos w=10.02u l=1u ng=2\nXNARROW a b c vssa sg13_lv_nmos w=0.14u l=1u ng=1\n"
+    lindex [::gmc::netlist::limits $design [dict create slow [range_law 40e-6 60e-6]] [dict create case $text]] 1
+} -result {{NARROW has fingers of 0.14 um against at least 0.15 um} {WIDE has fingers of 5.01 um against at most 5.0 um}}
+
+test netlist-3.8 {an estimate that does not rise is an error} -body {
+    missed [dict create slow {law 50e-6 1.0}]
+} -returnCodes error -result {the estimate at slow gives no rising Gm from the bottom to the top code}
+
+test netlist-3.9 {an estimate that is not a number is an error} -body {
+    missed [dict create slow {apply {{code} {return nan}}}]
+} -returnCodes error -result {the estimate at slow gives no rising Gm from the bottom to the top code}
+
+cleanupTests

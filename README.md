@@ -53,7 +53,7 @@ We need these tools on the machine. signoff and the EDA tools are on the PATH, a
 | netgen | LVS |
 | tclsh 8.6 with tcllib | the gmc tool and the tests |
 | $PYTHON_EXE | a Python with the klayout module, for the port check and the test cases |
-| scipy and numpy from PyPI | the independent reference of the filter synthesis, in build/venv |
+| numpy, scipy, sympy and matplotlib from PyPI | the references of the filter synthesis and of the gain equations, and the gm/ID charts, in build/venv |
 
 PDK_ROOT must name the folder that holds ihp-sg13g2, and PYTHON_EXE the Python above.
 
@@ -134,15 +134,17 @@ gm_powerup is unchanged since the run of commit 9dab4bf and still took 41 s a ru
 
 ## The gmc tool
 
-`bin/gmc` synthesises the filter from a specification in design/. Its steps so far are the ladder and the Gm-C form, each with an ideal reference deck. doc/gmc.rst describes the method, the element values and the capacitor table of design/lpf5.tcl, and the reference runs against scipy.
+`bin/gmc` synthesises the filter from a specification in design/ and writes the cell schematics from the cell specification and the device tables. Its steps so far are the ladder and the Gm-C form, each with an ideal reference deck, the gm/ID tables and the cell netlists. doc/gmc.rst describes the method, the element values and the capacitor table of design/lpf5.tcl, the reference runs against scipy, the tables and the sizing limits.
 
 | Command | Does |
 |---|---|
 | `bin/gmc ladder design/lpf5.tcl` | elliptic prototype, predistorted for the node loss, and the ladder's element values, with ladder.sp |
 | `bin/gmc gyrator design/lpf5.tcl` | capacitor table, transconductors and replica ratio of the Gm-C form, with gyrator.sp |
+| `bin/gmc gmid CORNER -lengths 4.92` | gm/ID, ID/W, gm/gds and fT tables of both core devices at a corner of the locked limits, in build/gmid |
+| `bin/gmc netlist design/gm_cell.tcl` | cells/gm_cell.spice and cells/gm_cell_single.spice from the cell specification, checked against the tables of slow and fast |
 | `bin/gmc simulate DECK -out FOLDER` | runs a deck in ngspice in a folder of its own |
 
-Both synthesis steps write into build/gmc/lpf5 unless given `-out FOLDER`. A bad specification stops the tool with a message and exit status 1, and nothing is written.
+Both synthesis steps write into build/gmc/lpf5 unless given `-out FOLDER`. `gmc netlist` reads the tables of slow and fast from build/gmid, so both `gmc gmid` runs come first. A bad specification or a missed sizing limit stops the tool with a message and exit status 1, and nothing is written.
 
 ## Runs outside sign-off
 
@@ -152,7 +154,7 @@ Some runs of the cell benches are studies rather than sign-off rows, and they ru
 |---|---|
 | `tclsh benches/standalone.tcl BENCH ?CONDITION ...?` | runs a bench at the corners of the locked limits and at the crossings ss_cold and ff_hot, in build/standalone |
 | `tclsh benches/psrr_groups.tcl ?SAMPLES?` | splits the cell's supply rejection by device group, with mismatch in one group at a time |
-| `tclsh cells/write_cells.tcl` | writes cells/gm_cell.spice and cells/gm_cell_single.spice from the hand sizing |
+| `build/venv/bin/python tests/reference/gain_equations.py` | derives the gains of gm_cell and gm_cell_single and compares them with a run at tt |
 
 doc/gm_cell.rst names the run behind each of its figures.
 
