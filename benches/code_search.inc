@@ -7,11 +7,18 @@
 * Where two trials in a row move the same end of a closed bracket, the next one halves it instead.
 * The search ends when those two codes are neighbours, and it fails where the target lies
 * outside the range, where a trial gives no Gm or where twelve trials do not close the bracket.
+* The deck also sets search_ports to 0 or 1. With 1, each trial is an S-parameter analysis with
+* the input on port 1, the short on port 2 and the supply on port 3. It also keeps the real part of
+* Y_2_2 and the magnitude of Y_2_3, so that the code it finds needs no further analysis for them.
 * A one-sided estimate uses 0.017, the mean log step per code of the cell at tt.
 let search_lower = -1
 let search_upper = 128
 let search_lower_gm = 0
 let search_upper_gm = 0
+let search_lower_output = 0
+let search_upper_output = 0
+let search_lower_supply = 0
+let search_upper_supply = 0
 let search_slope = 0.017
 let search_trials = 0
 let search_side = 0
@@ -25,11 +32,24 @@ while search_upper - search_lower gt 1
   let search_trials = search_trials + 1
   alter vcode dc = trial
   let trial_gm = -1
-  ac lin 1 1meg 1meg
-  let trial_gm = abs(i(vshort)) * 1e6
+  let trial_output = -1e30
+  let trial_supply = -1
+  if search_ports eq 1
+    sp lin 1 1meg 1meg
+    let trial_gm = abs(Y_2_1) * 1e6
+    let trial_output = real(Y_2_2)
+    let trial_supply = abs(Y_2_3)
+  else
+    ac lin 1 1meg 1meg
+    let trial_gm = abs(i(vshort)) * 1e6
+  end
   set trial_text = "$&trial_gm"
+  set output_text = "$&trial_output"
+  set supply_text = "$&trial_supply"
   destroy
   let trial_gm = $trial_text
+  let trial_output = $output_text
+  let trial_supply = $supply_text
   let trial_valid = 0
   if trial_gm gt 0
     if trial_gm lt 1e9
@@ -37,8 +57,18 @@ while search_upper - search_lower gt 1
     end
   end
   if trial_valid eq 0
-    echo "Error: the AC analysis at code $&trial gave no Gm"
+    echo "Error: the small-signal analysis at code $&trial gave no Gm"
     quit 1
+  end
+  if search_ports eq 1
+    if trial_output le -1e29
+      echo "Error: the S-parameter analysis at code $&trial gave no Y_2_2"
+      quit 1
+    end
+    if trial_supply lt 0
+      echo "Error: the S-parameter analysis at code $&trial gave no Y_2_3"
+      quit 1
+    end
   end
   let search_repeat = 0
   if trial_gm le target
@@ -48,6 +78,8 @@ while search_upper - search_lower gt 1
     let search_side = -1
     let search_lower = trial
     let search_lower_gm = trial_gm
+    let search_lower_output = trial_output
+    let search_lower_supply = trial_supply
   else
     if search_side eq 1
       let search_repeat = 1
@@ -55,6 +87,8 @@ while search_upper - search_lower gt 1
     let search_side = 1
     let search_upper = trial
     let search_upper_gm = trial_gm
+    let search_upper_output = trial_output
+    let search_upper_supply = trial_supply
   end
   if search_upper - search_lower gt 1
     if search_lower lt 0
@@ -94,10 +128,14 @@ end
 * NEARER NEIGHBOUR
 let target_code = search_lower
 let target_gm = search_lower_gm
+let target_output = search_lower_output
+let target_supply = search_lower_supply
 if search_upper le 127
   if abs(search_upper_gm - target) lt abs(search_lower_gm - target)
     let target_code = search_upper
     let target_gm = search_upper_gm
+    let target_output = search_upper_output
+    let target_supply = search_upper_supply
   end
 end
 alter vcode dc = target_code

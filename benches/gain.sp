@@ -46,6 +46,7 @@ cloadsingle single_out 0 1p
 
 .control
 let target = 50
+let search_ports = 0
 .endc
 .include ../benches/code_search.inc
 .control

@@ -59,6 +59,7 @@ iinjectn 0 xn dc 0 ac 0
 
 .control
 let target = 50
+let search_ports = 0
 .endc
 .include ../benches/code_search.inc
 .control

@@ -11,7 +11,9 @@
 .option reltol=1e-4 noopiter gminfactor=2.5
 
 * SUPPLY AND CODE
-vdd vdda 0 dc {vdd} ac 0
+* The three sources are the ports of the search's S-parameter analysis. A port of 10 mohm moves
+* the operating point by under a microvolt.
+vdd vdda 0 dc {vdd} ac 0 portnum 3 z0 0.01
 vcode code 0 0
 bcoarse1 coarse1 0 v={vdd}*(floor(v(code)/64+1e-3)-2*floor(v(code)/128+1e-3))
 bcoarse0 coarse0 0 v={vdd}*(floor(v(code)/32+1e-3)-2*floor(v(code)/64+1e-3))
@@ -24,46 +26,34 @@ bfine0 fine0 0 v={vdd}*(floor(v(code)+1e-3)-2*floor(v(code)/2+1e-3))
 * CELL WITH SHORTED OUTPUTS
 * The inputs follow the output common mode through an ideal buffer. Referred to outp alone,
 * their gate current would flow through the short and read as an output current.
-vdiff diff 0 dc 0 ac 1
+vdiff diff 0 dc 0 ac 1 portnum 1 z0 0.01
 * Two linear sources form the mean. A behavioural source failed to converge at the hot fast crossing.
 ecommonp common half outp 0 0.5
 ecommonn half 0 outn 0 0.5
 einp inp common diff 0 0.5
 einn inn common diff 0 -0.5
 xdut inp inn outp outn coarse1 coarse0 fine4 fine3 fine2 fine1 fine0 vdda 0 gm_cell
-vshort outp outn 0
+vshort outp outn 0 portnum 2 z0 0.01
 
 .control
 let target = 50
+let search_ports = 1
 .endc
 .include ../benches/code_search.inc
 .control
-* OUTPUT CONDUCTANCE
-* The search's reading at the target code is the signal current. The short then drives 1 V across
-* the outputs with no input, and its common mode stays free.
+* OUTPUT CONDUCTANCE AND SUPPLY PATH
+* The search's S-parameter analysis at the target code has already given the short-circuit current
+* of the short per volt across it, with no input, and per volt of VDDA.
 let signal_current = target_gm * 1e-6
-set signal_current = "$&signal_current"
-alter vdiff acmag = 0
-alter vshort acmag = 1
-ac lin 1 1meg 1meg
-let conductance = -real(i(vshort))
-let conductance_pct = 100 * conductance / $signal_current
-set conductance_pct = "$&conductance_pct"
-destroy
-
-* SUPPLY PATH
-alter vshort acmag = 0
-alter vdd acmag = 1
-ac lin 1 1meg 1meg
-let supply_current = abs(i(vshort))
-if supply_current le 0
+let conductance_pct = 100 * target_output / signal_current
+if target_supply le 0
   echo "Error: the supply path gave no current"
   quit 1
 end
-let psrr_db = 20 * log10($signal_current / supply_current)
+let psrr_db = 20 * log10(signal_current / target_supply)
 echo "target_code = $&target_code"
 echo "gm_us = $&target_gm"
-echo "conductance_pct = $conductance_pct"
+echo "conductance_pct = $&conductance_pct"
 echo "psrr_db = $&psrr_db"
 .endc
 .end

@@ -150,6 +150,7 @@ bgm 0 outp i = ($law) * 1e-6 * v(diff)
 $short outp 0 0
 .control
 let target = $target
+let search_ports = 0
 .endc
 .include ../benches/code_search.inc
 .control
@@ -175,6 +176,40 @@ proc search {name law target {short vshort}} {
 }
 
 set linear {10 + 0.5 * v(code)}
+
+# The same stand-in with ports for the S-parameter trials: 0.2 uS across the short and 3 nS from
+# the supply port into it. ports lists the ports that the deck has.
+proc port_deck {law target ports} {
+    set text "* code search with ports on a stand-in\nvcode code 0 0\n"
+    append text "vdiff diff 0 dc 0 ac 1 portnum 1 z0 0.01\n"
+    append text "bgm 0 outp i = ($law) * 1e-6 * v(diff)\n"
+    if {2 in $ports} {
+        append text "rout outp 0 5meg\nvshort outp 0 0 portnum 2 z0 0.01\n"
+    } else {
+        append text "rout outp 0 5meg\nvshort outp 0 0\n"
+    }
+    if {3 in $ports} {
+        append text "vsupply supply 0 dc 0 portnum 3 z0 0.01\nrsupply supply 0 1k\ngsupply 0 outp supply 0 3n\n"
+    }
+    append text ".control\nlet target = $target\nlet search_ports = 1\n.endc\n"
+    append text ".include ../benches/code_search.inc\n.control\n"
+    foreach name {target_code target_gm target_output target_supply search_trials} {
+        append text "echo \"$name = \$&$name\"\n"
+    }
+    append text ".endc\n.end\n"
+}
+
+proc port_search {name law target ports} {
+    global scratch
+    if {[catch {run_deck $name [port_deck $law $target $ports]} log]} {
+        set text [read_file [file join $scratch $name run.log]]
+        if {[regexp -line {^Error: (the .*)$} $text -> line]} {
+            return "error: $line"
+        }
+        return "error: no search error in the log"
+    }
+    figures $log {target_code target_gm target_output target_supply search_trials}
+}
 
 test benches-3.0 {a target exactly on a code's Gm gives that code} -body {
     search boundary $linear 30
@@ -202,15 +237,33 @@ test benches-3.5 {a target just over Gm at code 127 exhausts the range} -body {
 
 test benches-3.6 {an AC result without the short's current fails} -body {
     search missing_short $linear 30 vother
-} -result {error: the AC analysis at code 64 gave no Gm}
+} -result {error: the small-signal analysis at code 64 gave no Gm}
 
 test benches-3.7 {an AC result of zero Gm fails} -body {
     search zero_gm {0 * v(code)} 30
-} -result {error: the AC analysis at code 64 gave no Gm}
+} -result {error: the small-signal analysis at code 64 gave no Gm}
 
 test benches-3.10 {an AC result whose Gm is not a number fails} -body {
     search garbled_gm {(10 + 0.5 * v(code)) / (v(code) - 64)} 30
-} -result {error: the AC analysis at code 64 gave no Gm}
+} -result {error: the small-signal analysis at code 64 gave no Gm}
+
+test benches-3.11 {S-parameter trials find the code of AC trials and keep the short's and the supply's figures} -body {
+    set ports [port_search ports $linear 30.2 {2 3}]
+    set ac [run_deck ports_ac [search_deck $linear 30.2]]
+    set ac [figures $ac {target_code target_gm trials}]
+    list [dict get $ports target_code] [expr {[dict get $ports search_trials] == [dict get $ac trials]}] \
+        [expr {abs([dict get $ports target_gm] / [dict get $ac target_gm] - 1) < 1e-6}] \
+        [expr {abs([dict get $ports target_output] / 2e-7 - 1) < 1e-6}] \
+        [expr {abs([dict get $ports target_supply] / 3e-9 - 1) < 1e-6}]
+} -result {40 1 1 1 1}
+
+test benches-3.12 {S-parameter trials without a supply port fail} -body {
+    port_search no_supply $linear 30.2 {2}
+} -result {error: the S-parameter analysis at code 64 gave no Y_2_3}
+
+test benches-3.13 {S-parameter trials without a short port fail} -body {
+    port_search no_short $linear 30.2 {3}
+} -result {error: the small-signal analysis at code 64 gave no Gm}
 
 # A law with the ratio of the cell's corners needs at most four trials, against nine for a
 # binary search with its check of the next code.

@@ -159,7 +159,7 @@ def deck(cells):
     text = (ROOT / "benches" / "gain.sp").read_text()
     body = text.split(".param vdd=1.2\n", 1)[1].split(".control", 1)[0]
     lines.append(body.rstrip())
-    lines += [".control", "let target = 50", ".endc",
+    lines += [".control", "let target = 50", "let search_ports = 0", ".endc",
               (ROOT / "benches" / "code_search.inc").read_text().rstrip(), ".control",
               "alter vcode dc = target_code", "alter rshort = 1e15", "op"]
     for prefix, cell in (("xdut", "gm_cell"), ("xsingle", "gm_cell_single")):
