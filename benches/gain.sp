@@ -1,3 +1,4 @@
+* Written by gmc netlist from design/gm_cell.tcl and design/benches/gain.sp. Do not edit.
 * gm_cell open-loop gain over gm_cell_single
 .lib cornerMOSlv.lib mos_tt
 .include ../cells/gm_cell.spice

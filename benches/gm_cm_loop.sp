@@ -1,3 +1,4 @@
+* Written by gmc netlist from design/gm_cell.tcl and design/benches/gm_cm_loop.sp. Do not edit.
 * gm_cell common-mode loop of a gyrator pair
 .lib cornerMOSlv.lib mos_tt
 .include ../cells/gm_cell.spice

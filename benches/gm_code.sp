@@ -1,3 +1,4 @@
+* Written by gmc netlist from design/gm_cell.tcl and design/benches/gm_code.sp. Do not edit.
 * gm_cell transconductance against code, and large-signal Gm and gain at the code nearest target
 .lib cornerMOSlv.lib mos_tt
 .include ../cells/gm_cell.spice

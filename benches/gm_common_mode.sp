@@ -1,3 +1,4 @@
+* Written by gmc netlist from design/gm_cell.tcl and design/benches/gm_common_mode.sp. Do not edit.
 * gm_cell gain from input to output common mode
 .lib cornerMOSlv.lib mos_tt
 .include ../cells/gm_cell.spice

@@ -1,3 +1,4 @@
+* Written by gmc netlist from design/gm_cell.tcl and design/benches/gm_held.sp. Do not edit.
 * gm_cell Gm at a held code when VDDA and the temperature move
 .lib cornerMOSlv.lib mos_tt
 .include ../cells/gm_cell.spice

@@ -1,3 +1,4 @@
+* Written by gmc netlist from design/gm_cell.tcl and design/benches/gm_powerup.sp. Do not edit.
 * gm_cell power-up from a VDDA ramp
 .lib cornerMOSlv.lib mos_tt
 .include ../cells/gm_cell.spice

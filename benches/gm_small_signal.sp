@@ -1,3 +1,4 @@
+* Written by gmc netlist from design/gm_cell.tcl and design/benches/gm_small_signal.sp. Do not edit.
 * gm_cell small-signal figures at the code nearest target, outputs shorted
 .lib cornerMOSlv.lib mos_tt
 .include ../cells/gm_cell.spice

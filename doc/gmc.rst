@@ -296,7 +296,27 @@ The estimate takes each half as one self-biased inverter in its tails, with inpu
      - 31.56
      - 40.80
 
-The estimate lies 3% and 23% low. It reads the tails from 5 um fingers at one table length, where the cell draws 0.3 um fingers at four lengths, and the conductance per square moves by up to 33% with width near threshold (gm_cell note, section Code). tests/netlist.test holds the estimate within 30% of these two figures, which a factor of 2 would break. The tool does not yet choose the inverter sizes or the tail plan from the tables, and it does not write the cell benches, so signoff/pending lists both.
+The estimate lies 3% and 23% low. It reads the tails from 5 um fingers at one table length, where the cell draws 0.3 um fingers at four lengths, and the conductance per square moves by up to 33% with width near threshold (gm_cell note, section Code). tests/netlist.test holds the estimate within 30% of these two figures, which a factor of 2 would break. The tool does not yet choose the inverter sizes or the tail plan from the tables, so signoff/pending lists that.
+
+The same command writes the cell benches in benches/ from the templates in design/benches. A template is a plain deck with placeholders between at signs for what the cell specification sets.
+
+.. list-table:: Bench placeholders
+   :header-rows: 1
+
+   * - Placeholder
+     - Filled with
+   * - ``@TARGET_US@``
+     - the Gm target in uS
+   * - ``@TOP_RATIO@``, ``@BOTTOM_RATIO@``
+     - the code range as ratios of the target
+   * - ``@CODE_PINS@``
+     - the code pins of gm_cell, MSB first
+   * - ``@CODE_SOURCES@``
+     - one behavioural source per code pin, at the supply where its bit of v(code) is set
+   * - ``@RAMPED_CODE_SOURCES@``
+     - the same sources at v(vdda), for the power-up ramp
+
+Each written bench begins with a line naming the specification and its template. An unknown placeholder, one left without its closing sign and a missing template stop the tool, and nothing is written. tests/netlist.test checks that the committed benches equal what the tool writes and that a changed Gm target changes the target line of every bench and nothing else.
 
 The charts of the tables that the estimate reads are doc/gmid_slow.png and doc/gmid_fast.png. They were made with these commands, and their PNG description names the script.
 

@@ -84,18 +84,28 @@ foreach corner {slow fast} {
     gmc gmid $corner -lengths 4.92 -out [file join $scratch tables]
 }
 
-test netlist-1.0 {the committed schematics equal what gmc netlist writes from the tables} -body {
+test netlist-1.0 {the committed schematics and cell benches equal what gmc netlist writes from the tables} -body {
     lassign [gmc netlist design/gm_cell.tcl -tables [file join $scratch tables] -out [file join $scratch cells] \
-        -report [file join $scratch report]] status output
+        -benches [file join $scratch benches] -report [file join $scratch report]] status output
     set differ {}
     foreach name {gm_cell gm_cell_single} {
         if {[read_file [file join $scratch cells $name.spice]] ne [read_file [file join $root cells $name.spice]]} {
-            lappend differ $name
+            lappend differ $name.spice
         }
     }
-    list $status $differ [string match "* Written by gmc netlist from design/gm_cell.tcl*" \
-        [read_file [file join $root cells gm_cell.spice]]]
-} -result {0 {} 1}
+    foreach name $::gmc::benches::names {
+        if {[read_file [file join $scratch benches $name.sp]] ne [read_file [file join $root benches $name.sp]]} {
+            lappend differ $name.sp
+        }
+    }
+    set written [lsort [glob -tails -directory [file join $scratch benches] *.sp]]
+    set committed [lsort [glob -tails -directory [file join $root benches] *.sp]]
+    list $status $differ [expr {$written eq $committed}] \
+        [string match "* Written by gmc netlist from design/gm_cell.tcl*" \
+            [read_file [file join $root cells gm_cell.spice]]] \
+        [string match "* Written by gmc netlist from design/gm_cell.tcl and design/benches/gm_code.sp.*" \
+            [read_file [file join $root benches gm_code.sp]]]
+} -result {0 {} 1 1 1}
 
 # The extracted figures of the two-core CI run of ee3f2a0 are 66.68 uS at the top code at slow and
 # 40.80 uS at the bottom code at fast. The estimate ignores the narrow tail fingers and reads the tails
@@ -124,6 +134,57 @@ test netlist-1.3 {a table of the wrong corner is refused} -setup {
         status output
     list $status [string match "*holds corner fast, not slow" $output]
 } -result {1 1}
+
+# BENCH TEMPLATES
+# A copy of the bench templates without the one named skip, with text replaced by edit in the others.
+proc template_case {name skip edit} {
+    global root scratch
+    set folder [file join $scratch templates $name]
+    file mkdir $folder
+    foreach path [glob -directory [file join $root design benches] *.sp] {
+        if {[file rootname [file tail $path]] ne $skip} {
+            write_file [file join $folder [file tail $path]] [string map $edit [read_file $path]]
+        }
+    }
+    return $folder
+}
+
+foreach {number name about skip edit message} {
+    1.4 unknown  {an unknown placeholder} {} {@TARGET_US@ @TARGET_UA@}
+        {*gm_code.sp line * unknown placeholder @TARGET_UA@}
+    1.5 unfilled {a placeholder without its closing sign} {} {@TARGET_US@ @TARGET_US}
+        {*gm_code.sp line * placeholder @TARGET_US is left unfilled}
+    1.6 missing  {a template missing} gm_cm_kick {}
+        {*bench template */gm_cm_kick.sp does not exist}
+} {
+    test netlist-$number "bench templates with $about are refused and nothing is written" -body {
+        set folder [file join $scratch template_$name]
+        lassign [gmc netlist design/gm_cell.tcl -templates [template_case $name $skip $edit] \
+            -tables [file join $scratch tables] -out [file join $folder cells] -benches [file join $folder benches] \
+            -report [file join $folder report]] status output
+        list $status [string match $message $output] [file exists $folder]
+    } -result {1 1 0}
+}
+
+# At gm_s 47.5e-6 the target of every bench is 47.5 uS, and every other line stays as committed, the
+# window of gm_code included, since it is set as ratios of the target.
+test netlist-1.7 {a changed gm_s in the cell specification changes the target line of every bench} -body {
+    set folder [file join $scratch target]
+    lassign [gmc netlist [design_case target gm_s 47.5e-6] -tables [file join $scratch tables] \
+        -out [file join $folder cells] -benches [file join $folder benches] -report [file join $folder report]] \
+        status output
+    set changed {}
+    foreach name $::gmc::benches::names {
+        set written [split [read_file [file join $folder benches $name.sp]] \n]
+        set committed [split [read_file [file join $root benches $name.sp]] \n]
+        foreach line [lrange $written 1 end] before [lrange $committed 1 end] {
+            if {$line ne $before} {
+                lappend changed $line
+            }
+        }
+    }
+    list $status [llength $changed] [lsort -unique $changed]
+} -result {0 8 {{let target = 47.5}}}
 
 # SPECIFICATION ERRORS
 foreach {number name key value message} {

@@ -3,7 +3,7 @@ package require Tcl 8.6
 namespace eval ::gmc {
     variable library [file dirname [file normalize [info script]]]
 }
-foreach part {poly elliptic measure ladder spec gyrator deck lock gmid netlist} {
+foreach part {poly elliptic measure ladder spec gyrator deck lock gmid netlist benches} {
     source [file join $::gmc::library $part.tcl]
 }
 
@@ -125,7 +125,7 @@ proc ::gmc::row {key value} {
 
 # COMMANDS
 proc ::gmc::usage {} {
-    return "usage: gmc ladder SPEC ?-out FOLDER?\n       gmc gyrator SPEC ?-out FOLDER?\n       gmc gmid CORNER ?-kit KIT? ?-lengths LIST? ?-out FOLDER?\n       gmc netlist CELLSPEC ?-tables FOLDER? ?-out FOLDER?\n       gmc simulate DECK -out FOLDER"
+    return "usage: gmc ladder SPEC ?-out FOLDER?\n       gmc gyrator SPEC ?-out FOLDER?\n       gmc gmid CORNER ?-kit KIT? ?-lengths LIST? ?-out FOLDER?\n       gmc netlist CELLSPEC ?-tables FOLDER? ?-out FOLDER? ?-benches FOLDER? ?-templates FOLDER?\n       gmc simulate DECK -out FOLDER"
 }
 
 proc ::gmc::main {arguments} {
@@ -181,8 +181,8 @@ proc ::gmc::run {{command {}} args} {
         }
         netlist {
             set source [lindex $args 0]
-            set options [dict create -tables [file join build gmid] -out cells -report [file join build gmc gm_cell] \
-                -lock [lock_path]]
+            set options [dict create -tables [file join build gmid] -out cells -benches benches \
+                -templates [file join design benches] -report [file join build gmc gm_cell] -lock [lock_path]]
             if {[llength $args] % 2 != 1 || [string match -* $source]} {
                 error [usage]
             }
@@ -193,6 +193,7 @@ proc ::gmc::run {{command {}} args} {
                 dict set options $key $value
             }
             set design [::gmc::netlist::read $source]
+            set benches [::gmc::benches::decks $design $source [dict get $options -templates]]
             set lock [::gmc::lock::read [dict get $options -lock]]
             set estimates {}
             foreach corner {slow fast} {
@@ -205,12 +206,13 @@ proc ::gmc::run {{command {}} args} {
                 error "the sizing misses its limits:\n[join $missed \n]"
             }
             # Everything is made before anything is written, so an error leaves no file behind.
-            set files $cells
-            file mkdir [dict get $options -out] [dict get $options -report]
-            dict for {name text} $files {
-                set stream [open [file join [dict get $options -out] $name] w]
-                puts -nonewline $stream $text
-                close $stream
+            file mkdir [dict get $options -out] [dict get $options -benches] [dict get $options -report]
+            foreach {folder files} [list [dict get $options -out] $cells [dict get $options -benches] $benches] {
+                dict for {name text} $files {
+                    set stream [open [file join $folder $name] w]
+                    puts -nonewline $stream $text
+                    close $stream
+                }
             }
             set text [::gmc::netlist::report_text $source $report]
             set stream [open [file join [dict get $options -report] sizing.txt] w]
