@@ -34,6 +34,7 @@ vshort outp outn 0
 
 .control
 let target = 50
+let search_ports = 0
 .endc
 .include ../benches/code_search.inc
 .control

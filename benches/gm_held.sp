@@ -36,6 +36,7 @@ btemperature temperature 0 v=temper
 
 .control
 let target = 50
+let search_ports = 0
 .endc
 .include ../benches/code_search.inc
 .control

@@ -64,6 +64,7 @@ cloadn outn 0 1p
 
 .control
 let target = 50
+let search_ports = 0
 .endc
 .include ../benches/code_search.inc
 .control

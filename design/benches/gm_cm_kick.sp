@@ -40,6 +40,7 @@ iinjectn 0 xn dc 0 pulse(0 10n 1u 10n 10n 200n 1)
 
 .control
 let target = @TARGET_US@
+let search_ports = 0
 .endc
 .include ../benches/code_search.inc
 .control

@@ -27,6 +27,7 @@ vshort outp outn 0
 
 .control
 let target = @TARGET_US@
+let search_ports = 0
 .endc
 .include ../benches/code_search.inc
 .control

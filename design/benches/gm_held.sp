@@ -29,6 +29,7 @@ btemperature temperature 0 v=temper
 
 .control
 let target = @TARGET_US@
+let search_ports = 0
 .endc
 .include ../benches/code_search.inc
 .control

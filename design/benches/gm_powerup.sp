@@ -57,6 +57,7 @@ cloadn outn 0 1p
 
 .control
 let target = @TARGET_US@
+let search_ports = 0
 .endc
 .include ../benches/code_search.inc
 .control
