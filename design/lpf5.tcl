@@ -19,6 +19,8 @@ gm_s 50e-6
 node_loss 0
 input_capacitance_f 0
 output_capacitance_f 0
+# Each output drives 1 pF, the load of the filter's benches.
+load_capacitance_f 1e-12
 code_step 0.025
 
 # TUNING

@@ -326,6 +326,41 @@ The charts of the tables that the estimate reads are doc/gmid_slow.png and doc/g
     bin/gmc gmid fast -lengths 4.92
     build/venv/bin/python doc/gmid_charts.py build/gmid doc
 
+Filter netlist
+--------------
+
+``bin/gmc characterise tt`` runs gm_cell at the code nearest its target at a corner of the lock and writes build/gmc/gm_cell/tt.txt. The code search of the cell benches reads Gm and the output conductance from one S-parameter analysis, with the outputs shorted. A second one at 1 MHz reads the output capacitance from the imaginary part of the short's admittance, and an AC point reads the input capacitance from the current into inp. The run takes about 3 s.
+
+``bin/gmc netlist design/lpf5.tcl`` reads that file and writes cells/lpf5.spice, with a first line naming the generator. The tool takes three terms of the filter specification from the cell and runs the synthesis with them.
+
+- The node loss is twice the differential output conductance over Gm, since each node holds two cell outputs.
+- The input and output capacitance per pin come off the grounded pair of each node, rounded to 1 fF.
+- The load of 1 pF per side on the output, load_capacitance_f in the specification, comes off the pair of node n5.
+
+The loss is rounded to 0.01% of Gm, so that a rerun gives the same netlist. A missing characterisation, or one with a figure missing, repeated, not a number or not positive, stops the tool.
+
+.. list-table:: gm_cell at tt, from ``bin/gmc characterise tt`` at the commit that added this section
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Code
+     - 64
+   * - Gm
+     - 49.50 uS
+   * - Output conductance, differential
+     - 0.294 uS
+   * - Output capacitance per pin
+     - 0.241 pF
+   * - Input capacitance per pin
+     - 2.754 pF
+   * - Node loss
+     - 1.19%
+
+gm_cell is non-inverting. The current into outp rises with inp against inn, because the output inverter of each half takes the other input. The model cell of the Gm-C form inverts, so the tool crosses the inputs of the cells of sign - and wires the cells of sign + straight. The best bench confirms the sense, since its response at tt is the elliptic low-pass with a passband gain of -6 dB.
+
+Each grounded and floating pair is drawn as square cap_cmim devices of at most 8 pF, with the side from the kit's 1.5 fF/um2 and 40 aF/um of edge on a 10 nm grid. A device under 7 um is refused. The cells' pins take 6.0 pF to 7.0 pF of each node, about 40% of it, so the filter holds 105 pF of MIM in 20 devices. The common-mode reference vcm is a diode-connected inverter with the sizes of the cell's CM load.
+
 Run time
 --------
 

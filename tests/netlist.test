@@ -84,7 +84,7 @@ foreach corner {slow fast} {
     gmc gmid $corner -lengths 4.92 -out [file join $scratch tables]
 }
 
-test netlist-1.0 {the committed schematics and cell benches equal what gmc netlist writes from the tables} -body {
+test netlist-1.0 {the committed schematics and cell benches equal what gmc netlist writes from the tables, and no other bench claims the tool} -body {
     lassign [gmc netlist design/gm_cell.tcl -tables [file join $scratch tables] -out [file join $scratch cells] \
         -benches [file join $scratch benches] -report [file join $scratch report]] status output
     set differ {}
@@ -98,9 +98,15 @@ test netlist-1.0 {the committed schematics and cell benches equal what gmc netli
             lappend differ $name.sp
         }
     }
+    # A committed bench that the tool does not write must not claim to be written by it.
     set written [lsort [glob -tails -directory [file join $scratch benches] *.sp]]
-    set committed [lsort [glob -tails -directory [file join $root benches] *.sp]]
-    list $status $differ [expr {$written eq $committed}] \
+    set claimed {}
+    foreach path [glob -directory [file join $root benches] *.sp] {
+        if {[string match "* Written by gmc netlist*" [read_file $path]]} {
+            lappend claimed [file tail $path]
+        }
+    }
+    list $status $differ [expr {$written eq [lsort $claimed]}] \
         [string match "* Written by gmc netlist from design/gm_cell.tcl*" \
             [read_file [file join $root cells gm_cell.spice]]] \
         [string match "* Written by gmc netlist from design/gm_cell.tcl and design/benches/gm_code.sp.*" \
@@ -244,5 +250,76 @@ test netlist-3.8 {an estimate that does not rise is an error} -body {
 test netlist-3.9 {an estimate that is not a number is an error} -body {
     missed [dict create slow {apply {{code} {return nan}}}]
 } -returnCodes error -result {the estimate at slow gives no rising Gm from the bottom to the top code}
+
+# FILTER NETLIST
+test netlist-4.0 {the committed filter equals what gmc netlist writes from a characterisation at tt} -body {
+    lassign [gmc characterise tt -out [file join $scratch characterisation]] status output
+    lassign [gmc netlist design/lpf5.tcl -characterisation [file join $scratch characterisation tt.txt] \
+        -out [file join $scratch filter]] written message
+    list $status $written [expr {[read_file [file join $scratch filter lpf5.spice]] eq \
+        [read_file [file join $root cells lpf5.spice]]}] \
+        [string match "* Written by gmc netlist from design/lpf5.tcl and*" [read_file [file join $root cells lpf5.spice]]]
+} -result {0 0 1 1}
+
+test netlist-4.1 {the filter has eleven cells, no m= and no device left unsized} -body {
+    set text [read_file [file join $root cells lpf5.spice]]
+    list [regexp -all -line {^x\S+ .* gm_cell$} $text] [regexp -nocase {\sm=} $text] \
+        [regexp -all -line {^x\S+ \S+ \S+ cap_cmim w=\S+u l=\S+u$} $text]
+} -match glob -result {11 0 *}
+
+# A characterisation written from a text with LINES.
+proc characterisation_case {name lines} {
+    global scratch
+    set path [file join $scratch characterisations $name.txt]
+    write_file $path [join $lines \n]
+    return $path
+}
+
+set good {{code = 64} {gm_us = 49.5} {output_conductance = 2.9e-07} {output_capacitance = 2.4e-13}
+    {input_capacitance = 2.75e-12}}
+
+foreach {number name edit message} {
+    4.2 missing   {input_capacitance = 2.75e-12}  {*: no input_capacitance}
+    4.3 repeated  {code = 64}                      {*: code given twice}
+    4.4 garbled   {gm_us = 49.5}                   {*: gm_us is 'fifty', not a number}
+    4.5 negative  {output_capacitance = 2.4e-13}   {*: output_capacitance is -2.4e-13, not positive}
+} {
+    test netlist-$number "a characterisation with a $name figure is refused" -body {
+        set lines $good
+        set index [lsearch -exact $lines $edit]
+        switch $name {
+            missing {set lines [lreplace $lines $index $index]}
+            repeated {lappend lines $edit}
+            garbled {set lines [lreplace $lines $index $index {gm_us = fifty}]}
+            negative {set lines [lreplace $lines $index $index {output_capacitance = -2.4e-13}]}
+        }
+        list [catch {::gmc::lpf5::read_figures [characterisation_case $name $lines]} result] \
+            [string match $message $result]
+    } -result {1 1}
+}
+
+test netlist-4.6 {a missing characterisation is refused and no filter is written} -body {
+    lassign [gmc netlist design/lpf5.tcl -characterisation [file join $scratch none tt.txt] \
+        -out [file join $scratch no_filter]] status output
+    list $status [string match "*no characterisation at *none/tt.txt" $output] [file exists [file join $scratch no_filter]]
+} -result {1 1 0}
+
+# At 2.9e-07 S differential and 49.5 uS, each of the two outputs on a node loses 0.59 uS a side,
+# which is 1.17% of Gm over the node.
+test netlist-4.7 {the node loss is twice the output conductance over Gm} -body {
+    dict get [::gmc::lpf5::cell_terms [::gmc::lpf5::read_figures [characterisation_case loss $good]]] node_loss
+} -result 0.0117
+
+# Side s of a square cap_cmim gives 1.5 fF/um2 s^2 and 40 aF/um on its four edges.
+test netlist-4.8 {a MIM pair side of 8 pF is one device and one just over is two} -body {
+    lassign [::gmc::lpf5::mim_devices 8e-12] one one_side one_value
+    lassign [::gmc::lpf5::mim_devices 8.01e-12] two two_side two_value
+    list $one [expr {abs($one_value - 8e-12) < 0.01e-12}] $two [expr {abs($two_value - 8.01e-12) < 0.01e-12}] \
+        [format %.2f $one_side]
+} -result {1 1 2 1 72.98}
+
+test netlist-4.9 {a MIM device under 7 um is refused} -body {
+    ::gmc::lpf5::mim_devices 0.05e-12
+} -returnCodes error -match glob -result {a MIM device of 5e-14 F would be * um wide, under 7 um}
 
 cleanupTests

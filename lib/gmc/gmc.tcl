@@ -3,7 +3,7 @@ package require Tcl 8.6
 namespace eval ::gmc {
     variable library [file dirname [file normalize [info script]]]
 }
-foreach part {poly elliptic measure ladder spec gyrator deck lock gmid netlist benches} {
+foreach part {poly elliptic measure ladder spec gyrator deck lock gmid netlist benches lpf5} {
     source [file join $::gmc::library $part.tcl]
 }
 
@@ -125,7 +125,7 @@ proc ::gmc::row {key value} {
 
 # COMMANDS
 proc ::gmc::usage {} {
-    return "usage: gmc ladder SPEC ?-out FOLDER?\n       gmc gyrator SPEC ?-out FOLDER?\n       gmc gmid CORNER ?-kit KIT? ?-lengths LIST? ?-out FOLDER?\n       gmc netlist CELLSPEC ?-tables FOLDER? ?-out FOLDER? ?-benches FOLDER? ?-templates FOLDER?\n       gmc simulate DECK -out FOLDER"
+    return "usage: gmc ladder SPEC ?-out FOLDER?\n       gmc gyrator SPEC ?-out FOLDER?\n       gmc gmid CORNER ?-kit KIT? ?-lengths LIST? ?-out FOLDER?\n       gmc netlist CELLSPEC ?-tables FOLDER? ?-out FOLDER? ?-benches FOLDER? ?-templates FOLDER?\n       gmc netlist FILTERSPEC ?-cell CELLSPEC? ?-characterisation FILE? ?-out FOLDER?\n       gmc characterise CORNER ?-cell CELLSPEC? ?-netlist FILE? ?-out FOLDER?\n       gmc simulate DECK -out FOLDER"
 }
 
 proc ::gmc::main {arguments} {
@@ -161,15 +161,7 @@ proc ::gmc::run {{command {}} args} {
         gmid {
             set options [dict create -kit {} -lengths {} -out [file join build gmid] -lock [lock_path]]
             set corner [lindex $args 0]
-            if {[llength $args] % 2 != 1 || [string match -* $corner]} {
-                error [usage]
-            }
-            foreach {key value} [lrange $args 1 end] {
-                if {![dict exists $options $key]} {
-                    error [usage]
-                }
-                dict set options $key $value
-            }
+            set options [arguments $options $args]
             set lock [::gmc::lock::read [dict get $options -lock]]
             set kit [dict get $options -kit]
             if {$kit eq {}} {
@@ -179,19 +171,32 @@ proc ::gmc::run {{command {}} args} {
                 puts "gmid: wrote $path"
             }
         }
+        characterise {
+            set options [dict create -cell [file join design gm_cell.tcl] -netlist [file join cells gm_cell.spice] \
+                -out [file join build gmc gm_cell] -lock [lock_path]]
+            set corner [lindex $args 0]
+            set options [arguments $options $args]
+            set design [::gmc::netlist::read [dict get $options -cell]]
+            puts "characterise: wrote [::gmc::lpf5::characterise [dict get $options -netlist] $design \
+                [::gmc::lock::read [dict get $options -lock]] $corner [dict get $options -out]]"
+        }
         netlist {
             set source [lindex $args 0]
+            if {[::gmc::lpf5::is_filter $source]} {
+                set options [dict create -cell [file join design gm_cell.tcl] \
+                    -characterisation [file join build gmc gm_cell tt.txt] -out cells]
+                set options [arguments $options $args]
+                set text [::gmc::lpf5::write $source [dict get $options -cell] [dict get $options -characterisation]]
+                file mkdir [dict get $options -out]
+                set stream [open [file join [dict get $options -out] lpf5.spice] w]
+                puts -nonewline $stream $text
+                close $stream
+                puts "netlist: wrote [file join [dict get $options -out] lpf5.spice]"
+                return
+            }
             set options [dict create -tables [file join build gmid] -out cells -benches benches \
                 -templates [file join design benches] -report [file join build gmc gm_cell] -lock [lock_path]]
-            if {[llength $args] % 2 != 1 || [string match -* $source]} {
-                error [usage]
-            }
-            foreach {key value} [lrange $args 1 end] {
-                if {![dict exists $options $key]} {
-                    error [usage]
-                }
-                dict set options $key $value
-            }
+            set options [arguments $options $args]
             set design [::gmc::netlist::read $source]
             set benches [::gmc::benches::decks $design $source [dict get $options -templates]]
             set lock [::gmc::lock::read [dict get $options -lock]]
@@ -234,6 +239,20 @@ proc ::gmc::run {{command {}} args} {
             error [usage]
         }
     }
+}
+
+# Options after one leading argument, each known to the defaults given.
+proc ::gmc::arguments {options arguments} {
+    if {[llength $arguments] % 2 != 1 || [string match -* [lindex $arguments 0]]} {
+        error [usage]
+    }
+    foreach {key value} [lrange $arguments 1 end] {
+        if {![dict exists $options $key]} {
+            error [usage]
+        }
+        dict set options $key $value
+    }
+    return $options
 }
 
 # The copy of the locked limits in the repository that holds this library.

@@ -1,7 +1,7 @@
 namespace eval ::gmc::gyrator {}
 
 # TRANSCONDUCTORS
-# Each cell is an inverting transconductor, as gm_cell is. A cell of sign + has its inputs
+# Each cell of the model is an inverting transconductor. A cell of sign + has its inputs
 # crossed, so that its output current follows its input; a cell of sign - is wired straight.
 # A cell from a node to the same node is a resistor of 1/Gm.
 proc ::gmc::gyrator::cells {elements} {
@@ -55,7 +55,7 @@ proc ::gmc::gyrator::bridges {elements} {
 # CAPACITOR TABLE
 # One normalised unit is Gm / (2 pi f) of differential capacitance, which is a grounded
 # pair of twice that, one per side. The pin capacitance of the cells on a node comes off
-# its grounded pair.
+# its grounded pair, and so does the nominal load on each side of the output.
 proc ::gmc::gyrator::table {spec elements} {
     set unit [unit $spec]
     set cells [cells $elements]
@@ -76,6 +76,9 @@ proc ::gmc::gyrator::table {spec elements} {
         set side [expr {2.0 * $value * $unit}]
         set parasitic [expr {$inputs * [dict get $spec input_capacitance_f] \
             + $outputs * [dict get $spec output_capacitance_f]}]
+        if {$node eq [lindex [nodes $elements] end]} {
+            set parasitic [expr {$parasitic + [dict get $spec load_capacitance_f]}]
+        }
         set mim [expr {$side - $parasitic}]
         if {$mim <= 0} {
             error "node $node: the cells' pin capacitance of [format %.3g $parasitic] F per side\

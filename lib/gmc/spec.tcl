@@ -16,6 +16,7 @@ namespace eval ::gmc::spec {
         node_loss           number   {range 0 0.05}
         input_capacitance_f number   {range 0 1e-9}
         output_capacitance_f number  {range 0 1e-9}
+        load_capacitance_f  number   {range 0 1e-9}
         code_step           number   {range 0 0.2}
         clock_hz            number   {above 0}
         integration_cycles  integer  {range 1 1000}
