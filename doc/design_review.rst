@@ -244,7 +244,7 @@ The plan's review of the third cell (Design review of the channel filter plan, s
      - On two cores the cell sign-off alone took about 130 core-minutes, nearly all of it in a code search of nine AC analyses that every mismatch sample repeated, so CI would overrun 60 minutes before the filter benches.
      - critical
      - The whole CI run ends within 60 minutes on two cores, and the cell benches take at most 40 core-minutes, with no row, corner, crossing, sample or limit dropped. One search of the code from the near-constant ratio of Gm, shared by every bench (benches/code_search.inc), the conductance and supply-rejection rows in shared runs, the gain and large-signal rows in the runs of gm_code, no repeated analysis at one code, an open gyrator loop during the search of gm_cm_loop, and breakpoints in place of a 10 ns step limit in the power-up bench.
-     - The per-bench tables and the two-core CI time in the README, section CI time. The CI run of commit ee3f2a0 ended in 23.6 minutes on two cores, but the cell benches took 44.0 core-minutes, open and listed in signoff/pending as ci:cell_bench_time. tests/benches.test, cases benches-3, for the search.
+     - The per-bench tables and the two-core CI time in the README, section CI time. The CI run of commit 6db1260 ended in 16.5 minutes on two cores, and the cell benches took 28.8 core-minutes, with every figure within the tolerances of the run of 9d53a08 and every verdict the same. At the slower speed of the run of ee3f2a0 they would take about 40. tests/benches.test, cases benches-3, for the search.
    * - R14
      - Without mismatch the extracted cell rejects the supply by 65.8 to 68.3 dB where the schematic gives over 130 dB. Shared by 11 cells, this term costs the filter up to 22.4 dB.
      - critical

@@ -132,6 +132,20 @@ gm_powerup is unchanged since the run of commit 9dab4bf and still took 41 s a ru
 - A nodeset of all 298 nodes taken from the solution at code 63 converges in 6 iterations at code 63 itself, but at the codes around it the first pass fails and the nodeset slows gmin stepping, so eight codes took 10.3 s in place of 6.2 s on the schematic.
 - A limit of 20 iterations for each gmin step cut gm_code by 3.5% at tt and fast and by 7% at ss_cold.
 
+The code search of gm_small_signal then took Gm, the output conductance and the supply current from one S-parameter analysis at each trial, with the input, the output short and the supply as its three ports, so a sample needs no analysis after its search (commit 5f663a7). In the two-core CI run of commit 6db1260 (`taskset -c 0,1 bash .ci/run` in a clean clone with an empty home folder), the whole run took 989 s (16.5 minutes) of wall time and the spec check 876 s. The runs of the cell benches add up to 28.8 core-minutes, within the 40 core-minutes of the plan.
+
+| Bench | Runs | Core-seconds per run | Core-seconds |
+|---|---|---|---|
+| gm_code, with the gain and large-signal rows | 7 | 127 | 890 |
+| gm_small_signal, samples and crossings | 92 | 4.5 | 411 |
+| gm_powerup | 7 | 29 | 202 |
+| gm_cm_loop | 7 | 21 | 145 |
+| gain | 5 | 15 | 77 |
+
+gm_code is the same deck as in the run of commit ee3f2a0 and took 127 s a run in place of 186 s, and the other unchanged benches ran about 25% to 35% faster too, so most of the gain over that run is the machine's, not the benches'. At the speed of the run of ee3f2a0 the cell benches would take about 40 core-minutes, on the limit. gm_small_signal is the one bench that changed, and at that speed it would take about 9.5 minutes in place of 12.5.
+
+Every figure of the report of 6db1260 agrees with the sign-off run of commit 9d53a08, the start of this work, at every corner, crossing and sample, and every verdict is the same. The chord Gm moved by at most 0.0044 points of a percentage, the power-up errors by at most 0.00075 points, gm_conductance by 0.000003 points and gm_psrr by 0.0001 dB. All other figures are equal to the digit.
+
 ## The gmc tool
 
 `bin/gmc` synthesises the filter from a specification in design/ and writes the cell schematics from the cell specification and the device tables. Its steps so far are the ladder and the Gm-C form, each with an ideal reference deck, the gm/ID tables and the cell netlists. doc/gmc.rst describes the method, the element values and the capacitor table of design/lpf5.tcl, the reference runs against scipy, the tables and the sizing limits.
