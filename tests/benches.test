@@ -162,15 +162,20 @@ echo \"trials = \$&search_trials\"
 "
 }
 
+# The search's error line in the log of a deck that ngspice failed.
+proc search_error {name} {
+    global scratch
+    set text [read_file [file join $scratch $name run.log]]
+    if {[regexp -line {^Error: (the .*)$} $text -> line]} {
+        return "error: $line"
+    }
+    return "error: no search error in the log"
+}
+
 # Runs a search deck and returns the code, or the search's error line where ngspice failed.
 proc search {name law target {short vshort}} {
-    global scratch
     if {[catch {run_deck $name [search_deck $law $target $short]} log]} {
-        set text [read_file [file join $scratch $name run.log]]
-        if {[regexp -line {^Error: (the .*)$} $text -> line]} {
-            return "error: $line"
-        }
-        return "error: no search error in the log"
+        return [search_error $name]
     }
     return [dict get [figures $log {target_code target_gm trials}] target_code]
 }
@@ -200,13 +205,8 @@ proc port_deck {law target ports} {
 }
 
 proc port_search {name law target ports} {
-    global scratch
     if {[catch {run_deck $name [port_deck $law $target $ports]} log]} {
-        set text [read_file [file join $scratch $name run.log]]
-        if {[regexp -line {^Error: (the .*)$} $text -> line]} {
-            return "error: $line"
-        }
-        return "error: no search error in the log"
+        return [search_error $name]
     }
     figures $log {target_code target_gm target_output target_supply search_trials}
 }
@@ -297,6 +297,144 @@ test benches-3.9 {on uneven steps the search agrees with a scan of every code} -
         lappend found [expr {[search uneven_[string map {. _} $target] $law $target] == $best}]
     }
     set found
+} -result {1 1 1 1 1}
+
+# EDGE SEARCH
+# A stand-in single pole on outp, whose conductance in mS is LAW of the code, gives the search of
+# benches/edge_search.inc known edges without a cell. Its corner in MHz is close to the law's value.
+proc edge_deck {law target {negative outn}} {
+    return "* edge search on a stand-in
+vcode code 0 0
+vdiff diff 0 dc 0 ac 1
+gdrive 0 outp diff 0 1m
+bload outp 0 i = v(outp) * ($law) * 1e-3
+cload outp 0 159.15p
+rnegative $negative 0 1
+.control
+let target = $target
+.include ../benches/edge_search.inc
+echo \"best_code = \$&best_code\"
+echo \"best_edge = \$&best_edge\"
+echo \"trials = \$&search_trials\"
+.endc
+.end
+"
+}
+
+# Runs an edge search deck and returns the code, or the search's error line where ngspice failed.
+proc edge_search {name law target {negative outn}} {
+    if {[catch {run_deck $name [edge_deck $law $target $negative]} log]} {
+        return [search_error $name]
+    }
+    return [dict get [figures $log {best_code best_edge trials}] best_code]
+}
+
+# The 1 dB edge in MHz of the stand-in at a code, from its law read by Tcl with the code put in as
+# a real, so that Tcl does not divide integers. The search takes its level from the gain at 10 kHz
+# and interpolates the sweep, which moves its edge up to 3 parts in 10^4 from this one, far less
+# than a step. A target on this edge of a code gives that code from either side of the reading.
+proc law_edge {law code} {
+    set conductance [expr [string map [list v(code) $code.0] $law]]
+    expr {sqrt(pow(10, 0.1) - 1) * $conductance * 1e-3 / (2 * acos(-1) * 159.15e-12) / 1e6}
+}
+
+# A target FRACTION of the way from the edge at CODE to the edge at the next code.
+proc between {law code fraction} {
+    set lower [law_edge $law $code]
+    expr {$lower + $fraction * ([law_edge $law [expr {$code + 1}]] - $lower)}
+}
+
+# The search reads each edge as text in Hz to six digits and divides it by 1e6, and ngspice reads
+# the same figure written in MHz up to a unit in the last place off that quotient. A target meant
+# to equal an edge is therefore written as the quotient, from the edge the search gave at TARGET.
+proc edge_reading {name law target} {
+    set found [figures [run_deck $name [edge_deck $law $target]] {best_code best_edge trials}]
+    return "[format %.6G [expr {[dict get $found best_edge] * 1e6}]] / 1e6"
+}
+
+set pole {1 + v(code) / 64}
+
+test benches-5.0 {a target on the law's edge of a code gives that code} -body {
+    edge_search edge_on_code $pole [law_edge $pole 40]
+} -result 40
+
+test benches-5.1 {a target equal to the search's edge of a code gives that code} -body {
+    edge_search edge_equal $pole [edge_reading edge_equal_reading $pole [law_edge $pole 40]]
+} -result 40
+
+test benches-5.2 {a target 1 Hz under the edge at code 0 exhausts the range} -body {
+    set edge [edge_reading edge_bottom_reading $pole [between $pole 0 0.3]]
+    edge_search edge_past_bottom $pole "$edge - 1e-6"
+} -result {error: the target lies under the edge at code 0, so the code range is exhausted}
+
+test benches-5.3 {a target 1 Hz over the edge at code 127 exhausts the range} -body {
+    set edge [edge_reading edge_top_reading $pole [between $pole 126 0.7]]
+    edge_search edge_past_top $pole "$edge + 1e-6"
+} -result {error: the target lies over the edge at code 127, so the code range is exhausted}
+
+# Code 64 is the first trial, so its edge is kept through six more trials before it is weighed
+# against the edge at code 63.
+test benches-5.4 {between two codes the search picks the nearer, lower one} -body {
+    edge_search edge_nearer_lower $pole [between $pole 63 0.3]
+} -result 63
+
+test benches-5.5 {between two codes the search picks the nearer, upper one} -body {
+    edge_search edge_nearer_upper $pole [between $pole 63 0.7]
+} -result 64
+
+test benches-5.6 {a target nearer the edge at code 0 than at code 1 gives code 0} -body {
+    edge_search edge_bottom_end $pole [between $pole 0 0.3]
+} -result 0
+
+test benches-5.7 {a target nearer the edge at code 127 than at code 126 gives code 127} -body {
+    edge_search edge_top_end $pole [between $pole 126 0.7]
+} -result 127
+
+test benches-5.8 {a target equal to the search's edge at either end code gives that end} -body {
+    set bottom [edge_reading edge_bottom_equal_reading $pole [between $pole 0 0.3]]
+    set top [edge_reading edge_top_equal_reading $pole [between $pole 126 0.7]]
+    list [edge_search edge_bottom_equal $pole $bottom] [edge_search edge_top_equal $pole $top]
+} -result {0 127}
+
+# A conductance of 100 mS puts the corner near 100 MHz, so the gain falls by less than 0.01 dB
+# up to 2 MHz.
+test benches-5.9 {a flat response puts the edge over 2 MHz at every code and exhausts the range} -body {
+    edge_search edge_flat 100 1.0
+} -result {error: the target lies under the edge at code 0, so the code range is exhausted}
+
+# From code 100 up the conductance is 100 mS, which puts those edges over 2 MHz.
+test benches-5.13 {edges over 2 MHz above the target count as over it} -body {
+    edge_search edge_over {v(code) < 100 ? 1 + v(code) / 64 : 100} 1.0
+} -result 62
+
+test benches-5.10 {an AC result without the negative output fails} -body {
+    edge_search edge_missing_output $pole 1.0 other
+} -result {error: the AC analysis at code 64 gave no passband edge}
+
+test benches-5.11 {an AC result of an infinite conductance fails} -body {
+    edge_search edge_garbled {(1 + v(code) / 64) / (v(code) - 64)} 1.0
+} -result {error: the AC analysis at code 64 gave no passband edge}
+
+# Conductances of 891 mS and 1122 mS hold the gain at -59 dB and -61 dB, flat to 2 MHz, either
+# side of the search's floor of -60 dB for a passband.
+test benches-5.14 {a passband just over -60 dB counts and one just under it has no edge} -body {
+    list [edge_search edge_floor_over 891 1.0] [edge_search edge_floor_under 1122 1.0]
+} -result {{error: the target lies under the edge at code 0, so the code range is exhausted} {error: the AC analysis at code 64 gave no passband edge}}
+
+# Codes 0 and 1 take the most trials, seven bits and then code 0.
+test benches-5.12 {the search ends in at most eight trials anywhere inside the range} -body {
+    set trials {}
+    foreach {name target} [list \
+        edge_trials_0 [between $pole 0 0.3] \
+        edge_trials_1 [between $pole 0 0.7] \
+        edge_trials_40 [law_edge $pole 40] \
+        edge_trials_63 [between $pole 63 0.3] \
+        edge_trials_127 [between $pole 126 0.7] \
+    ] {
+        set found [figures [run_deck $name [edge_deck $pole $target]] {best_code best_edge trials}]
+        lappend trials [expr {[dict get $found trials] <= 8}]
+    }
+    set trials
 } -result {1 1 1 1 1}
 
 # POWER-UP GUARD
