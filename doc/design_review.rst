@@ -31,7 +31,7 @@ First review
      - Six transients of the whole extracted macro in every run, over 270 runs, take far longer than CI allows.
      - critical
      - The tuned bench searches on the extracted tuner alone, then runs .op, .ac and .noise on the macro at the code it found. Only supply_rejection and passband_edge run over mismatch, and they share their runs. Each run stays under 20 s.
-     - CI prints its wall time. Later part: rx_filter, for a timed run of tuned on the extracted macro.
+     - CI prints its wall time. Later part: rx_filter, for a timed run of tuned on the extracted macro. The filter alone with ideal tuning (bench best, lpf5 note) takes 300 s to 450 s a run on one core, nearly all of it in the operating points of its code search, so the tuned bench cannot search on the filter itself.
    * - R4
      - Node loss is left out of the budget. A 4% loss per node moves the tuned edge to 1.285 MHz with 1.03 dB of ripple, and a large k makes the replica over-tune by several times the loss.
      - critical
@@ -41,7 +41,7 @@ First review
      - A CM load whose tails follow the bias node has a second, low-current DC state that a supply ramp from 0 V reaches at tt. Benches that start from .op never see it.
      - major
      - The CM-load inverters take their supply from the tail nodes of their own cell. A power-up bench ramps VDDA from 0 V, and tuning starts after the settling time it gives.
-     - gm_powerup in the sign-off run, for the cell at every corner. Later part: lpf5, for the filter.
+     - gm_powerup in the sign-off run, for the cell at every corner, and lpf5_powerup for the filter on its schematic at every corner, with the code held at 64. Runs of lpf5_powerup at tt, slow and fast ended within 0.002% of the operating point, and the common mode of the filter came within 2% about 11 us after the end of the 1 us ramp. The layout of lpf5 is a later part.
    * - R6
      - The ladder carries a current at some internal nodes to the output with gain, so the 11 cells cost 12.3 dB of supply rejection, not 10 dB. Output inverters of ordinary size reach only 47 dB in the worst of 30 samples.
      - major

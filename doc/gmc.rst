@@ -369,7 +369,7 @@ The whole chain for design/lpf5.tcl (``gmc ladder``, ``gmc gyrator`` and both re
 Tests
 -----
 
-tests/gmc.test holds these cases besides the reference runs. tests/gmid.test and tests/netlist.test hold the cases of the device tables and the cell netlists.
+tests/gmc.test holds these cases besides the reference runs. tests/gmid.test and tests/netlist.test hold the cases of the device tables, the cell netlists and the filter netlist. The filter cases compare the committed cells/lpf5.spice with what the tool writes from a fresh characterisation at tt, refuse a characterisation with a figure missing, repeated, garbled or negative and a missing one, check the node loss and the MIM sizes by hand, one just over 8 pF and one under 7 um, and compare the characterisation with a second simulation in a transient.
 
 - Tables with a missing, garbled, repeated or nan row, a missing table, a point just past the grid and a length off it are refused. So are a corner that the lock does not name, the kit nokit, a lock with an unreadable corner line, a run without ngspice on the PATH and a failed run.
 - Cell specifications with a missing key, a garbled size, a negative or non-numeric value, a short list and an unknown key are refused, and nothing is written.

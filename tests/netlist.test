@@ -322,4 +322,108 @@ test netlist-4.9 {a MIM device under 7 um is refused} -body {
     ::gmc::lpf5::mim_devices 0.05e-12
 } -returnCodes error -match glob -result {a MIM device of 5e-14 F would be * um wide, under 7 um}
 
+# gm_cell at tt and CODE with the bias of the characterisation deck, in a transient where either the
+# differential input (ramp input) or the output short (ramp output) rises by 10 mV from 1 us to 3 us.
+proc ramp_deck {code ramp} {
+    global root
+    set text "* gm_cell with its [expr {$ramp eq "input" ? "differential input" : "output short"}] ramped\n"
+    append text ".lib cornerMOSlv.lib mos_tt\n.temp 27\n"
+    append text ".include [file join $root cells gm_cell.spice]\n"
+    append text ".param vdd=1.2\n"
+    append text ".nodeset v(common)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2}\n"
+    append text ".option reltol=1e-4 noopiter gminfactor=2.5\n"
+    append text "vdd vdda 0 dc {vdd}\n"
+    set bit [llength $::gmc::netlist::code_ports]
+    foreach port $::gmc::netlist::code_ports {
+        incr bit -1
+        append text "v$port $port 0 dc [expr {($code >> $bit) & 1 ? "{vdd}" : 0}]\n"
+    }
+    set held "dc 0"
+    set rising "pwl(0 0 1u 0 3u 10m)"
+    append text "vdiff diff 0 [expr {$ramp eq "input" ? $rising : $held}]\n"
+    append text "ecommonp common half outp 0 0.5\necommonn half 0 outn 0 0.5\n"
+    append text "einp inp common diff 0 0.5\neinn inn common diff 0 -0.5\n"
+    append text "xdut inp inn outp outn $::gmc::netlist::code_ports vdda 0 gm_cell\n"
+    append text "vshort outp outn [expr {$ramp eq "output" ? $rising : $held}]\n"
+    append text ".control\ntran 10n 3u 0 10n\n"
+    append text "let input_current = (i(einn) - i(einp)) / 2\n"
+    append text "let output_current = -i(vshort)\n"
+    append text "meas tran input_middle find input_current at=2u\n"
+    append text "meas tran output_first find output_current at=1.5u\n"
+    append text "meas tran output_second find output_current at=2.5u\n"
+    append text ".endc\n.end\n"
+}
+
+# The three currents of a ramp deck, in A.
+proc ramp_currents {code ramp} {
+    global scratch
+    set deck [file join $scratch ramps $ramp.sp]
+    write_file $deck [ramp_deck $code $ramp]
+    set folder [::gmc::deck::simulate $deck [file join $scratch ramps runs $ramp]]
+    set log [read_file [file join $folder run.log]]
+    set currents {}
+    foreach name {input_middle output_first output_second} {
+        if {![regexp -line "^$name\\s+=\\s+(\\S+)" $log -> value] || ![string is double -strict $value]} {
+            error "[file join $folder run.log]: no $name"
+        }
+        dict set currents $name $value
+    }
+    return $currents
+}
+
+# The input ramp moves inp at 2.5 kV/s, half of the differential 5 kV/s, so the current into inp over
+# that rate is the input capacitance of one pin. The inputs sit at the output common mode, which moves
+# with the square of the differential input, so the reading is half the difference of the currents into
+# inp and inn, which keeps only the differential part. Part of the input capacitance settles over
+# microseconds, so this current still rises at the middle of the ramp, where it is read.
+# The output ramp forces the short at 5 kV/s with the input held, and its current is i = G v + C dv/dt,
+# with G the differential conductance and C the differential capacitance, half the figure per pin.
+# Between 2.5 mV and 7.5 mV on the ramp the current grows by G times 5 mV, and the first current less
+# G times 2.5 mV leaves C times the rate.
+# A wrong factor of 0.5 or 2 in the characterisation puts its figure at half or twice these readings,
+# and a swapped sense gives a negative ratio, both far outside the bounds.
+test netlist-4.10 {a transient with ramps agrees with the characterisation at tt on the input and output figures} -body {
+    set characterisation [file join $scratch characterisation tt.txt]
+    if {![file isfile $characterisation]} {
+        gmc characterise tt -out [file dirname $characterisation]
+    }
+    set figures [::gmc::lpf5::read_figures $characterisation]
+    set code [dict get $figures code]
+    set rate 5e3
+    set input [ramp_currents $code input]
+    set output [ramp_currents $code output]
+    set first [dict get $output output_first]
+    set second [dict get $output output_second]
+    set conductance [expr {($second - $first) / 5e-3}]
+    set measured [dict create \
+        input_capacitance [expr {[dict get $input input_middle] / ($rate / 2)}] \
+        output_capacitance [expr {2 * ($first - $conductance * 2.5e-3) / $rate}] \
+        output_conductance $conductance]
+    set missed {}
+    foreach {name bound} {input_capacitance 0.1 output_capacitance 0.2 output_conductance 0.2} {
+        set ratio [expr {[dict get $measured $name] / [dict get $figures $name]}]
+        if {abs($ratio - 1) > $bound} {
+            lappend missed [format "%s from the ramps is %.4g times the characterisation's, against %.2f to %.2f" \
+                $name $ratio [expr {1 - $bound}] [expr {1 + $bound}]]
+        }
+    }
+    return $missed
+} -result {}
+
+# The output figures alone, from the output ramp of netlist-4.10, which stays in as a listed miss
+# for its input capacitance.
+test netlist-4.11 {a transient with a ramp on the short agrees with the characterisation on the output figures} -body {
+    set characterisation [file join $scratch characterisation tt.txt]
+    if {![file isfile $characterisation]} {
+        gmc characterise tt -out [file dirname $characterisation]
+    }
+    set figures [::gmc::lpf5::read_figures $characterisation]
+    set output [ramp_currents [dict get $figures code] output]
+    set first [dict get $output output_first]
+    set conductance [expr {([dict get $output output_second] - $first) / 5e-3}]
+    set capacitance [expr {2 * ($first - $conductance * 2.5e-3) / 5e3}]
+    list [expr {abs($capacitance / [dict get $figures output_capacitance] - 1) < 0.2}] \
+        [expr {abs($conductance / [dict get $figures output_conductance] - 1) < 0.2}]
+} -result {1 1}
+
 cleanupTests

@@ -1,0 +1,349 @@
+import argparse
+import math
+import os
+import queue
+import re
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy
+
+ROOT = Path(__file__).resolve().parent.parent
+STUDY = ROOT / "build" / "study"
+BENCH = ROOT / "benches" / "best.sp"
+CELL = ROOT / "cells" / "gm_cell.spice"
+FILTER = ROOT / "cells" / "lpf5.spice"
+PICTURE = ROOT / "doc" / "lpf5_response.png"
+CORES = (4, 5)
+CODE = 63
+SKEW = 1.01
+INSTANCES = ("xinput", "xsource", "xl2_left_in", "xl2_right_in", "xl2_left_out", "xl2_right_out",
+             "xl4_left_in", "xl4_right_in", "xl4_left_out", "xl4_right_out", "xload")
+BENCH_FIGURES = ("code", "passband_edge_mhz", "ripple_db", "stopband_db", "psrr_db", "power_mw", "noise_uvrms")
+EDGE_BOUNDS = (1.3e6, 1.5e6)
+STOPBAND_START = 2.5e6
+STOPBAND_DEPTH = 50.0
+GAIN_LINE = "let gain = db(v(outp) - v(outn))"
+
+
+class StudyError(Exception):
+    pass
+
+
+# RUNS
+def simulate(folder, deck, core):
+    kit = os.environ.get("PDK_ROOT")
+    if not kit:
+        raise StudyError("PDK_ROOT is not set")
+    init = Path(kit) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    if not init.is_file():
+        raise StudyError(f"no ngspice start-up file at {init}")
+    for program in ("ngspice", "taskset"):
+        if shutil.which(program) is None:
+            raise StudyError(f"{program} is not on the PATH")
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    (folder / "deck.sp").write_text(deck)
+    (folder / ".spiceinit").write_text(init.read_text() + "\nset num_threads=1\n")
+    environment = dict(os.environ, PDK="ihp-sg13g2")
+    start = time.monotonic()
+    # ngspice writes its notes to stderr, which would break the lines of figures if merged.
+    with open(folder / "run.log", "w") as log, open(folder / "notes.log", "w") as notes:
+        status = subprocess.run(["taskset", "-c", str(core), "ngspice", "-b", "deck.sp"], cwd=folder,
+                                env=environment, stdin=subprocess.DEVNULL, stdout=log, stderr=notes).returncode
+    seconds = time.monotonic() - start
+    if status:
+        raise StudyError(f"ngspice ended with status {status}, see {folder / 'run.log'} and notes.log")
+    return folder / "run.log", seconds
+
+
+def number(path, line, text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise StudyError(f"{path}: cannot read '{line}'") from None
+    if not math.isfinite(value):
+        raise StudyError(f"{path}: cannot read '{line}'")
+    return value
+
+
+def figures(path, names):
+    """The figures echoed as 'name = value'; a missing, repeated or unreadable one is an error."""
+    texts = {}
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        match = re.fullmatch(r"(\w+) = (\S+)", line)
+        if not match or match[1] not in names:
+            continue
+        if match[1] in values:
+            raise StudyError(f"{path}: {match[1]} is given twice")
+        texts[match[1]] = match[2]
+        values[match[1]] = number(path, line, match[2])
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise StudyError(f"{path}: no {', '.join(missing)}")
+    return texts, values
+
+
+# RESPONSE
+def response_deck():
+    lines = BENCH.read_text().splitlines()
+    marks = [index for index, line in enumerate(lines) if line.strip() == GAIN_LINE]
+    if not marks:
+        raise StudyError(f"{BENCH} has no line '{GAIN_LINE}'")
+    lines.insert(marks[-1] + 1, "wrdata response.txt gain")
+    # The run folder lies elsewhere, so the bench's relative includes point at the checkout.
+    text, count = re.subn(r"(?m)^\.include \.\./", f".include {ROOT}/", "\n".join(lines) + "\n")
+    if count == 0:
+        raise StudyError(f"{BENCH} has no include of ../")
+    return text
+
+
+def read_curve(path):
+    if not path.is_file():
+        raise StudyError(f"the bench wrote no {path}")
+    rows = []
+    for line in path.read_text().splitlines():
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != 2:
+            raise StudyError(f"{path}: cannot read '{line}'")
+        rows.append([number(path, line, field) for field in fields])
+    if len(rows) < 2:
+        raise StudyError(f"{path} has too few points")
+    curve = numpy.array(rows)
+    if abs(curve[0, 0] / 10e3 - 1) > 1e-6 or abs(curve[-1, 0] / 20e6 - 1) > 1e-6:
+        raise StudyError(f"{path} does not run from 10 kHz to 20 MHz")
+    return curve[:, 0], curve[:, 1]
+
+
+def plot_response(frequency, gain, code, edge_mhz):
+    passband = (frequency >= 10e3) & (frequency <= 2e6)
+    peak = gain[passband].max()
+    floor = peak - STOPBAND_DEPTH
+    figure, (whole, detail) = plt.subplots(1, 2, figsize=(12, 4.5))
+    whole.semilogx(frequency / 1e6, gain, color="tab:blue", label="differential gain")
+    for bound in EDGE_BOUNDS:
+        whole.axvline(bound / 1e6, color="tab:green", linestyle="--", linewidth=1)
+    whole.axvspan(EDGE_BOUNDS[0] / 1e6, EDGE_BOUNDS[1] / 1e6, color="tab:green", alpha=0.1,
+                  label="edge bounds")
+    whole.axvline(STOPBAND_START / 1e6, color="tab:red", linestyle="--", linewidth=1)
+    whole.hlines(floor, STOPBAND_START / 1e6, 20, color="tab:red",
+                 label=f"stopband, maximum - {STOPBAND_DEPTH:.0f} dB")
+    whole.axhline(floor, color="tab:red", linestyle=":", linewidth=1)
+    whole.plot(edge_mhz, peak - 1, "o", color="black", label=f"edge {edge_mhz:.3f} MHz")
+    whole.set(xlim=(0.1, 20), ylim=(min(gain[frequency >= 100e3].min(), floor) - 5, peak + 5),
+              xlabel="frequency (MHz)", ylabel="gain, outp - outn over input (dB)", title="Response")
+    detail.semilogx(frequency / 1e6, gain, color="tab:blue")
+    detail.axhline(peak, color="gray", linestyle=":", linewidth=1, label=f"passband maximum {peak:.2f} dB")
+    detail.axhline(peak - 1, color="black", linestyle="--", linewidth=1, label="1 dB under the maximum")
+    detail.axvline(EDGE_BOUNDS[0] / 1e6, color="tab:green", linestyle="--", linewidth=1,
+                   label="1.3 MHz, end of the ripple range")
+    detail.plot(edge_mhz, peak - 1, "o", color="black")
+    detail.set(xlim=(0.01, 1.5), ylim=(peak - 2, peak + 0.5), xlabel="frequency (MHz)",
+               ylabel="gain (dB)", title="Passband, 10 kHz to 1.5 MHz")
+    for axis, corner in ((whole, "center left"), (detail, "lower left")):
+        axis.grid(True, which="both", alpha=0.3)
+        axis.legend(loc=corner, fontsize=8)
+    figure.suptitle(f"lpf5 at tt, code {code}, passband edge {edge_mhz:.3f} MHz")
+    figure.tight_layout()
+    figure.savefig(PICTURE, dpi=80, metadata={"Description": "Written by doc/lpf5_study.py from benches/best.sp at tt"})
+    plt.close(figure)
+    size = PICTURE.stat().st_size
+    if size >= 150e3:
+        raise StudyError(f"{PICTURE} has {size} bytes, over 150 kB")
+    return peak, size
+
+
+def response():
+    folder = STUDY / "response"
+    log, seconds = simulate(folder, response_deck(), CORES[0])
+    texts, values = figures(log, BENCH_FIGURES)
+    code = values["code"]
+    if code != int(code) or not 0 <= code <= 127:
+        raise StudyError(f"{log}: the code {texts['code']} is not one of 0 to 127")
+    frequency, gain = read_curve(folder / "response.txt")
+    peak, size = plot_response(frequency, gain, int(code), values["passband_edge_mhz"])
+    print("figure             value")
+    for name in BENCH_FIGURES:
+        print(f"{name:<18} {texts[name]}")
+    print(f"passband maximum   {peak:.3f} dB over {len(frequency)} points from 10 kHz to 20 MHz")
+    print(f"run time           {seconds:.0f} s on core {CORES[0]}")
+    print(f"picture            {PICTURE.relative_to(ROOT)}, {size / 1e3:.0f} kB")
+
+
+# SKEWED CELL
+def skewed_cell():
+    lines = []
+    counts = {"subckt": 0, "ends": 0, "device": 0}
+    for line in CELL.read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "gm_cell"]:
+            counts["subckt"] += 1
+            line = " ".join([words[0], "gm_cell_skewed"] + words[2:])
+        elif words[:2] == [".ends", "gm_cell"]:
+            counts["ends"] += 1
+            line = ".ends gm_cell_skewed"
+        elif words[:1] == ["XM4a"]:
+            counts["device"] += 1
+            line, found = re.subn(r"\bw=([0-9.]+)u\b", lambda match: f"w={float(match[1]) * SKEW:.6g}u", line)
+            if found != 1:
+                raise StudyError(f"{CELL}: XM4a has no single width in um")
+        lines.append(line)
+    if any(count != 1 for count in counts.values()):
+        raise StudyError(f"{CELL}: expected one subcircuit gm_cell with one XM4a, found {counts}")
+    header = "* cells/gm_cell.spice with the output nmos XM4a of half a 1% wider, written by doc/lpf5_study.py"
+    if lines[0].startswith("* Written by"):
+        lines[0] = header
+    else:
+        lines.insert(0, header)
+    return "\n".join(lines) + "\n"
+
+
+# LADDER
+def ladder():
+    """Each gm_cell instance of lpf5 with the node its outputs drive."""
+    nodes = {}
+    for line in FILTER.read_text().splitlines():
+        words = line.split()
+        if len(words) < 5 or not words[0].startswith("x") or words[-1] != "gm_cell":
+            continue
+        positive, negative = words[3], words[4]
+        if positive[:-1] == negative[:-1] and positive[-1] == "p" and negative[-1] == "n":
+            nodes[words[0]] = positive[:-1]
+        else:
+            nodes[words[0]] = f"{positive}/{negative}"
+    if sorted(nodes) != sorted(INSTANCES):
+        raise StudyError(f"{FILTER}: the gm_cell instances are {sorted(nodes)}")
+    return nodes
+
+
+def skewed_filter(instance):
+    lines = []
+    found = 0
+    for line in FILTER.read_text().splitlines():
+        words = line.split()
+        if words and words[0] == instance and words[-1] == "gm_cell":
+            found += 1
+            line = " ".join(words[:-1] + ["gm_cell_skewed"])
+        lines.append(line)
+    if found != 1:
+        raise StudyError(f"{FILTER}: {instance} is not a single gm_cell instance")
+    return "\n".join(lines) + "\n"
+
+
+# AC DECK AT THE FIXED CODE
+def fixed_deck(title, filter_path, skewed_path):
+    text = BENCH.read_text()
+    if text.count("\n.control\n") != 1:
+        raise StudyError(f"{BENCH} has no single control block")
+    lines = text.split("\n.control\n")[0].splitlines()[1:]
+    swaps = {".include ../cells/gm_cell.spice": [f".include {CELL}"]
+             + ([f".include {skewed_path}"] if skewed_path else []),
+             ".include ../cells/lpf5.spice": [f".include {filter_path}"],
+             "vcode code 0 0": [f"vcode code 0 {CODE}"]}
+    body = []
+    used = {line: 0 for line in swaps}
+    for line in lines:
+        if line.strip() in swaps:
+            used[line.strip()] += 1
+            body += swaps[line.strip()]
+        else:
+            body.append(line)
+    if any(count != 1 for count in used.values()):
+        raise StudyError(f"{BENCH}: expected each of {list(swaps)} once, found {used}")
+    for needed in (".lib cornerMOSlv.lib mos_tt", ".lib cornerCAP.lib cap_typ",
+                   ".option reltol=1e-4 noopiter gminfactor=2.5 keepopinfo"):
+        if needed not in body:
+            raise StudyError(f"{BENCH} has no line '{needed}'")
+    control = [".control",
+               "ac lin 1 1meg 1meg",
+               "let input_gain = abs(v(outp) - v(outn))",
+               'echo "input_gain = $&input_gain"',
+               "destroy all",
+               "alter vdiff ac = 0",
+               "alter vdd ac = 1",
+               "ac lin 1 1meg 1meg",
+               "let supply_gain = abs(v(outp) - v(outn))",
+               'echo "supply_gain = $&supply_gain"',
+               ".endc",
+               ".end"]
+    return "\n".join([f"* {title}"] + body + control) + "\n"
+
+
+def rejection(name, deck, cores):
+    core = cores.get()
+    try:
+        log, seconds = simulate(STUDY / "cells" / name, deck, core)
+    finally:
+        cores.put(core)
+    _, values = figures(log, ("input_gain", "supply_gain"))
+    for figure in ("input_gain", "supply_gain"):
+        if values[figure] <= 0:
+            raise StudyError(f"{log}: {figure} is not positive")
+    return 20 * math.log10(values["input_gain"] / values["supply_gain"]), seconds, core
+
+
+def cells():
+    nodes = ladder()
+    folder = STUDY / "cells"
+    folder.mkdir(parents=True, exist_ok=True)
+    skewed_path = folder / "gm_cell_skewed.spice"
+    skewed_path.write_text(skewed_cell())
+    decks = {"matched": fixed_deck(f"lpf5 at code {CODE}, matched, supply rejection at 1 MHz", FILTER, None)}
+    for instance in INSTANCES:
+        filter_path = folder / f"lpf5_{instance}.spice"
+        # The copy keeps the name lpf5, so the bench's xdut line stays as it is.
+        filter_path.write_text(skewed_filter(instance))
+        decks[instance] = fixed_deck(f"lpf5 at code {CODE} with {instance} skewed, supply rejection at 1 MHz",
+                                     filter_path, skewed_path)
+    cores = queue.Queue()
+    for core in CORES:
+        cores.put(core)
+    results = {}
+    start = time.monotonic()
+    with ThreadPoolExecutor(max_workers=len(CORES)) as pool:
+        jobs = {pool.submit(rejection, name, deck, cores): name for name, deck in decks.items()}
+        try:
+            for job in as_completed(jobs):
+                name = jobs[job]
+                results[name] = job.result()
+                print(f"{name:<14} done in {results[name][1]:5.1f} s on core {results[name][2]}", flush=True)
+        except BaseException:
+            pool.shutdown(cancel_futures=True)
+            raise
+    total = time.monotonic() - start
+    print()
+    print("instance       node  psrr_db")
+    for instance in sorted(INSTANCES, key=lambda name: results[name][0]):
+        print(f"{instance:<14} {nodes[instance]:<5} {results[instance][0]:7.2f}")
+    print(f"{'matched':<14} {'-':<5} {results['matched'][0]:7.2f}")
+    print()
+    print(f"{len(decks)} runs in {total:.0f} s, two at a time on cores {CORES[0]} and {CORES[1]}")
+
+
+def main(arguments):
+    parser = argparse.ArgumentParser(prog="lpf5_study.py")
+    parser.add_argument("parts", nargs="+", choices=("response", "cells"),
+                        help="response: the bench at its code with the picture; cells: supply rejection by instance")
+    options = parser.parse_args(arguments)
+    try:
+        for part in options.parts:
+            {"response": response, "cells": cells}[part]()
+    except StudyError as error:
+        print(f"lpf5_study.py: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

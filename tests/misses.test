@@ -1,0 +1,41 @@
+package require tcltest 2
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set scratch [file join $root build tests misses]
+file delete -force $scratch
+
+# A test folder of its own with the sample cases and the given misses list.
+proc suite {name misses} {
+    global root scratch
+    set folder [file join $scratch $name tests]
+    file mkdir $folder
+    file copy [file join $root tests cases misses sample.test] $folder
+    if {$misses ne {}} {
+        set stream [open [file join $folder misses] w]
+        puts -nonewline $stream $misses
+        close $stream
+    }
+    set status [catch {exec tclsh [file join $root tests all.tcl] -testdir $folder 2>@1} output]
+    regsub {\nchild process exited abnormally$} $output {} output
+    list $status [lindex [split [string trim $output] \n] end] \
+        [regexp -line {^listed miss: sample-1.1, } $output] [regexp -line {passes but tests/misses lists it} $output]
+}
+
+test misses-1.0 {an unlisted failing case fails the run} -body {
+    suite unlisted {}
+} -result {1 {1 passed, 1 failed} 0 0}
+
+test misses-1.1 {a listed failing case is printed and does not fail the run} -body {
+    suite listed "sample-1.1 its reason\n"
+} -result {0 {1 passed, 0 failed} 1 0}
+
+test misses-1.2 {a listed case that passes fails the run} -body {
+    suite stale "sample-1.0 its reason\nsample-1.1 its reason\n"
+} -result {1 {1 passed, 1 failed} 1 1}
+
+test misses-1.3 {a line without a reason stops the run} -body {
+    lrange [suite garbled "sample-1.1\n"] 0 0
+} -result 1
+
+cleanupTests

@@ -148,17 +148,19 @@ Every figure of the report of 6db1260 agrees with the sign-off run of commit 9d5
 
 ## The gmc tool
 
-`bin/gmc` synthesises the filter from a specification in design/ and writes the cell schematics from the cell specification and the device tables. Its steps so far are the ladder and the Gm-C form, each with an ideal reference deck, the gm/ID tables and the cell netlists. doc/gmc.rst describes the method, the element values and the capacitor table of design/lpf5.tcl, the reference runs against scipy, the tables and the sizing limits.
+`bin/gmc` synthesises the filter from a specification in design/ and writes the cell schematics from the cell specification and the device tables. Its steps so far are the ladder and the Gm-C form, each with an ideal reference deck, the gm/ID tables, the cell netlists and benches, and the filter netlist. doc/gmc.rst describes the method, the element values and the capacitor table of design/lpf5.tcl, the reference runs against scipy, the tables and the sizing limits.
 
 | Command | Does |
 |---|---|
 | `bin/gmc ladder design/lpf5.tcl` | elliptic prototype, predistorted for the node loss, and the ladder's element values, with ladder.sp |
 | `bin/gmc gyrator design/lpf5.tcl` | capacitor table, transconductors and replica ratio of the Gm-C form, with gyrator.sp |
 | `bin/gmc gmid CORNER -lengths 4.92` | gm/ID, ID/W, gm/gds and fT tables of both core devices at a corner of the locked limits, in build/gmid |
-| `bin/gmc netlist design/gm_cell.tcl` | cells/gm_cell.spice and cells/gm_cell_single.spice from the cell specification, checked against the tables of slow and fast |
+| `bin/gmc netlist design/gm_cell.tcl` | cells/gm_cell.spice and cells/gm_cell_single.spice from the cell specification, checked against the tables of slow and fast, and the cell benches from design/benches |
+| `bin/gmc characterise tt` | Gm, output conductance and pin capacitances of gm_cell at the code nearest target, in build/gmc/gm_cell/tt.txt |
+| `bin/gmc netlist design/lpf5.tcl` | cells/lpf5.spice, the Gm-C ladder of 11 gm_cell instances with its MIM pairs, from the filter specification and the characterisation at tt |
 | `bin/gmc simulate DECK -out FOLDER` | runs a deck in ngspice in a folder of its own |
 
-Both synthesis steps write into build/gmc/lpf5 unless given `-out FOLDER`. `gmc netlist` reads the tables of slow and fast from build/gmid, so both `gmc gmid` runs come first. A bad specification or a missed sizing limit stops the tool with a message and exit status 1, and nothing is written.
+Both synthesis steps write into build/gmc/lpf5 unless given `-out FOLDER`. `gmc netlist` reads the tables of slow and fast from build/gmid, so both `gmc gmid` runs come first, and the filter netlist reads the characterisation, so `gmc characterise tt` comes before it. A bad specification or a missed sizing limit stops the tool with a message and exit status 1, and nothing is written.
 
 ## Runs outside sign-off
 
@@ -169,8 +171,10 @@ Some runs of the cell benches are studies rather than sign-off rows, and they ru
 | `tclsh benches/standalone.tcl BENCH ?CONDITION ...?` | runs a bench at the corners of the locked limits and at the crossings ss_cold and ff_hot, in build/standalone |
 | `tclsh benches/psrr_groups.tcl ?SAMPLES?` | splits the cell's supply rejection by device group, with mismatch in one group at a time |
 | `build/venv/bin/python tests/reference/gain_equations.py` | derives the gains of gm_cell and gm_cell_single and compares them with a run at tt |
+| `build/venv/bin/python doc/lpf5_study.py response cells` | runs best at tt for doc/lpf5_response.png, and the supply rejection of lpf5 with one cell skewed at a time, in build/study |
+| `signoff sim signoff/rx_filter.toml best --corner CORNER --samples 30` | runs best over 30 mismatch samples at a corner, for the supply rejection that the sign-off run leaves out |
 
-doc/gm_cell.rst names the run behind each of its figures.
+doc/gm_cell.rst and doc/lpf5_best.rst name the run behind each of their figures.
 
 ## Ring check
 
