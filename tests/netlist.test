@@ -333,11 +333,7 @@ proc ramp_deck {code ramp} {
     append text ".nodeset v(common)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2}\n"
     append text ".option reltol=1e-4 noopiter gminfactor=2.5\n"
     append text "vdd vdda 0 dc {vdd}\n"
-    set bit [llength $::gmc::netlist::code_ports]
-    foreach port $::gmc::netlist::code_ports {
-        incr bit -1
-        append text "v$port $port 0 dc [expr {($code >> $bit) & 1 ? "{vdd}" : 0}]\n"
-    }
+    append text "vcode code 0 $code\n[::gmc::benches::code_sources {{vdd}}]\n"
     set held "dc 0"
     set rising "pwl(0 0 1u 0 3u 10m)"
     append text "vdiff diff 0 [expr {$ramp eq "input" ? $rising : $held}]\n"
@@ -352,6 +348,16 @@ proc ramp_deck {code ramp} {
     append text "meas tran output_first find output_current at=1.5u\n"
     append text "meas tran output_second find output_current at=2.5u\n"
     append text ".endc\n.end\n"
+}
+
+# The figures of the characterisation that netlist-4.0 writes, run here where that test did not run.
+proc characterisation_figures {} {
+    global scratch
+    set characterisation [file join $scratch characterisation tt.txt]
+    if {![file isfile $characterisation]} {
+        gmc characterise tt -out [file dirname $characterisation]
+    }
+    ::gmc::lpf5::read_figures $characterisation
 }
 
 # The three currents of a ramp deck, in A.
@@ -383,11 +389,7 @@ proc ramp_currents {code ramp} {
 # A wrong factor of 0.5 or 2 in the characterisation puts its figure at half or twice these readings,
 # and a swapped sense gives a negative ratio, both far outside the bounds.
 test netlist-4.10 {a transient with ramps agrees with the characterisation at tt on the input and output figures} -body {
-    set characterisation [file join $scratch characterisation tt.txt]
-    if {![file isfile $characterisation]} {
-        gmc characterise tt -out [file dirname $characterisation]
-    }
-    set figures [::gmc::lpf5::read_figures $characterisation]
+    set figures [characterisation_figures]
     set code [dict get $figures code]
     set rate 5e3
     set input [ramp_currents $code input]
@@ -413,11 +415,7 @@ test netlist-4.10 {a transient with ramps agrees with the characterisation at tt
 # The output figures alone, from the output ramp of netlist-4.10, which stays in as a listed miss
 # for its input capacitance.
 test netlist-4.11 {a transient with a ramp on the short agrees with the characterisation on the output figures} -body {
-    set characterisation [file join $scratch characterisation tt.txt]
-    if {![file isfile $characterisation]} {
-        gmc characterise tt -out [file dirname $characterisation]
-    }
-    set figures [::gmc::lpf5::read_figures $characterisation]
+    set figures [characterisation_figures]
     set output [ramp_currents [dict get $figures code] output]
     set first [dict get $output output_first]
     set conductance [expr {([dict get $output output_second] - $first) / 5e-3}]
