@@ -8,7 +8,9 @@
 * KLU took half the time, but it lost the operating point of three mismatch samples in 30 at tt
 * with gmin steps of 2.5, and one with steps of 10, where the sparse solver found all three.
 * keepopinfo keeps the operating point of the last AC analysis for the supply current.
-.option reltol=1e-4 noopiter gminfactor=2.5 keepopinfo
+* With gmin steps of 2.5 the operating point of fs at code 56 converged alone, but after codes 64, 32
+* and 48 it failed through true gmin and source stepping too. With steps of 1.5 it converged there.
+.option reltol=1e-4 noopiter gminfactor=1.5 keepopinfo
 
 * SUPPLY AND CODE
 vdd vdda 0 dc {vdd} ac 0

@@ -100,6 +100,15 @@ end
 * The scan has found the code nearest target, so the large-signal and gain figures need no search.
 alter vcode dc = target_code
 
+* LOW-FREQUENCY STEP
+* The self-bias loop raises Gm below about 100 kHz, so Gm at 10 kHz is read against Gm at 1 MHz.
+ac dec 1 10k 1meg
+let short_current = abs(i(vshort))
+let low_frequency_step_pct = 100 * (short_current[0] / short_current[2] - 1)
+set step_text = "$&low_frequency_step_pct"
+destroy
+echo "low_frequency_step_pct = $step_text"
+
 * OPEN-LOOP GAIN
 alter rshort = 1e15
 ac lin 1 10 10

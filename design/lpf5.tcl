@@ -21,6 +21,12 @@ input_capacitance_f 0
 output_capacitance_f 0
 # Each output drives 1 pF, the load of the filter's benches.
 load_capacitance_f 1e-12
+# The cell's Gm lags as if delayed, and the delay stays 0 until the characterisation gives it.
+# gmc netlist builds the filter from the measured cell of every corner and keeps the better of lead
+# resistors and fitted element values. The fit holds the stopband 1 dB over the stopband_attenuation row.
+excess_delay_s 0
+compensation fitted
+fit_stopband_db 51
 code_step 0.025
 
 # TUNING

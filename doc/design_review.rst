@@ -265,3 +265,23 @@ The plan's review of the third cell (Design review of the channel filter plan, s
      - major
      - The fault is judged on the cell row gm_psrr and is added once that row holds at tt, slow and fast.
      - Listed in signoff/pending as fault:half_mis_sized, with the row gm_psrr open there.
+
+Findings from the first transistor-level ladder
+-----------------------------------------------
+
+The plan's review of the first ladder with real cells (Design review of the channel filter plan, section Findings from the first transistor-level ladder) added one row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R18
+     - With schematic cells the ripple rose from the ideal 0.50 dB to 0.93 dB at code 64 and 0.988 dB at code 67, against the 1 dB row, and no cell row bounded the self-bias doublet or the lag of Gm.
+     - critical
+     - Gm over frequency at every corner in the cell note, the doublet bounded by a cell row, `gmc` characterising the cell over frequency at every corner and keeping the better of lead resistors and fitted element values, and the ripple at the best code at most 0.7 dB at every corner.
+     - The gm_cell note, section Gm over frequency, from ``doc/gm_cell_frequency.py``. The rows gm_low_frequency_step, gm_low_frequency_step_ss_cold and gm_low_frequency_step_ff_hot on the extracted cell, and best_ripple_margin on the lpf5 schematic at every corner, in the sign-off run of this commit. ``bin/gmc compensation design/lpf5.tcl`` and tests/compensation.test for the choice, the lead and the measured filter. The lpf5 note, section Excess phase, for the runs with and without compensation.

@@ -261,6 +261,387 @@ Large signal
 
 The gm_large row steps the input to +15 mV and -15 mV and reads the output current 0.3 us later, about the replica's integration window, and compares the chord Gm with the one from steps of 0.5 mV. The cell compresses by 0.35% at tt and 1.40% at fast against 1%, where the first cell compressed by 1.11% and 1.85%. At the low codes of the fast corner the tail of each half limits the current, so the input and output inverters of a half share a nearly fixed current like a differential pair. At slow and ss_cold the chord Gm is higher than the small-signal Gm instead. Three attempts are in section Third pass, and none is adopted for this row.
 
+Gm over frequency
+~~~~~~~~~~~~~~~~~
+
+Gm is not a pure conductance over the band. At 1 kHz it is 4% to 16% higher than at 1 MHz, and above 1 MHz its phase lags more and more, by 1.6 to 2.3 degrees at the passband edge of 1.4 MHz. We traced both effects to their devices on the schematic with ``build/venv/bin/python doc/gm_cell_frequency.py``. The script has ``bin/gmc characterise tt`` write its characterisation deck afresh and sets in it the process, VDDA and temperature of each corner of the locked limits and of the two crossings of the sign-off plan. It keeps the deck's search for the code nearest 50 uS at 1 MHz, then runs an S-parameter sweep from 1 kHz to 20 MHz at 40 points a decade and one more analysis at each frequency of the tables. Y21, from the differential input on port 1 to the output short on port 2, is negative at low frequency. We therefore take Gm as minus Y21, and its lag as minus its phase, which is 180 degrees less the phase of Y21. Each experiment below reruns the same deck at the code found, with one change. The 77 runs took 7 minutes on two cores, and the decks and logs stay in build/study/frequency.
+
+.. list-table:: Magnitude of Gm in uS, schematic, code nearest 50 uS
+   :header-rows: 1
+
+   * - Frequency
+     - tt
+     - slow
+     - fast
+     - sf
+     - fs
+     - ss_cold
+     - ff_hot
+   * - Code
+     - 64
+     - 108
+     - 11
+     - 64
+     - 65
+     - 96
+     - 74
+   * - 1 kHz
+     - 53.72
+     - 57.64
+     - 52.62
+     - 54.35
+     - 54.91
+     - 58.32
+     - 53.54
+   * - 10 kHz
+     - 53.59
+     - 57.52
+     - 52.48
+     - 54.23
+     - 54.77
+     - 58.07
+     - 53.50
+   * - 45 kHz
+     - 52.07
+     - 55.74
+     - 51.34
+     - 52.82
+     - 53.10
+     - 55.22
+     - 52.81
+   * - 200 kHz
+     - 49.82
+     - 51.05
+     - 50.47
+     - 50.65
+     - 50.55
+     - 51.24
+     - 50.67
+   * - 1 MHz
+     - 49.50
+     - 49.91
+     - 50.40
+     - 50.34
+     - 50.18
+     - 50.66
+     - 50.11
+   * - 1.4 MHz
+     - 49.49
+     - 49.87
+     - 50.41
+     - 50.34
+     - 50.18
+     - 50.64
+     - 50.10
+   * - 2 MHz
+     - 49.51
+     - 49.86
+     - 50.42
+     - 50.35
+     - 50.19
+     - 50.64
+     - 50.11
+   * - 5 MHz
+     - 49.71
+     - 50.05
+     - 50.62
+     - 50.55
+     - 50.39
+     - 50.80
+     - 50.35
+   * - 20 MHz
+     - 53.33
+     - 54.04
+     - 54.07
+     - 54.18
+     - 54.06
+     - 53.90
+     - 54.69
+
+.. list-table:: Lag of Gm in degrees, same runs
+   :header-rows: 1
+
+   * - Frequency
+     - tt
+     - slow
+     - fast
+     - sf
+     - fs
+     - ss_cold
+     - ff_hot
+   * - 1 kHz
+     - 0.08
+     - 0.10
+     - 0.06
+     - 0.08
+     - 0.09
+     - 0.14
+     - 0.04
+   * - 10 kHz
+     - 0.81
+     - 1.00
+     - 0.61
+     - 0.74
+     - 0.87
+     - 1.39
+     - 0.44
+   * - 45 kHz
+     - 2.33
+     - 3.51
+     - 1.28
+     - 2.17
+     - 2.54
+     - 3.95
+     - 1.59
+   * - 200 kHz
+     - 1.49
+     - 3.17
+     - 0.69
+     - 1.42
+     - 1.64
+     - 2.35
+     - 1.67
+   * - 1 MHz
+     - 1.45
+     - 2.00
+     - 1.22
+     - 1.43
+     - 1.49
+     - 1.57
+     - 1.64
+   * - 1.4 MHz
+     - 1.84
+     - 2.28
+     - 1.64
+     - 1.81
+     - 1.86
+     - 1.86
+     - 2.05
+   * - 2 MHz
+     - 2.47
+     - 2.85
+     - 2.29
+     - 2.44
+     - 2.49
+     - 2.38
+     - 2.73
+   * - 5 MHz
+     - 5.83
+     - 6.23
+     - 5.59
+     - 5.78
+     - 5.84
+     - 5.38
+     - 6.38
+   * - 20 MHz
+     - 22.02
+     - 23.01
+     - 21.30
+     - 21.84
+     - 22.00
+     - 20.24
+     - 23.84
+
+The codes are those that the common-mode bench finds (section Common mode). From 1 MHz to 5 MHz the magnitude stays within 0.5% at every condition. The two effects meet near 1 MHz, so the lag there is never under 1.2 degrees.
+
+.. list-table:: Lag at 1.4 MHz and the low-frequency step
+   :header-rows: 1
+
+   * - Condition
+     - Lag at 1.4 MHz
+     - Lag with the bias nodes held
+     - Lag with the feed-forward cancelled
+     - Gm at 1 kHz over Gm at 1 MHz
+   * - tt
+     - 1.84
+     - 1.62
+     - 0.22
+     - 1.085
+   * - slow
+     - 2.28
+     - 1.70
+     - 0.58
+     - 1.155
+   * - fast
+     - 1.64
+     - 1.56
+     - 0.08
+     - 1.044
+   * - sf
+     - 1.81
+     - 1.61
+     - 0.21
+     - 1.080
+   * - fs
+     - 1.86
+     - 1.62
+     - 0.24
+     - 1.094
+   * - ss_cold (ss, 1.08 V, -40 C)
+     - 1.86
+     - 1.48
+     - 0.38
+     - 1.151
+   * - ff_hot (ff, 1.08 V, 85 C)
+     - 2.05
+     - 1.77
+     - 0.28
+     - 1.068
+
+The lag at 1.4 MHz is the sum of the two columns beside it within 0.01 degrees. Most of it, 1.48 to 1.77 degrees, comes from a capacitive feed-forward through the output inverter, and the rest, 0.08 to 0.58 degrees, is the tail of the low-frequency doublet. The two parts below show each.
+
+The feed-forward
+^^^^^^^^^^^^^^^^
+
+Above 1 MHz Gm behaves as gm - jwCff, a conductance less the admittance of a capacitance Cff from the inputs to the outputs. At tt and 20 MHz the capacitive term makes Gm lag by 22 degrees and raises its magnitude by 7.7%. We read Cff as minus the imaginary part of Gm over w at 20 MHz. The gates of XM3a and XM4a are on inn and their drains on outp, and each output inverter sees half the differential input, so Cff should be half the gate-to-drain capacitance of one output inverter. The operating point of PSP gives that capacitance in two parts, the intrinsic cdg and the overlap cgdol. Half their sum over XM3a and XM4a matches the measured Cff within 0.1 fF at every condition.
+
+.. list-table:: Feed-forward capacitance and the doublet
+   :header-rows: 1
+
+   * - Condition
+     - Cff at 20 MHz (fF)
+     - Half of cdg + cgdol of XM3a and XM4a (fF)
+     - Pole, zero (kHz)
+     - Pole, zero with the bias node capacitance doubled (kHz)
+   * - tt
+     - 159.1
+     - 159.1
+     - 58.3, 63.3
+     - 27.4, 29.7
+   * - slow
+     - 168.1
+     - 168.1
+     - 85.1, 98.3
+     - 39.2, 45.4
+   * - fast
+     - 156.3
+     - 156.3
+     - 40.0, 41.8
+     - 19.3, 20.1
+   * - sf
+     - 160.3
+     - 160.4
+     - 59.6, 64.3
+     - 28.0, 30.3
+   * - fs
+     - 161.2
+     - 161.2
+     - 59.3, 64.8
+     - 27.8, 30.4
+   * - ss_cold
+     - 148.4
+     - 148.4
+     - 57.0, 65.6
+     - 26.5, 30.6
+   * - ff_hot
+     - 175.9
+     - 175.9
+     - 92.6, 99.0
+     - 43.3, 46.3
+
+To confirm it, we placed ideal capacitors of minus the operating point's value from inn to outp and from inp to outn, elements of the study only, and ran the cell again at each condition. At tt the results were these.
+
+.. list-table:: Feed-forward experiments at tt, code 64
+   :header-rows: 1
+
+   * - Run
+     - Lag at 1.4 MHz
+     - Lag at 20 MHz
+     - Gm at 20 MHz (uS)
+     - Cff at 20 MHz (fF)
+   * - As drawn
+     - 1.84
+     - 22.02
+     - 53.33
+     - 159.1
+   * - Overlap cgdol of XM3 and XM4 cancelled
+     - 1.57
+     - 18.69
+     - 52.20
+     - 133.1
+   * - Intrinsic cdg cancelled
+     - 0.48
+     - 3.78
+     - 49.55
+     - 26.0
+   * - Both cancelled
+     - 0.22
+     - 0.00
+     - 49.44
+     - 0.0
+   * - Bias nodes held
+     - 1.62
+     - 22.00
+     - 53.36
+     - 159.1
+   * - Bias nodes held and both cancelled
+     - 0.00
+     - 0.00
+     - 49.48
+     - 0.0
+   * - Only the output inverter gates driven
+     - 1.63
+     - 22.16
+     - 53.17
+     - 159.6
+   * - Non-quasi-static model
+     - 1.82
+     - 22.56
+     - 49.60
+     - 151.4
+
+With both parts cancelled, the lag at 20 MHz is under 0.01 degrees at every condition. With the bias nodes also held, Gm at 1 kHz, 1 MHz and 20 MHz agrees within 0.002% at every condition, 49.475 uS at tt, and its lag at 45 kHz, 1.4 MHz and 20 MHz is under 0.001 degrees. Apart from the tail of the doublet, the feed-forward is therefore the whole lag above 1 MHz in the kit's model. The intrinsic part is the larger, 133 fF of the 159 fF at tt, and the overlap alone accounts for a sixth.
+
+- The cross-coupled loads XLXaP and XLXaN have their gates on outn. The short holds both outputs at one voltage, so these gates carry no differential signal in this measurement and add nothing to Cff, as the cancellation with XM3 and XM4 alone shows. Their own cdg and cgdol, about 20 fF a half at tt, lie between the two outputs in the filter and count in the output admittance, not in Gm.
+- For the run with only the output inverter gates driven, a study copy of the cell has these gates on ports of their own, and the input inverter gates stay at the input common mode. The output inverter alone gives the whole Cff, so the input inverter adds nothing to it.
+- The kit's cards for these devices use the quasi-static PSP model. We ran every condition once more on copies of the kit's low-voltage libraries in which these cards use the non-quasi-static PSP model, with 5 collocation points like the kit's RF cards. The lag at 1.4 MHz moved by at most 0.02 degrees. At 20 MHz the magnitude no longer rises, 49.60 uS instead of 53.33 uS at tt, so the magnitudes above 5 MHz depend on the model.
+
+The doublet
+^^^^^^^^^^^
+
+At tt Gm is 8.5% higher at 1 kHz than at 1 MHz. The doublet's own lag, that of Gm over Gm with the bias nodes held, peaks at 2.34 degrees near 56 kHz. The path runs through the self-bias loop. The input inverter XM1a and XM2a drives biasa, which gates every tail device of half a, and half b mirrors it. A differential input moves the two bias nodes in opposite senses, so the tails of the two halves push opposite currents into the tail nodes, and these currents meet through the links MC1 and MC2. Above the pole, the capacitance of the bias node shorts this path. Four experiments at every condition fix it, and the table gives them at tt.
+
+.. list-table:: Doublet experiments at tt, code 64
+   :header-rows: 1
+
+   * - Run
+     - Gm at 1 kHz (uS)
+     - Gm at 1 MHz (uS)
+     - Lag at 45 kHz
+   * - As drawn
+     - 53.72
+     - 49.50
+     - 2.33
+   * - Bias nodes held, 1 F from biasa and from biasb to vssa
+     - 49.48
+     - 49.49
+     - 0.05
+   * - Ideal links, 0 V from topa to topb and from bottoma to bottomb
+     - 49.48
+     - 49.49
+     - 0.05
+   * - Only the input inverter gates driven
+     - 4.42
+     - 0.32
+     - 37.10
+   * - Only the output inverter gates driven
+     - 49.30
+     - 49.30
+     - 0.06
+   * - Bias node capacitance doubled
+     - 53.72
+     - 49.48
+     - 2.18
+
+- Holding the bias nodes removes the step and the dip at every condition, and Gm at 1 kHz then lies 0.02% under Gm at 1 MHz.
+- The ideal links leave the operating point as it is, since the two halves are symmetric. They give the same Gm as the held bias nodes within 0.001 uS at every condition, so the bias nodes reach the output only through the tail nodes, which MC1 and MC2 do not hold quite still.
+- Driving the input inverter gates alone gives the whole step, 4.4 uS at 1 kHz at tt, which falls to 0.3 uS at 1 MHz. Driving the output inverter gates alone gives a flat 49.3 uS. The two runs add up to the cell's Gm within one part in a million over the sweep.
+- A capacitor on each bias node equal to its own capacitance from the operating point, the cgg of every tail device and the cdd of XM1 and XM2, 5.17 pF at tt, moves the pole and the zero down by 2.08 to 2.17 times at every condition.
+
+We fit K (1 + s/wz) / (1 + s/wp) to the ratio of Gm as drawn to Gm with the bias nodes held, from 1 kHz to 2 MHz. The fit holds within 0.6% at every condition, worst at slow, and gives the poles and zeros of the table above. At tt K is 1.085, the pole lies at 58.3 kHz and the zero at 63.3 kHz. One time constant at the bias node would halve both when its capacitance doubles. The shift of 2.13 at tt implies that 4.6 pF of the 5.2 pF acts, and 4.6 pF with the output conductance of XM1a and XM2a puts the pole at 54 kHz, 7% under the fit. Over the conditions this estimate falls 6% to 13% under the fitted pole, and we have not traced the difference. We read the pole as the capacitance of the bias node, the gate of its tail devices (section Thermometer tail), against the output conductance of the input inverter.
+
+The tied tails cancel the bias nodes' effects only as far as the links are strong (section Design). At the code nearest 50 uS, the links of change C1 leave a step of 4% to 16% of Gm in this path below the doublet. The filter benches run this same cell, so their figures include both the doublet and the feed-forward.
+
 Held code
 ~~~~~~~~~
 

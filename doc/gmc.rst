@@ -60,6 +60,15 @@ design/lpf5.tcl holds one key and one value per line. The tool refuses an unknow
    * - input_capacitance_f, output_capacitance_f
      - 0
      - pin capacitance of one cell per side, until the cell characterisation gives it
+   * - load_capacitance_f
+     - 1 pF
+     - load of the filter's benches on each output, which comes off the last pair
+   * - excess_delay_s
+     - 0
+     - the cell's lag at the ripple edge taken as a delay, 0 to 100 ns, until the cell characterisation gives it
+   * - compensation
+     - lead
+     - lead, fitted or none, how the filter netlist compensates the delay
    * - code_step
      - 0.025
      - nominal fine step of Gm, for the SAR's half-step offset
@@ -329,7 +338,7 @@ The charts of the tables that the estimate reads are doc/gmid_slow.png and doc/g
 Filter netlist
 --------------
 
-``bin/gmc characterise tt`` runs gm_cell at the code nearest its target at a corner of the lock and writes build/gmc/gm_cell/tt.txt. The code search of the cell benches reads Gm and the output conductance from one S-parameter analysis, with the outputs shorted. A second one at 1 MHz reads the output capacitance from the imaginary part of the short's admittance, and an AC point reads the input capacitance from the current into inp. The run takes about 3 s.
+``bin/gmc characterise tt`` runs gm_cell at the code nearest its target at a corner of the lock and writes build/gmc/gm_cell/tt.txt. The code search of the cell benches reads Gm and the output conductance from one S-parameter analysis, with the outputs shorted. A second one at 1 MHz reads the output capacitance from the imaginary part of the short's admittance, a third from 1 kHz to 20 MHz reads Gm and its lag over frequency, and an AC point reads the input capacitance from the current into inp. A second cell in the same deck has each pin behind a source of its own and its outputs held by 1 F. Four AC analyses from 5 kHz to 20 MHz drive one pin each, and the tool keeps the differential two-port of the cell, input pair and output pair, at 200 points a decade. The same command runs at every corner of the lock, one run each in the tool's folder.
 
 ``bin/gmc netlist design/lpf5.tcl`` reads that file and writes cells/lpf5.spice, with a first line naming the generator. The tool takes three terms of the filter specification from the cell and runs the synthesis with them.
 
@@ -337,7 +346,9 @@ Filter netlist
 - The input and output capacitance per pin come off the grounded pair of each node, rounded to 1 fF.
 - The load of 1 pF per side on the output, load_capacitance_f in the specification, comes off the pair of node n5.
 
-The loss is rounded to 0.01% of Gm, so that a rerun gives the same netlist. A missing characterisation, or one with a figure missing, repeated, not a number or not positive, stops the tool.
+- The lag of Gm at the ripple edge, taken as a delay, is the excess delay of the specification.
+
+The loss is rounded to 0.01% of Gm and the delay to 0.01 ns, so that a rerun gives the same netlist. A missing characterisation, or one with a figure missing, repeated, not a number or not positive, a line of Gm or of the cell admittance that does not parse, and frequencies that do not rise, stop the tool.
 
 .. list-table:: gm_cell at tt, from ``bin/gmc characterise tt`` at the commit that added this section
    :header-rows: 1
@@ -361,13 +372,51 @@ gm_cell is non-inverting. The current into outp rises with inp against inn, beca
 
 Each grounded and floating pair is drawn as square cap_cmim devices of at most 8 pF, with the side from the kit's 1.5 fF/um2 and 40 aF/um of edge on a 10 nm grid. A device under 7 um is refused. The cells' pins take 6.0 pF to 7.0 pF of each node, about 40% of it, so the filter holds 105 pF of MIM in 20 devices. The common-mode reference vcm is a diode-connected inverter with the sizes of the cell's CM load.
 
+Excess phase
+------------
+
+The cell's Gm lags by 1.6 to 2.3 degrees at the passband edge and is 4% to 16% higher below 30 kHz than at 1 MHz (gm_cell note, section Gm over frequency). The plan compensates the lag either by a lead resistor in series with each MIM or by element values fitted against the measured cell, and keeps the better (Receive channel filter: architecture, section Node loss and excess phase). The tool can write both, and ``bin/gmc compensation design/lpf5.tcl`` compares them.
+
+- **Lead resistors.** A lag of w tau turns each capacitor C of a node into jwC (1 + jw tau), a negative conductance of w^2 tau C. An rppd of R in series with the capacitor adds w^2 R C^2. Each floating MIM device gets R C = tau, and each grounded one also carries the pin capacitance beside it, R = tau C_total count / C_MIM^2. The rppd is 1 um wide, with its length from the kit's 260 ohm a square and 35 ohm um of end resistance at each end.
+- **Fitted elements.** The prototype is predistorted for a larger node loss than the cells' output conductance gives, from the characterised loss up in steps of 0.25% to 4% more. Each design is judged with the measured cells of every corner, and the tool keeps the one with the least ripple at its worst corner whose stopband holds fit_stopband_db at every corner. Three halvings of the step beyond it then place the loss.
+
+The judging needs the filter's response with real cells, and a run of best takes minutes. So the tool builds the differential filter from the cell's measured two-port at every point of the characterisation, stamps the MIMs, any lead resistors and the output load, and solves the five nodes in Tcl. A response takes 0.3 s. Before it reads the figures, it scales the frequencies so that the edge lies at that of the lossless design, as the search of the best bench does by the code.
+
+The filter built this way matches ngspice. At code 64 and tt, the transistor-level lpf5 with the netlist of the previous commit and the model from the characterisation at tt differ by a constant 0.11 dB, and by under 0.02 dB in the shape of the response from 10 kHz to 20 MHz, in a run outside the repository. tests/compensation.test builds the model from an ideal cell and compares it with the ideal deck in ngspice within 0.01 dB.
+
+``bin/gmc compensation design/lpf5.tcl`` prints and writes build/gmc/lpf5/compensation.txt. With the characterisations of this commit it gives the figures below, each the worst of the five corners.
+
+.. list-table:: The filter built from the measured cells, at the worst corner
+   :header-rows: 1
+
+   * - Remedy
+     - Ripple
+     - Stopband
+   * - None, predistorted for 1.19% of loss
+     - 1.028 dB
+     - 53.02 dB
+   * - Lead resistors for 3.66 ns
+     - 0.852 dB
+     - 21.98 dB
+   * - Elements predistorted for 2.971% of loss
+     - 0.701 dB
+     - 51.34 dB
+
+The lead resistors undo the stopband. Their resistance is about a third of the MIM's impedance at 10 MHz, so the grounded pairs stop holding the nodes above the passband, and the filter needs a much higher code for its edge. The lag is also not the kind that a lead cancels. It is the gate-drain capacitance of the output inverter, a capacitor from a cell's input pin to its output pin, which carries current both ways. The ideal deck of the tests models a lag that loads neither node, and there the lead restores the response within 0.02 dB. With the measured cells the same lead over-corrects. At 1.26 MHz and tt the passband falls by 1.85 dB in a transistor-level AC analysis at code 63 outside the repository, and by 1.65 dB in the model at code 64. So the filter keeps the fitted elements, and design/lpf5.tcl names them. gmc netlist refuses a specification that names the worse remedy, and lead resistors that move the ideal deck with the characterised lag further from the deck without it.
+
+We read the extra loss of the fit as the real part of the cells' input admittance, which the output conductance does not include. Below about 100 kHz the self-bias node follows the input, and the input inverter's gate-drain capacitance appears multiplied, with a real part (lpf5 note, section Input capacitance). We have not split the fitted loss between this and the other terms of the two-port.
+
 Run time
 --------
 
 The whole chain for design/lpf5.tcl (``gmc ladder``, ``gmc gyrator`` and both reference runs through ``gmc simulate``) took 1.5 s of wall time on this machine. With node_loss at 3%, ``gmc gyrator`` alone took 8.2 s, most of it in the predistortion's continuation. tests/gmc.test takes about 15 s.
 
+``gmc characterise`` takes about 15 s a corner with the second cell and its four sweeps. ``gmc netlist design/lpf5.tcl`` took 46 s and ``gmc compensation design/lpf5.tcl`` 49 s on one core of this machine, nearly all of it in the fit, which solves the measured filter at 721 points for each of the 13 designs at each of the five corners.
+
 Tests
 -----
+
+tests/compensation.test holds the cases of the excess phase. With a lag of 3 ns in every cell of the ideal deck, a capacitive feed-forward that loads neither node, the lead resistors bring the response back within 0.05 dB up to the edge, where the lag alone moves it by 2.7 dB, and the feed-forward itself lags by atan(w tau) in a second simulation. The resistances are checked by hand and the written rppd lengths against an operating point of the kit's rppd within 1%. A characterisation whose Gm leads, one with a garbled, falling or non-positive point of Gm or of the cell admittance, one without either and an edge outside the characterised band are refused. The measured filter built from an ideal cell matches the ideal deck in ngspice within 0.01 dB, the two-port of a four-pin admittance is checked by hand, the judged figures are the worst of two corners given in either order, and the better remedy is picked from comparisons made by hand, one of them with a lesser ripple under the stopband floor. A copy of the tool with tests/faults/lead_sign.patch, a deliberate test bug that gives the lead resistors the wrong sign, must refuse the filter, and the same copy without the patch passes that check.
 
 tests/gmc.test holds these cases besides the reference runs. tests/gmid.test and tests/netlist.test hold the cases of the device tables, the cell netlists and the filter netlist. The filter cases compare the committed cells/lpf5.spice with what the tool writes from a fresh characterisation at tt, refuse a characterisation with a figure missing, repeated, garbled or negative and a missing one, check the node loss and the MIM sizes by hand, one just over 8 pF and one under 7 um, and compare the characterisation with a second simulation in a transient.
 

@@ -38,70 +38,151 @@ At the code found, the deck measures the response from 10 kHz to 20 MHz, the sup
 Results
 -------
 
-.. list-table:: Rows best_* on the schematic, from the two-core CI run of commit 186e5ce, with the margin to the nearer limit
+.. list-table:: Rows best_* on the schematic, from ``signoff sim signoff/rx_filter.toml best --schematic`` on this commit, with the margin to the nearer limit
    :header-rows: 1
 
    * - Corner
      - Code
      - Edge (1.3 to 1.5 MHz)
      - Ripple (at most 1 dB)
+     - Ripple margin (at most 0.7 dB)
      - Stopband (at least 50 dB)
      - Power (at most 3 mW)
      - Noise (stretch, at most 150 uV)
    * - tt
-     - 63
-     - 1.392 MHz, 92 kHz
-     - 0.849 dB, 0.151 dB
-     - 52.98 dB, 2.98 dB
-     - 0.108 mW, 2.89 mW
-     - 36.9 uV, 113.1 uV
+     - 61
+     - 1.410 MHz, 90 kHz
+     - 0.508 dB, 0.492 dB
+     - 0.192 dB
+     - 51.19 dB, 1.19 dB
+     - 0.105 mW, 2.89 mW
+     - 36.6 uV, 113.4 uV
    * - slow
-     - 112
-     - 1.415 MHz, 85 kHz
-     - 0.991 dB, 0.009 dB
-     - 53.03 dB, 3.03 dB
-     - 0.127 mW, 2.87 mW
-     - 38.6 uV, 111.4 uV
+     - 109
+     - 1.397 MHz, 97 kHz
+     - 0.622 dB, 0.378 dB
+     - 0.078 dB
+     - 50.88 dB, 0.88 dB
+     - 0.119 mW, 2.88 mW
+     - 39.1 uV, 110.9 uV
    * - fast
-     - 4
-     - 1.396 MHz, 96 kHz
-     - 0.940 dB, 0.060 dB
-     - 53.53 dB, 3.53 dB
-     - 0.098 mW, 2.90 mW
-     - 33.7 uV, 116.3 uV
-   * - sf
-     - 62
+     - 2
      - 1.398 MHz, 98 kHz
-     - 0.789 dB, 0.211 dB
-     - 52.92 dB, 2.92 dB
-     - 0.109 mW, 2.89 mW
-     - 36.7 uV, 113.3 uV
+     - 0.580 dB, 0.420 dB
+     - 0.120 dB
+     - 51.86 dB, 1.86 dB
+     - 0.095 mW, 2.91 mW
+     - 33.9 uV, 116.1 uV
+   * - sf
+     - 59
+     - 1.398 MHz, 98 kHz
+     - 0.480 dB, 0.520 dB
+     - 0.220 dB
+     - 51.13 dB, 1.13 dB
+     - 0.105 mW, 2.90 mW
+     - 36.8 uV, 113.2 uV
    * - fs
-     - 64
-     - 1.411 MHz, 89 kHz
-     - 0.826 dB, 0.174 dB
-     - 53.05 dB, 3.05 dB
-     - 0.110 mW, 2.89 mW
-     - 36.5 uV, 113.5 uV
+     - 61
+     - 1.397 MHz, 97 kHz
+     - 0.524 dB, 0.476 dB
+     - 0.176 dB
+     - 51.21 dB, 1.21 dB
+     - 0.104 mW, 2.90 mW
+     - 36.9 uV, 113.1 uV
 
-Every row is met at every corner on the schematic. The code range covers the corners with little room: fast needs code 4 and slow code 112 of 0 to 127. The ripple is the tightest row, with 0.009 dB of margin at slow. The ladder is designed for 0.5 dB, and the cells add the rest. We have not split the excess between its causes yet. Its shape at tt has two parts.
-
-- From 10 kHz to 0.5 MHz the gain falls by 0.6 dB. The cell's self-bias loop raises its Gm at low frequency (design review, change C1), which would give this shape.
-- Near the edge the response peaks 0.3 dB over its value at 10 kHz, which the excess phase of the cells at 1.3 MHz would give.
-
-The row best_passband_ripple runs from 10 kHz, so it holds the low-frequency Gm of the filter to the limit, and signoff/pending no longer lists that effect apart.
+Every row is met at every corner on the schematic, and so is the row best_ripple_margin of our own, which keeps 0.3 dB of the 1 dB row for tuning and mismatch (design review R18). The elements are now fitted against the measured cells (section Excess phase). They cut the ripple by 0.30 dB to 0.37 dB at every corner and cost 1.7 dB to 2.2 dB of stopband, which now has the least margin, 0.88 dB at slow. The code range covers the corners with little room. Fast needs code 2 and slow code 109 of 0 to 127.
 
 Response at tt
 --------------
 
 .. image:: lpf5_response.png
 
-``build/venv/bin/python doc/lpf5_study.py response`` ran benches/best.sp at tt with one ``wrdata`` line added after the response at the code found, and drew the figure. It found code 63, an edge of 1.392 MHz, 0.849 dB of ripple and 52.98 dB of stopband.
+``build/venv/bin/python doc/lpf5_study.py response`` ran benches/best.sp at tt with one ``wrdata`` line added after the response at the code found, and drew the figure. It found code 61, an edge of 1.410 MHz, 0.508 dB of ripple and 51.19 dB of stopband.
+
+Excess phase
+------------
+
+With the elements predistorted only for the cells' output conductance, the ripple was 0.79 dB to 0.99 dB, 0.009 dB under the 1 dB row at slow. The cell's Gm lags by 1.6 to 2.3 degrees at the edge and is 4% to 16% higher below 30 kHz than at 1 MHz (gm_cell note, section Gm over frequency). The lag is the gate-drain capacitance of the output inverter, a capacitor from each input pin to the output pin of its half, and the low-frequency step is the self-bias loop.
+
+The plan offers two remedies, and ``bin/gmc compensation design/lpf5.tcl`` compares them on the filter built from the measured cells of every corner (The gmc tool, section Excess phase).
+
+- **Lead resistors** in series with every MIM, sized for the lag at the ripple edge at tt, about 3.7 ns. We wrote them into lpf5 and ran ``signoff sim signoff/rx_filter.toml best --schematic`` on a copy outside the repository. The passband sagged, so the search needed codes 87 at tt and 26 at fast, and the stopband fell to 21.6 dB to 28.7 dB. Slow ran out of codes.
+- **Fitted elements.** The prototype is predistorted for a node loss of 2.971% in place of the 1.19% that the output conductance gives, the loss with the least ripple at its worst corner among those whose stopband, in the filter built from the measured cells, holds 51 dB at every corner. We read the extra loss as the real part of the cells' input admittance (section Input capacitance).
+
+.. list-table:: The filter with the fitted elements, from the measured cells against the transistor-level bench best
+   :header-rows: 1
+
+   * - Corner
+     - Ripple, measured cells
+     - Ripple, best
+     - Stopband, measured cells
+     - Stopband, best
+   * - tt
+     - 0.565 dB
+     - 0.508 dB
+     - 51.34 dB
+     - 51.19 dB
+   * - slow
+     - 0.701 dB
+     - 0.622 dB
+     - 51.64 dB
+     - 50.88 dB
+   * - fast
+     - 0.642 dB
+     - 0.580 dB
+     - 51.41 dB
+     - 51.86 dB
+   * - sf
+     - 0.558 dB
+     - 0.480 dB
+     - 51.34 dB
+     - 51.13 dB
+   * - fs
+     - 0.604 dB
+     - 0.524 dB
+     - 51.42 dB
+     - 51.21 dB
+
+The measured cells take each cell at the code nearest 50 uS, where best retunes the code to the edge, and they read the ripple 0.06 dB to 0.08 dB high and the stopband up to 0.76 dB off. So the tool keeps 1 dB of stopband over the row, fit_stopband_db in design/lpf5.tcl.
+
+.. image:: lpf5_compensation.png
+
+``build/venv/bin/python doc/lpf5_study.py compensation`` ran benches/best.sp at tt with the committed lpf5 and with the design predistorted for the output conductance alone, which the tool's netlist step writes into build/study/compensation, and drew both responses.
+
+.. list-table:: benches/best.sp at tt, from ``doc/lpf5_study.py compensation`` on this commit
+   :header-rows: 1
+
+   * - Filter
+     - Code
+     - Edge
+     - Ripple
+     - Stopband
+     - Supply rejection
+     - Power
+     - Noise
+   * - Without compensation
+     - 63
+     - 1.392 MHz
+     - 0.849 dB
+     - 52.98 dB
+     - 110.7 dB
+     - 0.108 mW
+     - 36.9 uV
+   * - Fitted elements
+     - 61
+     - 1.410 MHz
+     - 0.508 dB
+     - 51.19 dB
+     - 111.4 dB
+     - 0.105 mW
+     - 36.6 uV
+
+The fit flattens the passband near its upper end, where the design without compensation dipped to -7.02 dB at 0.46 MHz and rose to 0.24 dB over its gain at 10 kHz at 1.29 MHz. The fall from 10 kHz stays, 0.36 dB down to 0.37 MHz. It follows the low-frequency step of Gm, which the fitted loss does not undo, and the row gm_low_frequency_step bounds that step in the cell.
 
 Supply rejection
 ----------------
 
-Without mismatch the halves cancel and the filter rejects the supply by about 110 dB, so the row is set by mismatch alone. The sign-off run leaves the 30 samples at tt, slow and fast out, since each run searches its own code and takes 300 s to 450 s on one core, about 9 core-hours for all 90 (signoff/pending, lpf5:best_supply_rejection). We ran the 30 samples at tt outside it with ``signoff sim signoff/rx_filter.toml best --corner tt --samples 30``, and the first 10 samples at slow and fast with ``--samples 10``.
+Without mismatch the halves cancel and the filter rejects the supply by about 110 dB, so the row is set by mismatch alone. The sign-off run leaves the 30 samples at tt, slow and fast out, since each run searches its own code and takes 300 s to 450 s on one core, about 9 core-hours for all 90 (signoff/pending, lpf5:best_supply_rejection). Even at a held code a sample would cost about 31 s of one core, 11 s to expand the 685,000 lines of the deck and about 20 s for one operating point, in a run at tt outside the repository, so 90 samples need at least 46 core-minutes of the 120 that CI has on two cores. We ran the 30 samples at tt outside it with ``signoff sim signoff/rx_filter.toml best --corner tt --samples 30``, and the first 10 samples at slow and fast with ``--samples 10``. These ran on the netlist of commit 72ee832, before the fitted elements, and we have not run them again.
 
 .. list-table:: Supply rejection at 1 MHz over mismatch samples, each at its own best code, at least 40 dB
    :header-rows: 1
@@ -205,12 +286,14 @@ The tool takes the input capacitance of gm_cell at 1 MHz, 2.75 pF per pin at tt,
    * - 1 MHz
      - 2.75 pF
 
-The self-bias node of each half follows the differential input with a gain of 28.7 below about 60 kHz and of 1.77 at 1 MHz, so the gate-drain capacitance of the input inverter appears multiplied at low frequency. The output conductance and capacitance move by under 0.07% from 1 kHz to 10 MHz. Across the passband a node therefore sees up to about twice the input capacitance that the tool assumed, with a loss that changes with frequency. This may be part of the droop of the passband from 10 kHz to 0.5 MHz. We have not yet run the filter with the input capacitance taken at another frequency.
+The self-bias node of each half follows the differential input with a gain of 28.7 below about 60 kHz and of 1.77 at 1 MHz, so the gate-drain capacitance of the input inverter appears multiplied at low frequency. The output conductance and capacitance move by under 0.07% from 1 kHz to 10 MHz. Across the passband a node therefore sees up to about twice the input capacitance that the tool assumed, with a loss that changes with frequency. The fit of the elements now judges the filter with the cell's measured two-port at every frequency, input admittance included (section Excess phase).
 
 Run time
 --------
 
 In the two-core CI run of commit 186e5ce the five runs of best took 198 s to 446 s of one core, 331 s on average, with the whole machine busy. Of the 30 samples at tt, run four at once, 27 took 292 s to 446 s. The first three took about 900 s, while eight other runs shared the cores. Each of the seven or eight trials of the search and the three measuring analyses needs an operating point of the 19,000 equations from gmin stepping, about 400 Newton iterations each. The budget of the tuned bench is 20 s a run (design review, R3), so the tuned bench cannot search on the filter itself.
+
+The bench now lowers gmin by a factor of 1.5 a step in place of 2.5. With 2.5 the operating point of fs at code 56, which the search of the fitted filter visits after codes 64, 32 and 48, failed through gmin stepping, true gmin stepping and source stepping, and the transient operating point had not converged after 20 minutes. The same point converged alone with 2.5, and after those three codes with factors of 1.5, 4 and 10, with the first Newton pass and with KLU. With 1.5 the five runs of ``signoff sim signoff/rx_filter.toml best --schematic`` on this commit took 188 s to 303 s of one core, run five at once beside other work, and gave the figures of the runs with 2.5 to the digit at tt, slow, fast and sf.
 
 KLU took about a third of the time, 165 s a run at tt, and gave the same figures to five digits, but it lost the operating point of three samples in 30 at tt with gmin steps of 2.5, and of one with steps of 10, where the sparse solver found all three. The bench keeps the sparse solver.
 
@@ -218,6 +301,7 @@ Open items
 ----------
 
 - The layout of lpf5, after which its rows are judged on the extracted netlist.
-- Supply rejection over 30 samples at slow and fast, the samples in the sign-off run, and the operating point of two samples in ten at fast.
-- The ripple of half the samples at slow, over 1 dB at code 111.
+- Supply rejection over 30 samples at tt, slow and fast on the fitted filter, the samples in the sign-off run, and the operating point of two samples in ten at fast.
+- The stopband margin of 0.88 dB at slow, which the extracted layout must keep.
+- The code range, with fast at code 2.
 - Common-mode stability of the whole ladder, the output load range and the tuned bench (signoff/pending).

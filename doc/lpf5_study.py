@@ -22,6 +22,9 @@ BENCH = ROOT / "benches" / "best.sp"
 CELL = ROOT / "cells" / "gm_cell.spice"
 FILTER = ROOT / "cells" / "lpf5.spice"
 PICTURE = ROOT / "doc" / "lpf5_response.png"
+COMPENSATION_PICTURE = ROOT / "doc" / "lpf5_compensation.png"
+SPECIFICATION = ROOT / "design" / "lpf5.tcl"
+CHARACTERISATION = ROOT / "build" / "gmc" / "gm_cell" / "tt.txt"
 CORES = (4, 5)
 CODE = 63
 SKEW = 1.01
@@ -181,6 +184,79 @@ def response():
     print(f"picture            {PICTURE.relative_to(ROOT)}, {size / 1e3:.0f} kB")
 
 
+# WITH AND WITHOUT COMPENSATION
+# The filter without compensation is the committed design predistorted for the characterised loss
+# alone, written by the tool's own netlist step into the study folder.
+def uncompensated_filter():
+    if not CHARACTERISATION.is_file():
+        raise StudyError(f"no characterisation at {CHARACTERISATION}; run bin/gmc characterise at every corner first")
+    folder = STUDY / "compensation"
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "lpf5_none.spice"
+    script = f"""
+lappend auto_path {{{ROOT / 'lib'}}}
+package require gmc
+set spec [::gmc::spec::read {{{SPECIFICATION}}}]
+set figures [::gmc::lpf5::read_figures {{{CHARACTERISATION}}}]
+set spec [dict merge $spec [::gmc::lpf5::cell_terms $figures [dict get $spec ripple_edge_hz]]]
+set spec [dict replace $spec compensation none]
+set elements [dict get [::gmc::synthesis $spec] design elements]
+set stream [open {{{path}}} w]
+puts -nonewline $stream [::gmc::lpf5::netlist $spec study [::gmc::netlist::read {{{ROOT / 'design' / 'gm_cell.tcl'}}}] $elements]
+close $stream
+"""
+    status = subprocess.run(["tclsh"], input=script, text=True, capture_output=True)
+    if status.returncode != 0 or not path.is_file():
+        raise StudyError(f"the tool wrote no filter without compensation: {status.stderr.strip()}")
+    return path
+
+
+def compensated_run(name, filter_path, core):
+    deck = response_deck().replace(f".include {ROOT}/cells/lpf5.spice", f".include {filter_path}")
+    if f".include {filter_path}" not in deck:
+        raise StudyError(f"{BENCH} has no include of cells/lpf5.spice")
+    log, seconds = simulate(STUDY / "compensation" / name, deck, core)
+    _, values = figures(log, BENCH_FIGURES)
+    frequency, gain = read_curve(STUDY / "compensation" / name / "response.txt")
+    return values, frequency, gain, seconds
+
+
+def compensation():
+    filters = {"fitted": FILTER, "none": uncompensated_filter()}
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = {name: pool.submit(compensated_run, name, path, core)
+                for (name, path), core in zip(filters.items(), CORES)}
+        results = {name: job.result() for name, job in jobs.items()}
+    figure, (whole, detail) = plt.subplots(1, 2, figsize=(12, 4.5))
+    for name, colour in (("none", "tab:orange"), ("fitted", "tab:blue")):
+        values, frequency, gain, _ = results[name]
+        label = f"{name}, code {int(values['code'])}, ripple {values['ripple_db']:.3f} dB"
+        whole.semilogx(frequency / 1e6, gain, color=colour, label=label)
+        detail.semilogx(frequency / 1e6, gain, color=colour, label=label)
+    whole.set(xlim=(0.1, 20), ylim=(-75, 0), xlabel="frequency (MHz)", ylabel="gain, outp - outn over input (dB)",
+              title="Response")
+    detail.axvline(EDGE_BOUNDS[0] / 1e6, color="tab:green", linestyle="--", linewidth=1,
+                   label="1.3 MHz, end of the ripple range")
+    detail.set(xlim=(0.01, 1.5), ylim=(-8.5, -5.5), xlabel="frequency (MHz)", ylabel="gain (dB)",
+               title="Passband, 10 kHz to 1.5 MHz")
+    for axis, corner in ((whole, "lower left"), (detail, "lower left")):
+        axis.grid(True, which="both", alpha=0.3)
+        axis.legend(loc=corner, fontsize=8)
+    figure.suptitle("lpf5 at tt, each at its best code, with fitted elements and without compensation")
+    figure.tight_layout()
+    figure.savefig(COMPENSATION_PICTURE, dpi=80,
+                   metadata={"Description": "Written by doc/lpf5_study.py from benches/best.sp at tt"})
+    plt.close(figure)
+    size = COMPENSATION_PICTURE.stat().st_size
+    if size >= 150e3:
+        raise StudyError(f"{COMPENSATION_PICTURE} has {size} bytes, over 150 kB")
+    print("filter   " + " ".join(f"{name:>18}" for name in BENCH_FIGURES) + "  run time")
+    for name in ("none", "fitted"):
+        values, _, _, seconds = results[name]
+        print(f"{name:<8} " + " ".join(f"{values[figure]:>18.6g}" for figure in BENCH_FIGURES) + f"  {seconds:.0f} s")
+    print(f"picture  {COMPENSATION_PICTURE.relative_to(ROOT)}, {size / 1e3:.0f} kB")
+
+
 # SKEWED CELL
 def skewed_cell():
     lines = []
@@ -333,12 +409,13 @@ def cells():
 
 def main(arguments):
     parser = argparse.ArgumentParser(prog="lpf5_study.py")
-    parser.add_argument("parts", nargs="+", choices=("response", "cells"),
-                        help="response: the bench at its code with the picture; cells: supply rejection by instance")
+    parser.add_argument("parts", nargs="+", choices=("response", "cells", "compensation"),
+                        help="response: the bench at its code with the picture; cells: supply rejection by instance;"
+                        " compensation: the bench with and without the fitted elements")
     options = parser.parse_args(arguments)
     try:
         for part in options.parts:
-            {"response": response, "cells": cells}[part]()
+            {"response": response, "cells": cells, "compensation": compensation}[part]()
     except StudyError as error:
         print(f"lpf5_study.py: {error}", file=sys.stderr)
         return 1

@@ -252,14 +252,17 @@ test netlist-3.9 {an estimate that is not a number is an error} -body {
 } -returnCodes error -result {the estimate at slow gives no rising Gm from the bottom to the top code}
 
 # FILTER NETLIST
-test netlist-4.0 {the committed filter equals what gmc netlist writes from a characterisation at tt} -body {
-    lassign [gmc characterise tt -out [file join $scratch characterisation]] status output
+test netlist-4.0 {the committed filter equals what gmc netlist writes from a characterisation at every corner} -body {
+    set status {}
+    foreach corner {tt slow fast sf fs} {
+        lappend status [lindex [gmc characterise $corner -out [file join $scratch characterisation]] 0]
+    }
     lassign [gmc netlist design/lpf5.tcl -characterisation [file join $scratch characterisation tt.txt] \
-        -out [file join $scratch filter]] written message
+        -out [file join $scratch filter] -compensation [file join $scratch compensation]] written message
     list $status $written [expr {[read_file [file join $scratch filter lpf5.spice]] eq \
         [read_file [file join $root cells lpf5.spice]]}] \
         [string match "* Written by gmc netlist from design/lpf5.tcl and*" [read_file [file join $root cells lpf5.spice]]]
-} -result {0 0 1 1}
+} -result {{0 0 0 0 0} 0 1 1}
 
 test netlist-4.1 {the filter has eleven cells, no m= and no device left unsized} -body {
     set text [read_file [file join $root cells lpf5.spice]]
@@ -276,7 +279,9 @@ proc characterisation_case {name lines} {
 }
 
 set good {{code = 64} {gm_us = 49.5} {output_conductance = 2.9e-07} {output_capacitance = 2.4e-13}
-    {input_capacitance = 2.75e-12}}
+    {input_capacitance = 2.75e-12} {gm_response 1e6 49.5 1.5} {gm_response 2e6 49.5 2.5}
+    {cell_admittance 1e6 0 8.6e-06 0 0 -4.95e-05 1e-06 3e-07 7.5e-07}
+    {cell_admittance 2e6 0 1.7e-05 0 0 -4.95e-05 2e-06 3e-07 1.5e-06}}
 
 foreach {number name edit message} {
     4.2 missing   {input_capacitance = 2.75e-12}  {*: no input_capacitance}
@@ -307,7 +312,7 @@ test netlist-4.6 {a missing characterisation is refused and no filter is written
 # At 2.9e-07 S differential and 49.5 uS, each of the two outputs on a node loses 0.59 uS a side,
 # which is 1.17% of Gm over the node.
 test netlist-4.7 {the node loss is twice the output conductance over Gm} -body {
-    dict get [::gmc::lpf5::cell_terms [::gmc::lpf5::read_figures [characterisation_case loss $good]]] node_loss
+    dict get [::gmc::lpf5::cell_terms [::gmc::lpf5::read_figures [characterisation_case loss $good]] 1.382e6] node_loss
 } -result 0.0117
 
 # Side s of a square cap_cmim gives 1.5 fF/um2 s^2 and 40 aF/um on its four edges.

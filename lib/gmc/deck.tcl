@@ -42,15 +42,28 @@ proc ::gmc::deck::ladder {spec source elements} {
     append text [analysis $spec v($last) "in 0 $last 0 vol"]
 }
 
-# Fully differential Gm-C form with ideal transconductors and a loss of d Gm on every node.
-proc ::gmc::deck::gyrator {spec source elements} {
+# Fully differential Gm-C form with ideal transconductors and a loss of d Gm on every node. A cell
+# that lags by the excess delay gets a capacitive feed-forward of Gm times that delay, drawn through
+# a sensing source so that it loads neither of its nodes. With lead compensation, each grounded pair
+# splits into the cells' pin capacitance and the MIM, and every MIM has its resistor in series.
+# With band, the deck only sweeps the response up to the ripple edge into band.txt.
+proc ::gmc::deck::gyrator {spec source elements {analysis full}} {
     set gm [dict get $spec gm_s]
     set loss [dict get $spec node_loss]
+    set delay [dict get $spec excess_delay_s]
+    set lead [expr {[dict get $spec compensation] eq "lead" && $delay > 0}]
     set text "* Ideal Gm-C form of $source with a node loss of $loss, written by gmc gyrator.\
         Reference run only.\n"
     append text ".subckt transconductor inp inn outp outn\n"
     append text "gpositive outp 0 inp inn [format %.9g $gm]\n"
     append text "gnegative outn 0 inn inp [format %.9g $gm]\n"
+    if {$delay > 0} {
+        append text "eforward drive 0 inp inn 1\n"
+        append text "cforward drive sense [format %.9g [expr {$gm * $delay}]]\n"
+        append text "vforward sense 0 0\n"
+        append text "fpositive 0 outp vforward 1\n"
+        append text "fnegative outn 0 vforward 1\n"
+    }
     append text ".ends\n"
     append text "vinput inp 0 dc 0 ac 1\n"
     foreach cell [::gmc::gyrator::cells $elements] {
@@ -68,7 +81,15 @@ proc ::gmc::deck::gyrator {spec source elements} {
     foreach row [::gmc::gyrator::table $spec $elements] {
         set node [dict get $row node]
         foreach side {p n} {
-            append text "c$node$side $node$side 0 [format %.9g [dict get $row per_side]]\n"
+            if {$lead} {
+                set resistance [::gmc::compensation::grounded_resistance $delay [dict get $row per_side] \
+                    [dict get $row mim] 1]
+                append text "c$node$side $node${side}_lead 0 [format %.9g [dict get $row mim]]\n"
+                append text "rlead$node$side $node$side $node${side}_lead [format %.9g $resistance]\n"
+                append text "c${node}${side}_pins $node$side 0 [format %.9g [dict get $row parasitic]]\n"
+            } else {
+                append text "c$node$side $node$side 0 [format %.9g [dict get $row per_side]]\n"
+            }
             if {$loss > 0} {
                 append text "r$node$side $node$side 0 [format %.9g [expr {1.0 / (2.0 * $loss * $gm)}]]\n"
             }
@@ -77,13 +98,27 @@ proc ::gmc::deck::gyrator {spec source elements} {
     set unit [::gmc::gyrator::unit $spec]
     foreach bridge [::gmc::gyrator::bridges $elements] {
         lassign $bridge name left right value
+        set capacitance [expr {2.0 * $value * $unit}]
         foreach side {p n} {
-            append text "c[string tolower $name]$side $left$side $right$side\
-                [format %.9g [expr {2.0 * $value * $unit}]]\n"
+            set name_side [string tolower $name]$side
+            if {$lead} {
+                append text "c$name_side $left$side ${name_side}_lead [format %.9g $capacitance]\n"
+                append text "rlead$name_side ${name_side}_lead $right$side\
+                    [format %.9g [::gmc::compensation::floating_resistance $delay $capacitance]]\n"
+            } else {
+                append text "c$name_side $left$side $right$side [format %.9g $capacitance]\n"
+            }
         }
     }
     set last [lindex [::gmc::gyrator::nodes $elements] end]
-    append text [analysis $spec "v(${last}p) - v(${last}n)"]
+    if {$analysis eq "band"} {
+        append text ".option rshunt=1e12\n.control\nset numdgt=12\n"
+        append text "ac dec 200 [format %.9g [dict get $spec ripple_from_hz]]\
+            [format %.9g [dict get $spec ripple_edge_hz]]\n"
+        append text "let gain = db(v(${last}p) - v(${last}n))\nwrdata band.txt gain\n.endc\n.end\n"
+    } else {
+        append text [analysis $spec "v(${last}p) - v(${last}n)"]
+    }
 }
 
 # RUNS

@@ -3,7 +3,7 @@ package require Tcl 8.6
 namespace eval ::gmc {
     variable library [file dirname [file normalize [info script]]]
 }
-foreach part {poly elliptic measure ladder spec gyrator deck lock gmid netlist benches lpf5} {
+foreach part {poly elliptic measure ladder spec gyrator deck lock gmid netlist benches lpf5 compensation measured} {
     source [file join $::gmc::library $part.tcl]
 }
 
@@ -125,7 +125,7 @@ proc ::gmc::row {key value} {
 
 # COMMANDS
 proc ::gmc::usage {} {
-    return "usage: gmc ladder SPEC ?-out FOLDER?\n       gmc gyrator SPEC ?-out FOLDER?\n       gmc gmid CORNER ?-kit KIT? ?-lengths LIST? ?-out FOLDER?\n       gmc netlist CELLSPEC ?-tables FOLDER? ?-out FOLDER? ?-benches FOLDER? ?-templates FOLDER?\n       gmc netlist FILTERSPEC ?-cell CELLSPEC? ?-characterisation FILE? ?-out FOLDER?\n       gmc characterise CORNER ?-cell CELLSPEC? ?-netlist FILE? ?-out FOLDER?\n       gmc simulate DECK -out FOLDER"
+    return "usage: gmc ladder SPEC ?-out FOLDER?\n       gmc gyrator SPEC ?-out FOLDER?\n       gmc gmid CORNER ?-kit KIT? ?-lengths LIST? ?-out FOLDER?\n       gmc netlist CELLSPEC ?-tables FOLDER? ?-out FOLDER? ?-benches FOLDER? ?-templates FOLDER?\n       gmc netlist FILTERSPEC ?-cell CELLSPEC? ?-characterisation FILE? ?-out FOLDER? ?-compensation FOLDER?\n       gmc compensation FILTERSPEC ?-characterisation FILE? ?-out FOLDER?\n       gmc characterise CORNER ?-cell CELLSPEC? ?-netlist FILE? ?-out FOLDER?\n       gmc simulate DECK -out FOLDER"
 }
 
 proc ::gmc::main {arguments} {
@@ -184,9 +184,11 @@ proc ::gmc::run {{command {}} args} {
             set source [lindex $args 0]
             if {[::gmc::lpf5::is_filter $source]} {
                 set options [dict create -cell [file join design gm_cell.tcl] \
-                    -characterisation [file join build gmc gm_cell tt.txt] -out cells]
+                    -characterisation [file join build gmc gm_cell tt.txt] -out cells \
+                    -compensation [file join build gmc lpf5 compensation]]
                 set options [arguments $options $args]
-                set text [::gmc::lpf5::write $source [dict get $options -cell] [dict get $options -characterisation]]
+                set text [::gmc::lpf5::write $source [dict get $options -cell] [dict get $options -characterisation] \
+                    [dict get $options -compensation]]
                 file mkdir [dict get $options -out]
                 set stream [open [file join [dict get $options -out] lpf5.spice] w]
                 puts -nonewline $stream $text
@@ -221,6 +223,38 @@ proc ::gmc::run {{command {}} args} {
             }
             set text [::gmc::netlist::report_text $source $report]
             set stream [open [file join [dict get $options -report] sizing.txt] w]
+            puts -nonewline $stream $text
+            close $stream
+            puts -nonewline $text
+        }
+        compensation {
+            set options [dict create -characterisation [file join build gmc gm_cell tt.txt] \
+                -out [file join build gmc lpf5]]
+            set source [lindex $args 0]
+            set options [arguments $options $args]
+            set spec [::gmc::spec::read $source]
+            set figures [::gmc::lpf5::read_figures [dict get $options -characterisation]]
+            set spec [dict merge $spec [::gmc::lpf5::cell_terms $figures [dict get $spec ripple_edge_hz]]]
+            set comparison [::gmc::compensation::compare $spec [::gmc::lpf5::corners [dict get $options -characterisation]]]
+            set text "# Written by gmc compensation from $source and the characterisations beside\
+                [dict get $options -characterisation]. Do not edit.\n"
+            append text [row node_loss [dict get $spec node_loss]]
+            append text [row excess_delay_s [dict get $spec excess_delay_s]]
+            append text [row fit_stopband_db [dict get $spec fit_stopband_db]]
+            append text "\n# MEASURED FILTER AT ITS WORST CORNER, EDGE AT THE LOSSLESS DESIGN'S\n"
+            append text [format "%-8s %10s %12s\n" remedy ripple_db stopband_db]
+            foreach remedy {none lead fitted} {
+                append text [format "%-8s %10.4f %12.3f\n" $remedy {*}[dict get $comparison $remedy]]
+            }
+            append text "\n# FITTED NODE LOSS\n"
+            append text [format "%-8s %10s %12s\n" loss ripple_db stopband_db]
+            foreach entry [dict get $comparison scan] {
+                append text [format "%-8s %10.4f %12.3f\n" {*}$entry]
+            }
+            append text "\n[row fitted_loss [dict get $comparison fitted_loss]]"
+            append text [row better [::gmc::compensation::better $spec $comparison]]
+            file mkdir [dict get $options -out]
+            set stream [open [file join [dict get $options -out] compensation.txt] w]
             puts -nonewline $stream $text
             close $stream
             puts -nonewline $text

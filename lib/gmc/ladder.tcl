@@ -93,15 +93,39 @@ proc ::gmc::ladder::check_remainder {remainder dividend what} {
 # the shape. The design ripple, the stopband ratio and a frequency scale move instead, by
 # least-norm Gauss-Newton steps, until the lossy ladder has the lossless edge and ripple.
 proc ::gmc::ladder::predistort {order ripple_db ratio loss band} {
+    lindex [predistort_series $order $ripple_db $ratio [list $loss] $band] 0
+}
+
+# Designs for each loss of a list in turn. A loss may be negative, where a lagging Gm is taken
+# as a loss. With partial, the list ends at the first loss that no design meets. The continuation
+# may start from a design already made for the loss from.
+proc ::gmc::ladder::predistort_series {order ripple_db ratio losses band {partial 0} {from {}}} {
     set point [list 0.0 $ripple_db [expr {log($ratio)}]]
     set target [figures [dict get [design $order $point] elements] 0.0 $band]
-
-    # Continuation in steps of 0.25% of loss, each solve starting from the last.
-    set steps [expr {int(ceil($loss / 0.0025))}]
-    for {set step 1} {$step <= $steps} {incr step} {
-        set point [solve_design $order $point [expr {$loss * $step / $steps}] $band $target]
+    set designs {}
+    set last 0.0
+    if {$from ne {}} {
+        lassign $from last start
+        set point [list [expr {log([dict get $start scale])}] [dict get $start design_ripple_db] \
+            [expr {log([dict get $start stopband_ratio])}]]
     }
-    design $order $point
+    foreach loss $losses {
+        # Continuation in steps of 0.25% of loss, each solve starting from the last.
+        set steps [expr {int(ceil(abs($loss - $last) / 0.0025))}]
+        for {set step 1} {$step <= $steps} {incr step} {
+            set next [expr {$last + ($loss - $last) * $step / $steps}]
+            if {[catch {solve_design $order $point $next $band $target} solved options]} {
+                if {$partial} {
+                    return $designs
+                }
+                return -options $options $solved
+            }
+            set point $solved
+        }
+        set last $loss
+        lappend designs [design $order $point]
+    }
+    return $designs
 }
 
 proc ::gmc::ladder::solve_design {order point loss band target} {

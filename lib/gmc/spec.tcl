@@ -17,6 +17,9 @@ namespace eval ::gmc::spec {
         input_capacitance_f number   {range 0 1e-9}
         output_capacitance_f number  {range 0 1e-9}
         load_capacitance_f  number   {range 0 1e-9}
+        excess_delay_s      number   {range 0 1e-7}
+        compensation        word     {choice lead fitted none}
+        fit_stopband_db     number   {above 0}
         code_step           number   {range 0 0.2}
         clock_hz            number   {above 0}
         integration_cycles  integer  {range 1 1000}
@@ -102,6 +105,11 @@ proc ::gmc::spec::check_value {key value} {
             lassign [lrange $range 1 2] low high
             if {$value < $low || $value > $high} {
                 error "$key: $value is outside $low to $high"
+            }
+        }
+        choice {
+            if {$value ni [lrange $range 1 end]} {
+                error "$key: $value is not one of [join [lrange $range 1 end] {, }]"
             }
         }
         kit {

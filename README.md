@@ -156,11 +156,12 @@ Every figure of the report of 6db1260 agrees with the sign-off run of commit 9d5
 | `bin/gmc gyrator design/lpf5.tcl` | capacitor table, transconductors and replica ratio of the Gm-C form, with gyrator.sp |
 | `bin/gmc gmid CORNER -lengths 4.92` | gm/ID, ID/W, gm/gds and fT tables of both core devices at a corner of the locked limits, in build/gmid |
 | `bin/gmc netlist design/gm_cell.tcl` | cells/gm_cell.spice and cells/gm_cell_single.spice from the cell specification, checked against the tables of slow and fast, and the cell benches from design/benches |
-| `bin/gmc characterise tt` | Gm, output conductance and pin capacitances of gm_cell at the code nearest target, in build/gmc/gm_cell/tt.txt |
-| `bin/gmc netlist design/lpf5.tcl` | cells/lpf5.spice, the Gm-C ladder of 11 gm_cell instances with its MIM pairs, from the filter specification and the characterisation at tt |
+| `bin/gmc characterise CORNER` | Gm, output conductance and pin capacitances of gm_cell at the code nearest target, Gm over frequency and the cell's differential two-port, in build/gmc/gm_cell/CORNER.txt |
+| `bin/gmc compensation design/lpf5.tcl` | the filter built from the measured cells of every corner with no compensation, lead resistors and fitted elements, in build/gmc/lpf5/compensation.txt |
+| `bin/gmc netlist design/lpf5.tcl` | cells/lpf5.spice, the Gm-C ladder of 11 gm_cell instances with its MIM pairs, from the filter specification, the characterisation at tt and the compensation fitted against every corner |
 | `bin/gmc simulate DECK -out FOLDER` | runs a deck in ngspice in a folder of its own |
 
-Both synthesis steps write into build/gmc/lpf5 unless given `-out FOLDER`. `gmc netlist` reads the tables of slow and fast from build/gmid, so both `gmc gmid` runs come first, and the filter netlist reads the characterisation, so `gmc characterise tt` comes before it. A bad specification or a missed sizing limit stops the tool with a message and exit status 1, and nothing is written.
+Both synthesis steps write into build/gmc/lpf5 unless given `-out FOLDER`. `gmc netlist` reads the tables of slow and fast from build/gmid, so both `gmc gmid` runs come first, and the filter netlist reads the characterisations, so `gmc characterise` at tt, slow, fast, sf and fs comes before it. A bad specification or a missed sizing limit stops the tool with a message and exit status 1, and nothing is written.
 
 ## Runs outside sign-off
 
@@ -171,7 +172,8 @@ Some runs of the cell benches are studies rather than sign-off rows, and they ru
 | `tclsh benches/standalone.tcl BENCH ?CONDITION ...?` | runs a bench at the corners of the locked limits and at the crossings ss_cold and ff_hot, in build/standalone |
 | `tclsh benches/psrr_groups.tcl ?SAMPLES?` | splits the cell's supply rejection by device group, with mismatch in one group at a time |
 | `build/venv/bin/python tests/reference/gain_equations.py` | derives the gains of gm_cell and gm_cell_single and compares them with a run at tt |
-| `build/venv/bin/python doc/lpf5_study.py response cells` | runs best at tt for doc/lpf5_response.png, and the supply rejection of lpf5 with one cell skewed at a time, in build/study |
+| `build/venv/bin/python doc/lpf5_study.py response cells compensation` | runs best at tt for doc/lpf5_response.png, the supply rejection of lpf5 with one cell skewed at a time, and best at tt with and without the fitted elements for doc/lpf5_compensation.png, in build/study |
+| `build/venv/bin/python doc/gm_cell_frequency.py` | Gm of gm_cell from 1 kHz to 20 MHz at every corner and crossing, and the runs that trace its lag and its low-frequency step, in build/study/frequency |
 | `signoff sim signoff/rx_filter.toml best --corner CORNER --samples 30` | runs best over 30 mismatch samples at a corner, for the supply rejection that the sign-off run leaves out |
 
 doc/gm_cell.rst and doc/lpf5_best.rst name the run behind each of their figures.
