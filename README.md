@@ -146,6 +146,20 @@ gm_code is the same deck as in the run of commit ee3f2a0 and took 127 s a run in
 
 Every figure of the report of 6db1260 agrees with the sign-off run of commit 9d53a08, the start of this work, at every corner, crossing and sample, and every verdict is the same. The chord Gm moved by at most 0.0044 points of a percentage, the power-up errors by at most 0.00075 points, gm_conductance by 0.000003 points and gm_psrr by 0.0001 dB. All other figures are equal to the digit.
 
+With the filter benches, the two-core CI run of commit 4b603a9 (`taskset -c 0,1 bash .ci/run` in a clean clone with an empty home folder) took 2,947 s (49.1 minutes) of wall time and ended SIGNOFF OPEN with every row as listed in signoff/pending.
+
+| Bench | Runs | Core-seconds per run | Core-seconds |
+|---|---|---|---|
+| gm_code, with the gain, large-signal and low-frequency rows | 7 | 196 | 1,372 |
+| gm_small_signal, samples and crossings | 92 | 6.4 | 586 |
+| gm_powerup | 7 | 42 | 292 |
+| gm_cm_loop | 7 | 26 | 184 |
+| gain | 5 | 19 | 94 |
+| best | 5 | 277 | 1,384 |
+| lpf5_powerup | 5 | 235 | 1,175 |
+
+The cell benches add up to 42.1 core-minutes, over the 40 of the plan (signoff/pending, ci:cell_bench_time). Only gm_code changed among them, by one AC analysis at the code found, one operating point of one cell in each of its 7 runs, and it took 196 s a run against 127 s in the run of 6db1260. gm_powerup, gm_cm_loop and gain are the same decks as in that run and took 24% to 41% longer a run, and lpf5_powerup, unchanged since the run of 72ee832, took 30% longer than there, so this run met a slower machine. We have not split the rise of gm_code between the machine and its added analysis. best now steps gmin by 1.5 and took 277 s a run in place of 360 s. We have not timed the cell benches again on a quiet machine.
+
 ## The gmc tool
 
 `bin/gmc` synthesises the filter from a specification in design/ and writes the cell schematics from the cell specification and the device tables. Its steps so far are the ladder and the Gm-C form, each with an ideal reference deck, the gm/ID tables, the cell netlists and benches, and the filter netlist. doc/gmc.rst describes the method, the element values and the capacitor table of design/lpf5.tcl, the reference runs against scipy, the tables and the sizing limits.
