@@ -158,7 +158,9 @@ With the filter benches, the two-core CI run of commit 4b603a9 (`taskset -c 0,1 
 | best | 5 | 277 | 1,384 |
 | lpf5_powerup | 5 | 235 | 1,175 |
 
-The cell benches add up to 42.1 core-minutes, over the 40 of the plan (signoff/pending, ci:cell_bench_time). Only gm_code changed among them, by one AC analysis at the code found, one operating point of one cell in each of its 7 runs, and it took 196 s a run against 127 s in the run of 6db1260. gm_powerup, gm_cm_loop and gain are the same decks as in that run and took 24% to 41% longer a run, and lpf5_powerup, unchanged since the run of 72ee832, took 30% longer than there, so this run met a slower machine. We have not split the rise of gm_code between the machine and its added analysis. best now steps gmin by 1.5 and took 277 s a run in place of 360 s. We have not timed the cell benches again on a quiet machine.
+The cell benches add up to 42.1 core-minutes, over the 40 of the plan (signoff/pending, ci:cell_bench_time). Only gm_code changed among them, by one AC analysis at the code found, one operating point of one cell in each of its 7 runs, and it took 196 s a run against 127 s in the run of 6db1260. gm_powerup, gm_cm_loop and gain are the same decks as in that run and took 24% to 41% longer a run, and lpf5_powerup, unchanged since the run of 72ee832, took 30% longer than there. best now steps gmin by 1.5 and took 277 s a run in place of 360 s.
+
+A second two-core CI run, of commit 8d289e6, took 2,614 s (43.6 minutes). There lpf5_powerup took 172 s a run, close to the run of 72ee832, but the cell benches again added up to 42.1 core-minutes, with gm_code at 188 s and gm_small_signal at 6.8 s a run. So the rise is not the machine alone, and we have not found its cause. gm_small_signal did not change since the run of 72ee832.
 
 ## The gmc tool
 
