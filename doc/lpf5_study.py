@@ -196,9 +196,7 @@ def uncompensated_filter():
     script = f"""
 lappend auto_path {{{ROOT / 'lib'}}}
 package require gmc
-set spec [::gmc::spec::read {{{SPECIFICATION}}}]
-set figures [::gmc::lpf5::read_figures {{{CHARACTERISATION}}}]
-set spec [dict merge $spec [::gmc::lpf5::cell_terms $figures [dict get $spec ripple_edge_hz]]]
+set spec [lindex [::gmc::lpf5::specification {{{SPECIFICATION}}} {{{CHARACTERISATION}}}] 0]
 set spec [dict replace $spec compensation none]
 set elements [dict get [::gmc::synthesis $spec] design elements]
 set stream [open {{{path}}} w]

@@ -65,9 +65,9 @@ proc ::gmc::compensation::deviation {spec elements reference folder} {
 
 # MEASURED CELL
 # Worst ripple and least stopband over the corners of the filter built from the measured cells with no
-# remedy, with the lead resistors and with the fitted elements, as the best bench would read them.
-proc ::gmc::compensation::compare {spec corners} {
-    set elements [dict get [::gmc::synthesis $spec] design elements]
+# remedy, with the lead resistors and with the fitted elements, as the best bench would read them. The
+# elements are those of the design predistorted for the characterised loss.
+proc ::gmc::compensation::compare {spec elements corners} {
     set result {}
     foreach remedy {none lead} {
         set judged [::gmc::measured::judge $spec $corners $elements $remedy]
@@ -102,8 +102,7 @@ proc ::gmc::compensation::better {spec comparison} {
 
 # The lead resistors against no remedy in the ideal deck with the cells' lag, as a check of their sign
 # and size.
-proc ::gmc::compensation::judge {spec folder} {
-    set elements [dict get [::gmc::synthesis $spec] design elements]
+proc ::gmc::compensation::judge {spec elements folder} {
     if {[dict get $spec excess_delay_s] == 0} {
         return [dict create none 0.0 lead 0.0]
     }

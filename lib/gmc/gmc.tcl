@@ -232,10 +232,10 @@ proc ::gmc::run {{command {}} args} {
                 -out [file join build gmc lpf5]]
             set source [lindex $args 0]
             set options [arguments $options $args]
-            set spec [::gmc::spec::read $source]
-            set figures [::gmc::lpf5::read_figures [dict get $options -characterisation]]
-            set spec [dict merge $spec [::gmc::lpf5::cell_terms $figures [dict get $spec ripple_edge_hz]]]
-            set comparison [::gmc::compensation::compare $spec [::gmc::lpf5::corners [dict get $options -characterisation]]]
+            set characterisation [dict get $options -characterisation]
+            lassign [::gmc::lpf5::specification $source $characterisation] spec figures
+            set comparison [::gmc::compensation::compare $spec [dict get [::gmc::synthesis $spec] design elements] \
+                [::gmc::lpf5::corners $characterisation $figures]]
             set text "# Written by gmc compensation from $source and the characterisations beside\
                 [dict get $options -characterisation]. Do not edit.\n"
             append text [row node_loss [dict get $spec node_loss]]

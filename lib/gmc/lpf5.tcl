@@ -118,8 +118,7 @@ proc ::gmc::lpf5::read_figures {path {response 1}} {
             }
             dict set figures $name $value
         } elseif {$response && [string match gm_response* $line]} {
-            if {[llength $line] != 4 || ![string is double -strict [lindex $line 1]]
-                    || ![string is double -strict [lindex $line 2]] || ![string is double -strict [lindex $line 3]]} {
+            if {[llength $line] != 4 || ![::gmc::measured::numbers [lrange $line 1 3]]} {
                 error "$path: unparsed line '$line'"
             }
             if {[llength $points] && [lindex $line 1] <= [lindex $points end 0]} {
@@ -167,12 +166,7 @@ proc ::gmc::lpf5::read_figures {path {response 1}} {
 # Gm as frequency, uS and degrees of lag from the real and imaginary parts of Y_2_1, each taken
 # with the sign it has at the lowest frequency.
 proc ::gmc::lpf5::frequency_response {path} {
-    if {![file isfile $path]} {
-        error "no Gm against frequency at $path"
-    }
-    set stream [open $path r]
-    set text [read $stream]
-    close $stream
+    set text [::gmc::deck::read_result [file dirname $path] [file tail $path]]
     set points {}
     set sign 0
     foreach line [split [string trim $text] \n] {
@@ -342,14 +336,13 @@ proc ::gmc::lpf5::is_filter {path} {
 # lead resistors must also bring the ideal deck with the cells' lag nearer to the one without it, or
 # nothing is written.
 proc ::gmc::lpf5::write {source cell_source characterisation folder} {
-    set spec [::gmc::spec::read $source]
-    set figures [read_figures $characterisation]
-    set spec [dict merge $spec [cell_terms $figures [dict get $spec ripple_edge_hz]]]
+    lassign [specification $source $characterisation] spec figures
+    set elements [dict get [::gmc::synthesis $spec] design elements]
     set chosen [dict get $spec compensation]
     if {$chosen eq "lead"} {
-        ::gmc::compensation::check [::gmc::compensation::judge $spec $folder] lead
+        ::gmc::compensation::check [::gmc::compensation::judge $spec $elements $folder] lead
     }
-    set comparison [::gmc::compensation::compare $spec [corners $characterisation]]
+    set comparison [::gmc::compensation::compare $spec $elements [corners $characterisation $figures]]
     set better [::gmc::compensation::better $spec $comparison]
     if {$chosen ne $better} {
         error "the specification names the $chosen compensation, but $better gives the measured filter\
@@ -361,16 +354,21 @@ proc ::gmc::lpf5::write {source cell_source characterisation folder} {
         set elements [dict get $comparison fitted_elements]
         set note "Elements predistorted for a node loss of [dict get $comparison fitted_loss],\
             fitted against the measured cell at every corner."
-    } else {
-        set elements [dict get [::gmc::synthesis $spec] design elements]
     }
     netlist $spec $source [::gmc::netlist::read $cell_source] $elements $note
 }
 
-# The admittance of the cell at tt from the characterisation given, and at every other corner from the
-# one beside it.
-proc ::gmc::lpf5::corners {characterisation} {
-    set corners [dict create tt [dict get [read_figures $characterisation] admittance]]
+# The filter specification with the terms of the cell at tt, and the figures of that characterisation.
+proc ::gmc::lpf5::specification {source characterisation} {
+    set spec [::gmc::spec::read $source]
+    set figures [read_figures $characterisation]
+    list [dict merge $spec [cell_terms $figures [dict get $spec ripple_edge_hz]]] $figures
+}
+
+# The admittance of the cell at tt from the figures of the characterisation given, and at every other
+# corner from the one beside it.
+proc ::gmc::lpf5::corners {characterisation figures} {
+    set corners [dict create tt [dict get $figures admittance]]
     foreach corner {slow fast sf fs} {
         set path [file join [file dirname $characterisation] $corner.txt]
         if {![file isfile $path]} {

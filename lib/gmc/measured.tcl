@@ -13,12 +13,7 @@ proc ::gmc::measured::read_admittance {folder} {
     set columns {}
     for {set pin 1} {$pin <= 4} {incr pin} {
         set path [file join $folder admittance$pin.txt]
-        if {![file isfile $path]} {
-            error "no cell admittance at $path"
-        }
-        set stream [open $path r]
-        set text [read $stream]
-        close $stream
+        set text [::gmc::deck::read_result $folder admittance$pin.txt]
         set rows {}
         foreach line [split [string trim $text] \n] {
             if {[llength $line] != 9 || ![numbers $line]} {
