@@ -1,4 +1,5 @@
-CELLS = gm_cell gm_cell_single
+# Layouts of the lean gm_cell, gm_cell_single and tune_dac.
+CELLS = gm_cell gm_cell_single tune_dac
 KIT = $(PDK_ROOT)/ihp-sg13g2
 KLAYOUT = klayout
 PYTHON = $(PYTHON_EXE)
@@ -6,6 +7,7 @@ PYTHON = $(PYTHON_EXE)
 VENV = build/venv
 
 GDS = $(CELLS:%=build/gds/%.gds)
+MERGED = $(CELLS:%=build/merged/%.spice)
 PORT_CASES = $(addprefix build/tests/ports/,good.gds missing_label.gds subcell_label.gds \
 	off_metal.gds non_metal_layer.gds truncated.gds empty.gds)
 RING_CASES = $(addprefix build/tests/rings/,good.gds tap_gap.gds metal_gap.gds no_contact.gds wrong_kind.gds \
@@ -13,14 +15,14 @@ RING_CASES = $(addprefix build/tests/rings/,good.gds tap_gap.gds metal_gap.gds n
 	truncated.gds zero_bytes.gds)
 
 .DELETE_ON_ERROR:
-.PHONY: all gds check-rings test venv signoff port-cases ring-cases clean
+.PHONY: all gds merged check-rings test venv signoff port-cases ring-cases clean
 
 all: gds
 
 # LAYOUT
 gds: $(GDS)
 
-build/gds/%.gds: layout/%.py layout/gm_rows.py $(wildcard layout/lib/*.py) cells/%.spice
+build/gds/%.gds: layout/%.py $(wildcard layout/lib/*.py) cells/%.spice
 	@test -d "$(KIT)" || { echo "no IHP SG13G2 kit at '$(KIT)'; set PDK_ROOT" >&2; exit 1; }
 	@mkdir -p $(@D)
 	@rm -f $@
@@ -60,8 +62,18 @@ $(RING_CASES) &: tests/cases/ring_cases.py
 	@test -n "$(PYTHON)" || { echo "PYTHON_EXE is not set" >&2; exit 1; }
 	$(PYTHON) tests/cases/ring_cases.py build/tests/rings
 
+# EXTRACTION
+# signoff extracts each cell, and its parallel fingers are merged for the simulations of the rows.
+merged: $(MERGED)
+
+build/merged/%.spice: build/gds/%.gds layout/merge_fingers.py cells/%.spice
+	@test -n "$(PYTHON)" || { echo "PYTHON_EXE is not set" >&2; exit 1; }
+	@mkdir -p $(@D)
+	signoff extract signoff/extract.toml $*
+	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $* $@ --schematic cells/$*.spice
+
 # SIGNOFF
-signoff: gds
+signoff: gds merged
 	signoff run signoff/rx_filter.toml
 
 clean:

@@ -1,34 +1,35 @@
 * lpf5 at the code whose passband edge lies nearest 1.40 MHz, the filter with ideal tuning
 .lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include ../cells/gm_cell.spice
+.include ../cells/tune_dac.spice
 .include ../cells/lpf5.spice
 .param vdd=1.2
-* The operating point of the eleven cells takes about 400 Newton iterations of gmin stepping.
-* KLU took half the time, but it lost the operating point of three mismatch samples in 30 at tt
-* with gmin steps of 2.5, and one with steps of 10, where the sparse solver found all three.
+* Plain Newton from zero fails on the filter, so noopiter goes straight to gmin stepping, which
+* converges at every corner and every code of the search with its default steps.
 * keepopinfo keeps the operating point of the last AC analysis for the supply current.
-* With gmin steps of 2.5 the operating point of fs at code 56 converged alone, but after codes 64, 32
-* and 48 it failed through true gmin and source stepping too. With steps of 1.5 it converged there.
-.option reltol=1e-4 noopiter gminfactor=1.5 keepopinfo
+.option reltol=1e-4 noopiter keepopinfo
 
 * SUPPLY AND CODE
 vdd vdda 0 dc {vdd} ac 0
 vcode code 0 0
-bcoarse1 coarse1 0 v={vdd}*(floor(v(code)/64+1e-3)-2*floor(v(code)/128+1e-3))
-bcoarse0 coarse0 0 v={vdd}*(floor(v(code)/32+1e-3)-2*floor(v(code)/64+1e-3))
+bcoarse1 coarse1 0 v={vdd}*(floor(v(code)/128+1e-3)-2*floor(v(code)/256+1e-3))
+bcoarse0 coarse0 0 v={vdd}*(floor(v(code)/64+1e-3)-2*floor(v(code)/128+1e-3))
+bfine5 fine5 0 v={vdd}*(floor(v(code)/32+1e-3)-2*floor(v(code)/64+1e-3))
 bfine4 fine4 0 v={vdd}*(floor(v(code)/16+1e-3)-2*floor(v(code)/32+1e-3))
 bfine3 fine3 0 v={vdd}*(floor(v(code)/8+1e-3)-2*floor(v(code)/16+1e-3))
 bfine2 fine2 0 v={vdd}*(floor(v(code)/4+1e-3)-2*floor(v(code)/8+1e-3))
 bfine1 fine1 0 v={vdd}*(floor(v(code)/2+1e-3)-2*floor(v(code)/4+1e-3))
 bfine0 fine0 0 v={vdd}*(floor(v(code)+1e-3)-2*floor(v(code)/2+1e-3))
+xdac coarse1 coarse0 fine5 fine4 fine3 fine2 fine1 fine0 vtune_n vdda 0 tune_dac
 
 * FILTER
 * The inputs sit on the filter's own common-mode reference.
 vdiff diff 0 dc 0 ac 1
 einp inp vcm diff 0 0.5
 einn inn vcm diff 0 -0.5
-xdut inp inn outp outn coarse1 coarse0 fine4 fine3 fine2 fine1 fine0 vcm vdda 0 lpf5
+xdut inp inn outp outn vtune_n vcm vdda 0 lpf5
 cloadp outp 0 1p
 cloadn outn 0 1p
 

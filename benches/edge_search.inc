@@ -11,15 +11,15 @@
 * and its operating point are destroyed after their reading.
 let search_code = 0
 let search_code_edge = -1
-let search_above = 128
+let search_above = 256
 let search_above_edge = -1
 let search_trials = 0
-let search_bit = 64
+let search_bit = 128
 let search_phase = 1
-let trial = 64
+let trial = 128
 while search_phase gt 0
-  if search_trials ge 9
-    echo "Error: the edge search did not end in 9 trials"
+  if search_trials ge 10
+    echo "Error: the edge search did not end in 10 trials"
     quit 1
   end
   let search_trials = search_trials + 1
@@ -90,9 +90,9 @@ while search_phase gt 0
 end
 
 * RANGE END
-if search_code eq 127
+if search_code eq 255
   if search_code_edge lt target
-    echo "Error: the target lies over the edge at code 127, so the code range is exhausted"
+    echo "Error: the target lies over the edge at code 255, so the code range is exhausted"
     quit 1
   end
 end

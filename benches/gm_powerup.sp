@@ -1,7 +1,10 @@
 * Written by gmc netlist from design/gm_cell.tcl and design/benches/gm_powerup.sp. Do not edit.
 * gm_cell power-up from a VDDA ramp
 .lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
 .include ../cells/gm_cell.spice
+.include ../cells/tune_dac.spice
 .param vdd=1.2
 * From all nodes at zero, ngspice lost the operating point at some codes, so it starts the outputs at
 * mid-supply. Going straight to gmin stepping found the state without current here.
@@ -10,8 +13,9 @@
 
 * SUPPLY AND CODE
 * The code bits come from VDDA and ramp with it.
-* The ramp is drawn in a hundred equal segments. Each corner is a breakpoint, so the solver crosses
-* the rise in steps of at most a hundredth of the ramp and may lengthen them once VDDA is flat.
+* The fast ramp is drawn in a hundred equal segments. Each corner is a breakpoint, so the
+* solver crosses the rise in steps of at most a hundredth of the ramp and may lengthen them once
+* VDDA is flat.
 vdd vdda 0 dc {vdd} pwl(
 + 0 0 {0.01*ramp} {0.01*vdd} {0.02*ramp} {0.02*vdd} {0.03*ramp} {0.03*vdd} {0.04*ramp} {0.04*vdd}
 + {0.05*ramp} {0.05*vdd} {0.06*ramp} {0.06*vdd} {0.07*ramp} {0.07*vdd} {0.08*ramp} {0.08*vdd} {0.09*ramp} {0.09*vdd}
@@ -35,13 +39,15 @@ vdd vdda 0 dc {vdd} pwl(
 + {0.95*ramp} {0.95*vdd} {0.96*ramp} {0.96*vdd} {0.97*ramp} {0.97*vdd} {0.98*ramp} {0.98*vdd} {0.99*ramp} {0.99*vdd}
 + {1*ramp} {1*vdd})
 vcode code 0 0
-bcoarse1 coarse1 0 v=v(vdda)*(floor(v(code)/64+1e-3)-2*floor(v(code)/128+1e-3))
-bcoarse0 coarse0 0 v=v(vdda)*(floor(v(code)/32+1e-3)-2*floor(v(code)/64+1e-3))
+bcoarse1 coarse1 0 v=v(vdda)*(floor(v(code)/128+1e-3)-2*floor(v(code)/256+1e-3))
+bcoarse0 coarse0 0 v=v(vdda)*(floor(v(code)/64+1e-3)-2*floor(v(code)/128+1e-3))
+bfine5 fine5 0 v=v(vdda)*(floor(v(code)/32+1e-3)-2*floor(v(code)/64+1e-3))
 bfine4 fine4 0 v=v(vdda)*(floor(v(code)/16+1e-3)-2*floor(v(code)/32+1e-3))
 bfine3 fine3 0 v=v(vdda)*(floor(v(code)/8+1e-3)-2*floor(v(code)/16+1e-3))
 bfine2 fine2 0 v=v(vdda)*(floor(v(code)/4+1e-3)-2*floor(v(code)/8+1e-3))
 bfine1 fine1 0 v=v(vdda)*(floor(v(code)/2+1e-3)-2*floor(v(code)/4+1e-3))
 bfine0 fine0 0 v=v(vdda)*(floor(v(code)+1e-3)-2*floor(v(code)/2+1e-3))
+xdac coarse1 coarse0 fine5 fine4 fine3 fine2 fine1 fine0 vtune_n vdda 0 tune_dac
 
 * CELL
 * Resistors of 1 mohm and 1e15 ohm switch the cell from the code search, with shorted outputs
@@ -56,11 +62,17 @@ rdrivep drivep inp 1m
 rdriven driven inn 1m
 rwirep inp outn 1e15
 rwiren inn outp 1e15
-xdut inp inn outp outn coarse1 coarse0 fine4 fine3 fine2 fine1 fine0 vdda 0 gm_cell
+xdut inp inn outp outn vtune_n vdda 0 gm_cell
 vshort outp short 0
 rshort short outn 1m
 cloadp outp 0 1p
 cloadn outn 0 1p
+
+* LINE LOAD
+* The gates of M8 in eleven more cells give the line the load of the twelve cells that share it
+* in the filter and the tuner.
+.include ../benches/line_load.inc
+xlineload vtune_n 0 line_load
 
 .control
 let target = 50
@@ -79,8 +91,10 @@ alter rwiren = 1m
 op
 let common_op = (v(outp) + v(outn)) / 2
 let supply_op = -i(vdd)
+let supply_level = v(vdda)
 set common_op = "$&common_op"
 set supply_op = "$&supply_op"
+set supply_level = "$&supply_level"
 destroy
 if $supply_op le 0
   echo "Error: the operating point draws no supply current"
@@ -91,8 +105,10 @@ end
 * The settled state is the mean over the last 10 us of each transient, so that a single step of
 * the solver's current noise cannot stand for the state.
 * The fast ramp needs steps of at most 10 ns while VDDA rises, which the breakpoints give. With
-* longer steps there the solver failed on the tail nodes, which swing beyond the rails.
-tran 100n 101u 0 100n
+* longer steps there the thermometer cell's solver failed on the tail nodes, which swing beyond the
+* rails. After the ramp the lean cell takes steps of up to 1 us, which moved the settled current by
+* under 0.005% against steps of 100 ns and cut the run by a third.
+tran 100n 101u 0 1u
 * A transient that gives up early still fills its window through linearize, so its end is checked.
 let end_time = time[length(time) - 1]
 if end_time lt 100.9u
@@ -109,8 +125,10 @@ set fast_cm_error_pct = "$&fast_cm_error_pct"
 set fast_current_error_pct = "$&fast_current_error_pct"
 set fast_samples = "$&samples"
 destroy
-alterparam ramp = 100u
+* The slow ramp is one straight segment. The solver shortens its step after every corner, so the
+* hundred corners of the fast ramp would more than double the points of this transient.
 reset
+alter vdd pwl = [ 0 0 100u $supply_level ]
 alter vcode dc = $code_value
 alter rdrivep = 1e15
 alter rdriven = 1e15

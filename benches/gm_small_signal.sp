@@ -1,28 +1,35 @@
 * Written by gmc netlist from design/gm_cell.tcl and design/benches/gm_small_signal.sp. Do not edit.
 * gm_cell small-signal figures at the code nearest target, outputs shorted
 .lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
 .include ../cells/gm_cell.spice
+.include ../cells/tune_dac.spice
 .param vdd=1.2
 * From all nodes at zero, ngspice lost the operating point at some codes, so it starts the outputs at
 * mid-supply and works to a tighter relative tolerance.
-* The first Newton pass from the initial guess ends in NaN here and ngspice falls back to gmin
-* stepping, so the deck starts with gmin stepping. Each gmin step that fails costs 50 iterations.
-* A factor of 2.5 between steps, in place of 10, fails less often and cut gm_code by a third.
+* The first Newton pass from the initial guess fails here and ngspice falls back to gmin stepping,
+* so the deck starts with gmin stepping.
 .nodeset v(common)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2}
-.option reltol=1e-4 noopiter gminfactor=2.5
+* Each trial of the search finds its operating point by gmin stepping from the start. Steps of up
+* to a factor of 20 in gmin, against the default 10, took 40% fewer iterations over the corners and
+* mismatch samples and moved no figure.
+.option reltol=1e-4 noopiter gminfactor=20
 
 * SUPPLY AND CODE
 * The three sources are the ports of the search's S-parameter analysis. A port of 10 mohm moves
 * the operating point by under a microvolt.
 vdd vdda 0 dc {vdd} ac 0 portnum 3 z0 0.01
 vcode code 0 0
-bcoarse1 coarse1 0 v={vdd}*(floor(v(code)/64+1e-3)-2*floor(v(code)/128+1e-3))
-bcoarse0 coarse0 0 v={vdd}*(floor(v(code)/32+1e-3)-2*floor(v(code)/64+1e-3))
+bcoarse1 coarse1 0 v={vdd}*(floor(v(code)/128+1e-3)-2*floor(v(code)/256+1e-3))
+bcoarse0 coarse0 0 v={vdd}*(floor(v(code)/64+1e-3)-2*floor(v(code)/128+1e-3))
+bfine5 fine5 0 v={vdd}*(floor(v(code)/32+1e-3)-2*floor(v(code)/64+1e-3))
 bfine4 fine4 0 v={vdd}*(floor(v(code)/16+1e-3)-2*floor(v(code)/32+1e-3))
 bfine3 fine3 0 v={vdd}*(floor(v(code)/8+1e-3)-2*floor(v(code)/16+1e-3))
 bfine2 fine2 0 v={vdd}*(floor(v(code)/4+1e-3)-2*floor(v(code)/8+1e-3))
 bfine1 fine1 0 v={vdd}*(floor(v(code)/2+1e-3)-2*floor(v(code)/4+1e-3))
 bfine0 fine0 0 v={vdd}*(floor(v(code)+1e-3)-2*floor(v(code)/2+1e-3))
+xdac coarse1 coarse0 fine5 fine4 fine3 fine2 fine1 fine0 vtune_n vdda 0 tune_dac
 
 * CELL WITH SHORTED OUTPUTS
 * The inputs follow the output common mode through an ideal buffer. Referred to outp alone,
@@ -33,8 +40,14 @@ ecommonp common half outp 0 0.5
 ecommonn half 0 outn 0 0.5
 einp inp common diff 0 0.5
 einn inn common diff 0 -0.5
-xdut inp inn outp outn coarse1 coarse0 fine4 fine3 fine2 fine1 fine0 vdda 0 gm_cell
+xdut inp inn outp outn vtune_n vdda 0 gm_cell
 vshort outp outn 0 portnum 2 z0 0.01
+
+* LINE LOAD
+* The gates of M8 in eleven more cells give the line the load of the twelve cells that share it
+* in the filter and the tuner.
+.include ../benches/line_load.inc
+xlineload vtune_n 0 line_load
 
 .control
 let target = 50

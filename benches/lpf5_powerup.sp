@@ -1,19 +1,20 @@
 * lpf5 power-up from a VDDA ramp
 .lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include ../cells/gm_cell.spice
+.include ../cells/tune_dac.spice
 .include ../cells/lpf5.spice
 .param vdd=1.2
-* KLU would halve the time of the operating point, but from 0 V it took three times the Newton
-* iterations of the default solver on the ramp and then held the fast transient at steps of about
-* 2 ns, so the deck keeps the default solver. noinit keeps the 19,000 starting voltages of each
+* Plain Newton from zero fails on the filter, so noopiter goes straight to gmin stepping, which
+* converges at every corner with its default steps. noinit keeps the 1,300 starting voltages of each
 * transient out of the log.
-.option reltol=1e-4 noopiter gminfactor=2.5 noinit
+.option reltol=1e-4 noopiter noinit
 .param ramp=1u
 
 * SUPPLY AND CODE
-* The code is held at 64, the first trial of the tuning loop. Its bits come from VDDA and ramp
-* with it.
+* The code is held at 128, the first trial of the tuning loop. Its bits come from VDDA and ramp
+* with it, and tune_dac sets the line from them.
 * The ramp is drawn in a hundred equal segments. Each corner is a breakpoint, so the solver crosses
 * the rise in steps of at most a hundredth of the ramp and may lengthen them once VDDA is flat.
 * ngspice notes that the dc value of vdd serves the operating point. Each transient still starts
@@ -40,27 +41,29 @@ vdd vdda 0 dc {vdd} pwl(
 + {0.9*ramp} {0.9*vdd} {0.91*ramp} {0.91*vdd} {0.92*ramp} {0.92*vdd} {0.93*ramp} {0.93*vdd} {0.94*ramp} {0.94*vdd}
 + {0.95*ramp} {0.95*vdd} {0.96*ramp} {0.96*vdd} {0.97*ramp} {0.97*vdd} {0.98*ramp} {0.98*vdd} {0.99*ramp} {0.99*vdd}
 + {1*ramp} {1*vdd})
-vcode code 0 64
-bcoarse1 coarse1 0 v=v(vdda)*(floor(v(code)/64+1e-3)-2*floor(v(code)/128+1e-3))
-bcoarse0 coarse0 0 v=v(vdda)*(floor(v(code)/32+1e-3)-2*floor(v(code)/64+1e-3))
+vcode code 0 128
+bcoarse1 coarse1 0 v=v(vdda)*(floor(v(code)/128+1e-3)-2*floor(v(code)/256+1e-3))
+bcoarse0 coarse0 0 v=v(vdda)*(floor(v(code)/64+1e-3)-2*floor(v(code)/128+1e-3))
+bfine5 fine5 0 v=v(vdda)*(floor(v(code)/32+1e-3)-2*floor(v(code)/64+1e-3))
 bfine4 fine4 0 v=v(vdda)*(floor(v(code)/16+1e-3)-2*floor(v(code)/32+1e-3))
 bfine3 fine3 0 v=v(vdda)*(floor(v(code)/8+1e-3)-2*floor(v(code)/16+1e-3))
 bfine2 fine2 0 v=v(vdda)*(floor(v(code)/4+1e-3)-2*floor(v(code)/8+1e-3))
 bfine1 fine1 0 v=v(vdda)*(floor(v(code)/2+1e-3)-2*floor(v(code)/4+1e-3))
 bfine0 fine0 0 v=v(vdda)*(floor(v(code)+1e-3)-2*floor(v(code)/2+1e-3))
+xdac coarse1 coarse0 fine5 fine4 fine3 fine2 fine1 fine0 vtune_n vdda 0 tune_dac
 
 * FILTER
 * The inputs sit on the filter's own common-mode reference.
 vdiff diff 0 dc 0
 einp inp vcm diff 0 0.5
 einn inn vcm diff 0 -0.5
-xdut inp inn outp outn coarse1 coarse0 fine4 fine3 fine2 fine1 fine0 vcm vdda 0 lpf5
+xdut inp inn outp outn vtune_n vcm vdda 0 lpf5
 cloadp outp 0 1p
 cloadn outn 0 1p
 
 .control
 * OPERATING POINT
-* Only the judged nodes and the supply current are kept, as the filter has 19,000 node voltages.
+* Only the judged nodes and the supply current are kept, as the filter has 1,300 node voltages.
 save v(vcm) v(xdut.n1p) v(xdut.n1n) v(xdut.l2p) v(xdut.l2n) v(xdut.n3p) v(xdut.n3n) v(xdut.l4p) v(xdut.l4n) v(outp) v(outn) i(vdd)
 op
 let supply_op = -i(vdd)

@@ -23,10 +23,12 @@ output_capacitance_f 0
 load_capacitance_f 1e-12
 # The cell's Gm lags as if delayed, and the delay stays 0 until the characterisation gives it.
 # gmc netlist builds the filter from the measured cell of every corner and keeps the better of lead
-# resistors and fitted element values. The fit holds the stopband 1 dB over the stopband_attenuation row.
+# resistors and fitted element values, which may carry lead resistors for a share of the lag. The fit
+# holds the stopband 2 dB over the stopband_attenuation row, since best reads it at slow 0.66 dB under
+# the measured cells.
 excess_delay_s 0
 compensation fitted
-fit_stopband_db 51
+fit_stopband_db 52
 code_step 0.025
 
 # TUNING

@@ -90,13 +90,18 @@ These changes came out of the first cell's probes. Each keeps the plan's intent,
    * - C3
      - Segments of one bank drawn at different widths, or at different lengths for the nmos tail, differ by up to 35% in conductance per square near threshold, which broke monotonic Gm at the fast corner.
      - major
-     - Every tail segment of a bank uses the same length and units 0.3 um wide, which the generator merges into gates of up to 5 um (doc/gm_cell.rst, section Second pass). Bank c + 1 starts two fine steps above the top of bank c.
-     - gm_code, monotonic and largest step at every corner, and the crossings run of doc/gm_cell.rst.
+     - Every tail segment of a bank uses the same length and units 0.3 um wide, which the generator merges into gates of up to 5 um (gm_cell, the unit transconductor, section Second pass). Bank c + 1 starts two fine steps above the top of bank c.
+     - gm_code, monotonic and largest step at every corner, and the crossings run of the cell note.
    * - C4
      - A CM load of ordinary inverters in moderate inversion spread the net output conductance over 1.6% of Gm in 30 mismatch samples, against a window of 1%.
      - major
-     - The CM-load inverters run in strong inversion at a quarter of the main inverter's gm, with long channels. The cross-coupled pair is 1.42 times the diode pair. This costs common-mode control at high frequency. The cell's gain from input to output common mode is 0.70 to 0.81 at 10 Hz but 3.2 to 4.5 at 1 MHz over the corners and crossings (doc/gm_cell.rst, section Common mode), so the common-mode loop of two cells in a gyrator needs a stability run in lpf5 before this load is kept.
+     - The CM-load inverters run in strong inversion at a quarter of the main inverter's gm, with long channels. The cross-coupled pair is 1.42 times the diode pair. This costs common-mode control at high frequency. The cell's gain from input to output common mode is 0.70 to 0.81 at 10 Hz but 3.2 to 4.5 at 1 MHz over the corners and crossings (gm_cell, the unit transconductor, section Common mode), so the common-mode loop of two cells in a gyrator needs a stability run in lpf5 before this load is kept.
      - gm_conductance over 30 samples at tt.
+   * - C5
+     - With the lean tail the self-bias loop follows a 15 mV step within the 0.3 us of the large-signal row, the two bias nodes part by up to 0.66 V, and the halves compress like a differential pair on the current that M8 fixes. The chord Gm at 15 mV was 3.3% under the small-signal Gm at tt and 8.7% at the cold slow crossing on the schematic, before the capacitor (gm_cell, the unit transconductor, section M8's region).
+     - major
+     - A MIM of about 2 pF between the two bias nodes holds their difference through the window and leaves their common mode, and with it the self-bias loop of a gyrator pair, as fast as before. Gates to the rails held both and met the row at fast, but the common mode of a gyrator pair then peaked by 5.1 dB at fast.
+     - gm_large and gm_large_ss_cold at every corner and crossing, with gm_low_frequency_step and gm_cm_peaking for the loop.
 
 Second review
 -------------
@@ -118,10 +123,10 @@ The second review of the plan named three cases. We ran the shortest simulation 
      - The tuner integrates with +V_in and then with -V_in for each decision and compares the difference with 2 V_ref, so the replica's offset cancels. The residual offset gets its own line in the error budget.
      - Later part: tuner, with the offset term measured over mismatch. Listed in signoff/pending.
    * - S2
-     - The code is held after the search. At a held code, 30 mV more on VDDA raises Gm by 6.2% to 13.1% and 10 C more lowers it by 1.6% to 5.1% over the corners and crossings (doc/gm_cell.rst, section Held code). The edge then leaves its window between searches.
+     - The code is held after the search. At a held code, 30 mV more on VDDA raises Gm by 6.2% to 13.1% and 10 C more lowers it by 1.6% to 5.1% over the corners and crossings (gm_cell, the unit transconductor, section Held code). The edge then leaves its window between searches.
      - critical
      - The baseband retunes before every receive slot. Between searches VDDA may move by at most 10 mV, which moves Gm by at most 4.4% at the cold slow crossing, and the temperature by at most 5 C, which moves it by at most 2.6% at the fast corner.
-     - Held-code run of doc/gm_cell.rst for the cell. Later part: rx_filter, with a bench that tunes, applies the change with the code held, and checks the edge. Listed in signoff/pending.
+     - Held-code run of the cell note for the cell. Later part: rx_filter, with a bench that tunes, applies the change with the code held, and checks the edge. Listed in signoff/pending.
    * - S3
      - The output is the unbuffered ladder node 5, and no load is specified. The review computed about 1 dB of loss at 1.1 MHz for 5 pF per side, which the replica cannot see. We have not simulated it, because lpf5 does not exist yet.
      - major
@@ -173,7 +178,7 @@ Findings from the tool
    * - T1
      - With equal terminations and a loss of d on every node, the classic shift of the poles does not apply, because it assumes uniform dissipation. A least-squares fit of the seven ladder values to the lossless shape left 0.74 dB of ripple and the edge 3.5% low at 3% of loss. Predistorting the design ripple alone runs out of room near 2% of loss. At 3% the predistortion that holds the edge and the ripple moves the stopband edge past 2.5 MHz and is predicted to leave 48.1 dB there, under the 50 dB of stopband_attenuation.
      - major
-     - ``gmc ladder`` moves the design ripple, the stopband ratio and a frequency scale together (doc/gmc.rst, section Node loss). The predicted stopband stays at 53.2 dB or more up to 2.5% of loss, so the cell characterisation must hold the node loss near 2% or less.
+     - ``gmc ladder`` moves the design ripple, the stopband ratio and a frequency scale together (The gmc tool, section Node loss). The predicted stopband stays at 53.2 dB or more up to 2.5% of loss, so the cell characterisation must hold the node loss near 2% or less.
      - tests/gmc.test, cases gmc-3. Later part: lpf5, with the node loss taken from the cell characterisation.
 
 Review of the second pass
@@ -244,12 +249,12 @@ The plan's review of the third cell (Design review of the channel filter plan, s
      - On two cores the cell sign-off alone took about 130 core-minutes, nearly all of it in a code search of nine AC analyses that every mismatch sample repeated, so CI would overrun 60 minutes before the filter benches.
      - critical
      - The whole CI run ends within 60 minutes on two cores, and the cell benches take at most 40 core-minutes, with no row, corner, crossing, sample or limit dropped. One search of the code from the near-constant ratio of Gm, shared by every bench (benches/code_search.inc), the conductance and supply-rejection rows in shared runs, the gain and large-signal rows in the runs of gm_code, no repeated analysis at one code, an open gyrator loop during the search of gm_cm_loop, and breakpoints in place of a 10 ns step limit in the power-up bench.
-     - The per-bench tables and the two-core CI time in the README, section CI time. The CI run of commit 6db1260 ended in 16.5 minutes on two cores, and the cell benches took 28.8 core-minutes, with every figure within the tolerances of the run of 9d53a08 and every verdict the same. At the slower speed of the run of ee3f2a0 they would take about 40. tests/benches.test, cases benches-3, for the search.
+     - The cell benches of the lean gm_cell and tune_dac with no row, corner, crossing, sample or limit dropped, simulated on extracted netlists whose fingers are merged into the schematic's devices (layout/merge_fingers.py, tests/merge_fingers.test), and the whole CI run within 60 minutes on two cores. The current figures and the run that made them are in the README, section CI time. The cell benches still exceed their 15 core-minutes, listed in signoff/pending as ci:cell_bench_time. tests/benches.test, cases benches-3, for the search.
    * - R14
      - Without mismatch the extracted cell rejects the supply by 65.8 to 68.3 dB where the schematic gives over 130 dB. Shared by 11 cells, this term costs the filter up to 22.4 dB.
      - critical
      - Halves routed as mirror images, a cell row of at least 80 dB without mismatch at every corner and crossing, and alternating cell polarity at every node in ``gmc netlist``.
-     - Open, listed in signoff/pending as gm_cell:layout_balance until the row gm_psrr_balance and the alternation exist. Later part: lpf5, with its supply rejection with and without the alternation.
+     - The layout of gm_cell draws the halves as mirror images (gm_cell note, section Layout). The rows gm_psrr_balance, gm_psrr_balance_ss_cold and gm_psrr_balance_ff_hot on the extracted cell at every corner and both crossings, 91.4 dB to 94.0 dB in the sign-off run of this commit, and the table of twin-net coupling in the gm_cell note, section Supply rejection, from layout/twin_coupling.py. The alternation in ``gmc netlist`` is open, listed in signoff/pending as lpf5:polarity_alternation. Later part: lpf5, with its supply rejection with and without the alternation.
    * - R15
      - Gate capacitance is 6.2 pF of a 10.7 pF node, its share differs from node to node and from the replica, and it moves against the MIM at slow and fast. A one-unit replica moves the tuned edge by 2.6% at fast.
      - major
@@ -264,7 +269,7 @@ The plan's review of the third cell (Design review of the channel filter plan, s
      - A fault with one half mis-sized, judged on gm_psrr, proves nothing while the unpatched cell already misses that row at slow, and the alternating polarity cancels a systematic half error in the filter.
      - major
      - The fault is judged on the cell row gm_psrr and is added once that row holds at tt, slow and fast.
-     - Listed in signoff/pending as fault:half_mis_sized, with the row gm_psrr open there.
+     - The fault half_mis_sized in signoff/rx_filter.toml (tests/faults/half_mis_sized.patch), judged on gm_psrr, which the extracted lean cell meets at tt, slow and fast with at least 71.2 dB over 90 samples. The patch narrows M4a in the schematic, the fault's build draws and extracts the cell again, and the sign-off run of this commit catches it on the extracted cell, with 52.7 dB to 55.4 dB over the 90 samples.
 
 Findings from the first transistor-level ladder
 -----------------------------------------------
@@ -285,3 +290,44 @@ The plan's review of the first ladder with real cells (Design review of the chan
      - critical
      - Gm over frequency at every corner in the cell note, the doublet bounded by a cell row, `gmc` characterising the cell over frequency at every corner and keeping the better of lead resistors and fitted element values, and the ripple at the best code at most 0.7 dB at every corner.
      - The gm_cell note, section Gm over frequency, from ``doc/gm_cell_frequency.py``. The rows gm_low_frequency_step, gm_low_frequency_step_ss_cold and gm_low_frequency_step_ff_hot on the extracted cell, and best_ripple_margin on the lpf5 schematic at every corner, in the sign-off run of this commit. ``bin/gmc compensation design/lpf5.tcl`` and tests/compensation.test for the choice, the lead and the measured filter. The lpf5 note, section Excess phase, for the runs with and without compensation.
+
+Findings on lean tuning
+-----------------------
+
+The plan's review of the lean tail (Design review of the channel filter plan, section Findings on lean tuning) added five rows. Each names the row or run that covers it in the sign-off of this commit, on the extracted lean cell and tune_dac, or the row of signoff/pending that holds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R19
+     - A tuning device on each rail in one branch fixes one current twice, and their mismatch moves the output common mode until one of them leaves saturation. Two saturated mirrors do not fit the headroom of ss at -40 C.
+     - critical
+     - The current is set from VSSA only, by M8 on vtune_n. A saturated M8 keeps at least 80 mV and its model saturation voltage at the top code, and vcm comes from an inverter on the tail nodes of a cell at the same code.
+     - cells/gm_cell.spice holds no tuning device on VDDA. The rows gm_headroom and gm_regions at every corner and crossing (M8 at least 101 mV over its limit, every device at least 3.0 mV inside its region), gm_output_cm over 30 samples at tt, slow and fast (at most 6.2 mV), and the power-up rows over 30 samples at tt, slow and fast.
+   * - R20
+     - gm_tracking needs a large M8, so the line carries tens of pF, and a small diode copy settles it slowly. The replica's self-bias loop settles in 0.8 us to 5 us after a current step.
+     - critical
+     - The diode copy is scaled up, each window starts with a settling phase taken from the settling bench, and the replica's Gm is within 0.1% of its settled value at the start of integration.
+     - The diode copies are four times M8 in the ratio of current. tune_dac_settling and tune_dac_settling_slow with the line load of twelve cells, after the coarse carry both ways and one step, at fast bottom code and slow top code, within 0.065% after a settling phase of 7 us (gm_cell note, section Normal operation). Later part: tuner, with the tuned search with doubled windows ending on the same code.
+   * - R21
+     - The comparator's preamplifier delay over-tunes by 0.9%, which pushes the edge past its row with the plan's 0.3% of spare window.
+     - critical
+     - Integration ends on a hold switch clocked with the reset release, and the quantisation term falls to 0.75% with a largest step of 1.5%, six fine bits unless the ranges are made narrower.
+     - tune_dac_step over 30 samples at tt, at most 1.36% with six fine bits (five would step by 1.56% at the bottom of a range, gm_cell note, section Tuning DAC), and tests/dac.test for the steps against the fingers. Later part: tuner, with the comparator trip-ratio sweep. Listed in signoff/pending as tuner:cell.
+   * - R22
+     - The tuned bench draws tune_dac twice, once for the tuner and once for the filter, so a DAC error reaches the edge in full, which no silicon sees.
+     - major
+     - Each sample gives tune_dac the same draw in both decks, checked by vtune_n at the found code within 0.1%.
+     - Later part: rx_filter and its tuned bench. Listed in signoff/pending as macro:rx_filter and rx_filter:spec:passband_edge.
+   * - R23
+     - The runs of the tuned bench and the faults with the cell benches overrun the plan's CI time, and twelve cells at 20,000 um2 pass the stretch area.
+     - major
+     - Each fault reruns only the benches and corners of the rows it must fail, the spur bench gets 5 minutes, and the cell's goal is 10,000 um2.
+     - The fault half_mis_sized runs gm_small_signal alone. The cell benches' time and the CI time in the README, section CI time, with the cell benches over their 15 core-minutes listed in signoff/pending as ci:cell_bench_time. The row gm_area holds the drawn cell at 14,278 um2, over the goal of 10,000 um2 (gm_cell note, section Layout), and stretch:area stays open with the rx_filter layout.
+

@@ -4,6 +4,633 @@ gm_cell, the unit transconductor
 Design
 ------
 
+gm_cell is the one transconductor of the filter. It has two mirrored halves, a and b, each the self-biased inverter amplifier of the reference paper (CMOS Low-voltage Filter for RFID Reader Using a Self-biased Transconductor, section 2, figure 3). Half a takes inp on its input inverter M1a and M2a and inn on its output inverter M3a and M4a, and drives outp. Half b takes the inputs crossed and drives outn. The input inverter's drain is the self-bias node of its half, which gates the tails M5 (pmos) and M6 (nmos). Both tails run in triode.
+
+M8 sits between M6 and VSSA with its gate on the line vtune_n and sets the current of its half. The line is shared by the eleven cells of the filter and the replica of the tuner, and one tuning DAC, tune_dac, drives it, so a cell holds no code logic. The current is set from VSSA only. A second current source on VDDA would fix the same current twice, and the mismatch of the two would move the output common mode until one of them left saturation (design review R19). M8 runs in saturation (section M8's region).
+
+MC1 and MC2 are wide switches that tie the upper and the lower tail nodes of the two halves together, so the tail nodes are a virtual ground for the differential signal (design review, change C1). A MIM of about 2 pF between the two bias nodes holds their difference through the 0.3 us of the large-signal row and leaves their common mode free (design review, change C5).
+
+Each output carries a common-mode load of four inverters fed from the tail nodes of its own half, one with its input tied to its output and one cross-coupled from the other output. The load inverters have the output inverter's lengths at a twentieth of its W/L, so their gm is a fixed share of Gm over process and temperature. The cross-coupled inverter is 1.28 times the diode-connected one, which cancels most of the output inverter's conductance.
+
+gm_cell_single is half a alone, with its tails and M8, kept for the gain comparison. gm_cell has 25 devices and gm_cell_single 7.
+
+Ports
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - inp, inn
+     - in
+     - differential input, at the common mode of the filter nodes
+   * - outp, outn
+     - out
+     - differential output current, driven into outp for a positive input (gm_cell_single has out)
+   * - vtune_n
+     - in
+     - the tuning line, gate of M8 in both halves, from tune_dac
+   * - vdda, vssa
+     - supply
+     - 1.2 V analog supply and its return
+
+Tuning DAC
+~~~~~~~~~~
+
+tune_dac turns the 8-bit code into vtune_n. Its current flows into one of four diode-connected copies of M8, whose gate is the line, so M8 in every cell mirrors it. The code keeps the plan's two fields.
+
+- A beta multiplier sets the reference. RN2 is eight times RN1 and its source sits on a rppd resistor, RP1 and RP2 mirror the two branches, and a long pmos RS with its gate on VSSA lifts the loop out of its state without current at power-up.
+- The six fine bits switch binary fingers of one pmos mirror of the reference, 1 to 32 fingers beside a base of 130. Each finger has its own switch on the VDDA side, and the base has one that is always on, with switch widths in the same ratio, so every finger sees the same drop.
+- The two coarse bits select one of four diode copies of M8, of 108, 72, 48 and 32 fingers of M8's finger and length. The ranges therefore step by 1.5 in current, and the fine steps are a near-constant fraction of the range they lie in. Two nmos switches in series between the line and the drain of each copy decode the coarse bits, so the copy's gate and source sit where those of M8 do, and each copy's switches are as wide as its fingers in one ratio, so that both copies at a carry see the same drop.
+- The code bits are rebuffered by inverters on VDDA, and a MIM of 20 um by 20 um decouples the line to VSSA.
+
+The diode copies are four times M8 in the ratio of current, so the DAC carries about four times a half's current. That makes the line settle faster, since the copy's gm grows faster than the gate it adds to the line, and it halves the mismatch between two copies, which sets the step at a coarse carry. With copies of M8's own size, 3 of 30 samples of tune_dac at tt were not monotonic at a carry and the line took 5.7 us to settle at fast.
+
+In probes outside the repository, a first version cascaded the coarse stages as mirrors between diodes. At a coarse carry the current of a diode changed, and with it its drain voltage against that of its mirror, and Gm fell by up to 3.4% at the carries of one coarse bit. Selecting a diode copy leaves every mirror at a fixed ratio. Fine switches on the drain side lost current at the low voltage of the line, which switches on the VDDA side cured. Select switches of one width left the carry from code 63 to 64 falling by 0.2% at fast, 85 C and 1.08 V, where the largest copy's switches dropped the most, which switches in the ratio of the copies cured.
+
+The fine field has six bits. Five would step by (1.5 - 1) / 32 of the current, 1.56%, at the bottom of each range, over the 1.5% of tune_dac_step (design review R21). The base of 130 fingers in place of 128 makes each range end 1.5% short of the next, so that every coarse carry rises. The code pins are coarse1, coarse0 and fine5 to fine0, MSB first, and the tuning logic follows them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - coarse1, coarse0
+     - in
+     - range select, coarse1 is the most significant bit of the code
+   * - fine5 to fine0
+     - in
+     - fine bits inside the range, fine0 is the least significant bit
+   * - vtune_n
+     - out
+     - the tuning line to the gates of M8
+   * - vdda, vssa
+     - supply
+     - 1.2 V analog supply and its return
+
+tune_dac has 53 devices. tests/dac.test compares the steps of Gm at six pairs of codes with a hand calculation from the fingers of the fine mirror and the diode copies, with Gm taken as a power of the DAC current whose exponent comes from the two end codes. At tt the exponent is 0.70, and the simulated steps lie within 10% of the hand figures, for example 0.585% against 0.535% for the least fine bit and 0.709% against 0.721% at the first carry. A mirror of twice its fingers or a coarse bit swapped with a fine bit falls far outside the test's 25%.
+
+Sizes
+~~~~~
+
+``bin/gmc netlist design/gm_cell.tcl`` writes all three schematics from the specification and the gm/ID tables of slow and fast (The gmc tool, section Cell netlists). The table gives each size that the tool chooses and the figure that set it, from build/gmc/gm_cell/sizing.txt. The other sizes are keys of the specification, and its comments give their reasons.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Size
+     - Set by
+   * - M2, M4 (nmos inverters)
+     - 42.72/5.66 um, 8 fingers
+     - the gate area of 242 um2 for gm_psrr, and the least gm/ID (17.5 at slow) of the candidate lengths that leave the headroom reserve of 0.45 V at slow and the top code, with 5 mV to spare. The fingers come in a multiple of four for the common-centroid array of the layout, each rounded to 10 nm. In twelve fingers of 3.56 um under the largest finger of 5 um, the cell compressed more, gm_large 1.31% against 1.13% at fast and 1.09% against 0.96% at ss_cold on the schematic, so the largest finger is 5.5 um
+   * - M1, M3 (pmos inverters)
+     - 40/4 um, 8 fingers
+     - the gate area of 160 um2 and the same choice
+   * - M8
+     - 75/8 um, 15 fingers
+     - a gate area of 600 um2, three sigmas of a 4 mV um threshold at the weak-inversion gm/ID of fast (40.8) within gm_tracking's 2%, and the longest candidate length whose saturation voltage at slow and the top code stays under 150 mV (124 mV)
+   * - CM load
+     - 2.14/5.66 um nmos, 2/4 um pmos, cross-coupled 1.28 times
+     - a twentieth of the output inverter's W/L
+   * - Fine field of tune_dac
+     - 6 bits on a base of 130 fingers of 1/8 um
+     - the step at the bottom of a range, 0.5/64 of the current, against tune_dac_step's 1.5%, where five bits step by 1.56%
+   * - Diode copies
+     - 108, 72, 48 and 32 fingers of 5/8 um
+     - the coarse ratio of 1.5 in whole fingers, at four times M8
+   * - Reference resistor
+     - rppd, 0.5/65.75 um, 34.2 kohm
+     - the DAC's range centred on the range the cell needs, lengthened by the trim of 1.2
+
+gm_cell has 25 devices against 40 and tune_dac 53 against 60.
+
+Layout
+~~~~~~
+
+layout/gm_cell.py draws the cell with the project's row library (layout/lib), and takes every size from cells/gm_cell.spice, so a size lives only in the schematic. Each row is centred on the cell's vertical axis and half b is drawn as the mirror image of half a, so every device of half a has its twin at the mirror place. Every PMOS row lies in an n+ ring on VDDA and every NMOS row in a p+ ring on VSSA. The rows run from top to bottom as below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rows
+     - Devices
+     - Arrangement
+   * - 1, pmos
+     - M5, CM-load pmos
+     - M5 of each half in two parts at the ends, the load devices in the middle, each beside its twin
+   * - 2 and 3, pmos
+     - M1, M3, MC1
+     - two parts of each device in each row with its twin at the mirror place, the twins swapping places from one row to the next, a dummy at each end, MC1 in the middle of the lower row
+   * - 4 to 7, nmos
+     - M2, M4, MC2
+     - four parts of each device in a Latin square, each device once in every row and every column with its twin mirrored, a dummy at each end, MC2 in the middle of the top row
+   * - 8, nmos
+     - M6, CM-load nmos
+     - as row 1
+   * - 9 to 11, nmos
+     - M8
+     - one finger a part, the halves alternating along each row and every other row starting with half b, so that vtune_n crosses both halves alike
+   * - 12
+     - the bias MIM
+     - one device of 36 um by 36 um, its top plate on biasa
+
+The cell is 98.99 um by 154.91 um, 15,335 um2, under the 20,000 um2 of gm_area but over the goal of 10,000 um2. The MIM's row is 99 um by 40 um with about 2,400 um2 of it empty. In a trial outside the repository, on the cell with nmos inverters of twelve fingers, a version of 20 narrower rows came out only 7% smaller, so we kept the wider one. The MIM could sit over the transistor rows, on metal above the router's, which the library does not draw yet.
+
+gm_cell_single is drawn the same way by layout/gm_cell_single.py, 54.95 um by 100.47 um. layout/tune_dac.py draws tune_dac, 242.69 um by 233.54 um. There the fine sources are cut into single fingers on one grid, symmetric about its centre, with every source's centre of gravity within 0.27 um of the grid's centre, and the diode copies into units of two fingers on a grid of the same kind. The reference mirror and its nmos pair are common-centroid rows, the rppd lies beside RN2, and the decoupling MIM beside the select switches.
+
+All three cells pass drc, lvs and pex in ``signoff run signoff/rx_filter.toml`` on this commit, and make check-rings finds every MOS device in a closed ring of its kind tied to its supply.
+
+M8's region
+~~~~~~~~~~~
+
+The plan leaves M8's region open. Saturated, M8 mirrors the DAC current and fixes the current of its half. In triode, with its gate from a servo on a replica half, the tail would stay resistive under signal as in the thermometer cell. We compared both on the schematic with the present inverters (an ideal current into a diode copy of M8, or an ideal voltage on the line, in probes outside the repository).
+
+- At the target Gm the half draws 2.4 uA to 4.3 uA over the corners, and the foot of the half, M8's drain, sits at 0.28 V to 0.66 V, a drop that the rest of the half sets. A triode M8 needs an overdrive above that drop, so its gate must sit near VDDA, which leaves no room for the DAC or a servo that drives it. A long M8 of 1/30 um with its gate at 1.08 V, the supply of the slow corner, did not reach the target Gm at slow.
+- The large-signal error came out the same for every M8 size at the same Gm, since the cell's state is fixed by its Gm. The cause was not M8's region. At 15 mV the two bias nodes part by up to 0.66 V within the 0.3 us of the row, the tails follow, and the halves compress like a differential pair.
+
+We therefore run M8 in saturation, where the headroom row holds with margin, and fixed the large-signal row with the bias capacitor (design review, change C5). The attempts on gm_large follow, the first three in the probe and the rest with benches/gm_code.sp.
+
+.. list-table:: Chord Gm at 15 mV against small signal, %, schematic
+   :header-rows: 1
+
+   * - Attempt
+     - tt
+     - slow
+     - fast
+     - ss_cold
+     - ff_hot
+   * - Present inverters (W/L 10 and 40), probe
+     - 5.2
+     - 6.5
+     - 4.1
+     - 7.6
+     - 3.1
+   * - Inverters at half the W/L, same area, probe
+     - 3.7
+     - 4.8
+     - 2.5
+     - 5.4
+     - 2.3
+   * - Inverters at a quarter of the W/L, probe
+     - 3.2
+     - 4.2
+     - 2.5
+     - 8.4
+     - 2.2
+   * - Tool's inverters, no bias capacitor
+     - 3.3
+     - 3.5
+     - 2.7
+     - 8.7
+     - 1.5
+   * - Gates of 100 um2 from each bias node to both rails
+     - 0.74
+     - 0.52
+     - 1.05
+     - 0.98
+     - 0.10
+   * - MIM of 2 pF between the bias nodes, M6 of 30/1 um
+     - 0.69
+     - 0.44
+     - 1.18
+     - 0.99
+     - 0.41
+   * - The same, nmos inverters in 12 fingers of 3.56 um for the layout
+     - no figure
+     - no figure
+     - 1.31
+     - 1.09
+     - no figure
+   * - The same, nmos inverters in 8 fingers of 5.34 um, M6 of 33/1 um, extracted (adopted)
+     - 0.68
+     - 0.44
+     - 1.16
+     - 0.98
+     - 0.37
+
+The gates to the rails held the common mode of the bias nodes as well, and a gyrator pair then peaked by 5.1 dB at fast against the 3 dB of gm_cm_peaking, so we kept the floating MIM, under which no corner peaks. An ideal capacitor of 1 pF or 3 pF between the bias nodes gave 1.30% and 1.10% at fast in the probe. The fast corner stays 0.16 points over on the extracted cell, listed in signoff/pending. There the devices are deepest in weak inversion, and the two halves share the current that M8 fixes. Narrow fingers of the nmos inverters compressed more, so the drawn cell takes eight fingers of 5.34 um.
+
+M6 went from 20/1 um to 30/1 um, since at ss_cold and the top code M6 had left triode by 0.3 mV. On the extracted cell with the wider inverter fingers, 30/1 um left it 0.9 mV into saturation there, so M6 is now 33/1 um and keeps 3.0 mV. Wider tails raise the large-signal error. At fast the extracted cell gave 1.136% with 30 um and 1.163% with 33 um, and at ss_cold 30 um gave 0.96% on the schematic and 33 um 0.98% extracted.
+
+Normal operation
+----------------
+
+The figures below come from ``signoff run signoff/rx_filter.toml`` on this commit, on the extracted gm_cell and tune_dac with their fingers merged (README, section Merged fingers). Gm is the current into outp per volt of differential input, read by an AC analysis at 1 MHz with the outputs shorted together and the inputs at the output common mode. Every bench drives the cell through tune_dac and hangs the gates of M8 in eleven more cells on the line (benches/line_load.inc). ss_cold is corner slow at -40 C and ff_hot corner fast at 85 C and 1.08 V, the two crossings of the plan.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (limit)
+     - tt
+     - slow
+     - fast
+     - sf
+     - fs
+     - ss_cold
+     - ff_hot
+   * - Gm at top code, uS (at least 57.5)
+     - 84.17
+     - 68.60
+     - 104.72
+     - 83.81
+     - 84.39
+     - 69.62
+     - 88.55
+   * - Gm at bottom code, uS (at most 43.5)
+     - 27.02
+     - 21.87
+     - 33.88
+     - 26.92
+     - 27.05
+     - 20.68
+     - 30.12
+   * - Monotonic (1)
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - Largest step in the window, % (at most 3)
+     - 0.74
+     - 0.71
+     - 0.78
+     - 0.75
+     - 0.73
+     - 0.75
+     - 0.94
+   * - DC gain, dB (at least 40)
+     - 44.6
+     - 42.5
+     - 49.1
+     - 44.6
+     - 44.6
+     - 55.5
+     - 40.8
+   * - Gm at 10 kHz over 1 MHz, less 1, % (at most 16)
+     - 6.28
+     - 8.61
+     - 4.29
+     - 5.55
+     - 6.86
+     - 8.18
+     - 4.99
+   * - Chord Gm at 15 mV against small signal, % (at most 1)
+     - 0.68
+     - 0.44
+     - 1.16
+     - 0.65
+     - 0.72
+     - 0.98
+     - 0.37
+   * - Power-up, common mode, % (at most 2)
+     - under 0.001
+     - under 0.001
+     - under 0.001
+     - under 0.001
+     - under 0.001
+     - under 0.001
+     - under 0.001
+   * - Power-up, supply current, % (at most 2)
+     - under 0.01
+     - under 0.01
+     - under 0.01
+     - under 0.001
+     - under 0.01
+     - under 0.01
+     - under 0.001
+   * - Common-mode peaking of a gyrator pair, dB (at most 3)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - M8 over the greater of 80 mV and vdss at the top code, mV (at least 0)
+     - 278.3
+     - 131.1
+     - 437.9
+     - 279.4
+     - 277.1
+     - 101.0
+     - 249.2
+   * - Least region margin at the top code, mV (at least 0)
+     - 51.4
+     - 66.3
+     - 29.0
+     - 43.5
+     - 57.9
+     - 3.0
+     - 29.9
+   * - Gain over gm_cell_single, dB (stretch, at least 5.5)
+     - 9.9
+     - 8.7
+     - 13.0
+     - 9.9
+     - 9.9
+     -
+     -
+
+The rows over 30 mismatch samples come from the same run. The crossings run without samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (limit)
+     - tt
+     - slow
+     - fast
+     - ss_cold
+     - ff_hot
+   * - Net output conductance, % of Gm (0 to 1), least and greatest
+     - 0.56, 0.70
+     - 0.76, 0.88
+     - 0.27, 0.46
+     - 0.18
+     - 0.96
+   * - Supply rejection, dB (at least 57), worst
+     - 72.9
+     - 73.8
+     - 71.2
+     - 91.4
+     - 94.0
+   * - Gm of two cells on one line, % apart (at most 2), worst
+     - 0.75
+     - 0.60
+     - 1.04
+     -
+     -
+   * - Output common mode against vcm, mV (at most 30), worst
+     - 5.82
+     - 5.48
+     - 6.19
+     - under 0.01
+     - under 0.01
+   * - Power-up over 30 samples, common mode and current, % (at most 2)
+     - under 0.01
+     - under 0.01
+     - under 0.01
+     -
+     -
+
+The tune_dac rows are over 30 samples at tt, and the settling rows at the corners the plan names.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (limit)
+     - Figure
+   * - tune_dac_monotonic, Gm at DC against code (1 in every sample)
+     - 1 in all 30 samples
+   * - tune_dac_step, largest step, % (at most 1.5)
+     - 0.70 to 1.36 over the samples
+   * - tune_dac_settling, fast, bottom code and the coarse carry, % after 7 us (at most 0.1)
+     - 0.016
+   * - tune_dac_settling_slow, slow, top code and the coarse carry, % after 7 us (at most 0.1)
+     - 0.065
+
+Of the four changes at each corner, both ways across the coarse carry between codes 127 and 128 and both ways across one step, the slowest took 3.5 us at fast and 5.8 us at slow to stay within 0.1%. The last part follows the cell's low-frequency doublet, the self-bias loop of the replica settling to the new current, not the line, so each tuning window begins with a settling phase of 7 us (design review R20). A search of eight bits then takes about 64 us.
+
+Supply rejection
+~~~~~~~~~~~~~~~~
+
+The extracted cell rejects VDDA by at least 71.2 dB over the 90 samples of gm_psrr at tt, slow and fast, where the thermometer cell's schematic gave 58.4 dB at slow. Without mismatch the halves cancel, so the row gm_psrr_balance of our own holds the layout's own imbalance at 80 dB or more at every corner and both crossings. Eleven cells that share that term cost the filter at most 22.4 dB and leave 57.6 dB (design review R14).
+
+.. list-table:: gm_psrr_balance on the extracted cell, from ``signoff run signoff/rx_filter.toml`` on this commit, at least 80 dB
+   :header-rows: 1
+
+   * - tt
+     - slow
+     - fast
+     - sf
+     - fs
+     - ss_cold
+     - ff_hot
+   * - 92.5 dB
+     - 91.6 dB
+     - 93.2 dB
+     - 92.7 dB
+     - 92.3 dB
+     - 91.4 dB
+     - 94.0 dB
+
+The schematic gives over 120 dB at every corner, so the extracted figure comes from the wiring. ``signoff extract signoff/rx_filter.toml gm_cell`` followed by ``$PYTHON_EXE layout/twin_coupling.py build/extracted/gm_cell.spice gm_cell`` lists the coupling between twin nets of the two halves. The ten pairs of largest difference are below. The largest is the line's coupling to the feet of the two halves, which sit at a low-impedance node of M8's drain, and the bias nodes couple unequally to VSSA and to the outputs.
+
+.. list-table:: Extracted coupling between twin nets of the two halves, the ten pairs of largest difference
+   :header-rows: 1
+
+   * - Pair
+     - Coupling
+     - Twin pair
+     - Coupling
+   * - foota, vtune_n
+     - 34.75 fF
+     - footb, vtune_n
+     - 22.10 fF
+   * - biasb, vssa
+     - 23.42 fF
+     - biasa, vssa
+     - 15.36 fF
+   * - biasb, bottoma
+     - 8.04 fF
+     - biasa, bottomb
+     - 1.48 fF
+   * - biasb, outp
+     - 11.16 fF
+     - biasa, outn
+     - 5.02 fF
+   * - biasa, outp
+     - 11.21 fF
+     - biasb, outn
+     - 5.95 fF
+   * - bottoma, inp
+     - 10.47 fF
+     - bottomb, inn
+     - 6.11 fF
+   * - inn, outn
+     - 16.78 fF
+     - inp, outp
+     - 12.49 fF
+   * - outp, topb
+     - 6.14 fF
+     - outn, topa
+     - 2.76 fF
+   * - biasb, inn
+     - 14.29 fF
+     - biasa, inp
+     - 11.68 fF
+   * - inp, topa
+     - 6.81 fF
+     - inn, topb
+     - 4.75 fF
+
+The fault of a half mis-sized (tests/faults/half_mis_sized.patch, M4a 10% narrower than M4b) brings every sample under 57 dB, 52.7 dB to 55.4 dB over the 90 samples in the sign-off run of this commit, which catches it on the extracted cell (design review R17).
+
+Common mode
+~~~~~~~~~~~
+
+The cell's gain from input to output common mode is 0.06 to 0.14 at DC and 0.94 to 1.35 at 1 MHz at the five corners (benches/gm_common_mode.sp). A gyrator pair with the plan's smallest node capacitance does not peak over its 100 Hz value at any corner or crossing, and a kick of 20 nA of common-mode current for 200 ns at one node has decayed to at most 0.009% of its peak after 30 us (benches/gm_cm_kick.sp). The common-mode stability of the whole ladder stays open in signoff/pending.
+
+Gain equations
+~~~~~~~~~~~~~~
+
+tests/reference/gain_equations.py derives the gains with sympy from the node equations of one half, as in the section of the same name below, with the nmos tail now M6 over M8 folded into one device from the bottom node to the rail and the line held at AC ground. From the run that tests/gain.test leaves in build/tests/gain on this commit, at tt and the code nearest target, the derived gains lie within 0.02% of the simulated ones, 169.93 against 169.90 for gm_cell and 54.15 against 54.15 for gm_cell_single, and equation (7) lies 2.6% over gm_cell_single. The simulated ratio is 3.14, 9.93 dB. Equation (3) misses gm_cell by 36% for the reasons given below, the tied tails and the CM load's cross-coupled inverter.
+
+Comparison with the thermometer cell
+------------------------------------
+
+The thermometer figures come from ``signoff sim signoff/rx_filter.toml BENCH --corner C --schematic`` on commit e5263ba for the benches gm_code, gm_small_signal, gm_powerup, gm_cm_loop and gain at every corner. On that schematic the transient operating point of gm_code failed at slow, fs and ff_hot, as it had before, so those cells of the table give the extracted figures of the cell note at e5263ba where it has them and stay empty where it has none. The lean figures are those of the tables above.
+
+.. list-table:: Thermometer (e5263ba, schematic unless marked) against lean (extracted, lpf5 on its schematic)
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - slow
+     - fast
+     - sf
+     - fs
+     - ss_cold
+     - ff_hot
+   * - Gm at top code, uS
+     - 140.0 / 84.2
+     - 66.7 extracted / 68.6
+     - 291.9 / 104.7
+     - 141.5 / 83.8
+     - 139.0 extracted / 84.4
+     - 87.5 / 69.6
+     - no figure / 88.6
+   * - Gm at bottom code, uS
+     - 16.4 / 27.0
+     - 6.8 extracted / 21.9
+     - 40.8 / 33.9
+     - 16.7 / 26.9
+     - 16.2 extracted / 27.1
+     - 9.3 / 20.7
+     - no figure / 30.1
+   * - Largest step in the window, %
+     - 2.37 / 0.74
+     - 2.27 extracted / 0.71
+     - 2.11 / 0.78
+     - 2.35 / 0.75
+     - 2.38 extracted / 0.73
+     - 2.74 / 0.75
+     - no figure / 0.94
+   * - DC gain, dB
+     - 45.2 / 44.6
+     - 42.8 extracted / 42.5
+     - 50.7 / 49.1
+     - 45.1 / 44.6
+     - 45.4 extracted / 44.6
+     - 56.2 / 55.5
+     - 39.1 extracted / 40.8
+   * - Gm at 10 kHz over 1 MHz, less 1, %
+     - 8.28 / 6.28
+     - no figure / 8.61
+     - 4.12 / 4.29
+     - 7.73 / 5.55
+     - no figure / 6.86
+     - 14.6 / 8.18
+     - no figure / 4.99
+   * - gm_large, chord Gm at 15 mV against small signal at the tuned code, %
+     - 0.18 / 0.68
+     - 0.71 extracted / 0.44
+     - 1.35 / 1.16
+     - 0.13 / 0.65
+     - 0.35 extracted / 0.72
+     - 2.97 / 0.98
+     - no figure / 0.37
+   * - Net output conductance, %, greatest of 30 samples
+     - 0.69 / 0.70
+     - 0.91 / 0.88
+     - 0.43 / 0.46
+     - 0.70 / no samples
+     - 0.68 / no samples
+     - 0.18 / 0.18
+     - 1.19 / 0.96
+   * - Supply rejection, dB, worst of 30 samples
+     - 59.7 / 72.9
+     - 58.4 / 73.8
+     - 61.0 / 71.2
+     - 60.0 / no samples
+     - 59.6 / no samples
+     - 133.4 / 91.4
+     - 136.7 / 94.0
+   * - Common-mode peaking of a gyrator pair, dB
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+   * - Gain over gm_cell_single, dB
+     - 9.1 / 9.9
+     - 7.9 / 8.7
+     - 12.9 / 13.0
+     - 9.0 / 9.9
+     - 9.3 / 9.9
+     -
+     -
+   * - lpf5 best code
+     - 61 / 121
+     - 109 / 192
+     - 2 / 49
+     - 59 / 122
+     - 61 / 120
+     -
+     -
+   * - lpf5 passband edge, MHz
+     - 1.410 / 1.404
+     - 1.397 / 1.402
+     - 1.398 / 1.402
+     - 1.398 / 1.402
+     - 1.397 / 1.402
+     -
+     -
+   * - lpf5 ripple, dB
+     - 0.508 / 0.311
+     - 0.622 / 0.314
+     - 0.580 / 0.534
+     - 0.480 / 0.318
+     - 0.524 / 0.307
+     -
+     -
+   * - lpf5 stopband, dB
+     - 51.19 / 52.11
+     - 50.88 / 51.47
+     - 51.86 / 53.11
+     - 51.13 / 52.10
+     - 51.21 / 52.11
+     -
+     -
+   * - lpf5 power, mW
+     - 0.105 / 0.155
+     - 0.119 / 0.182
+     - 0.095 / 0.121
+     - 0.105 / 0.155
+     - 0.104 / 0.154
+     -
+     -
+
+The lean cell's code range is narrower, its steps are a third as large, and it rejects the supply by about 13 dB more in the worst sample. It has about a twentieth of the devices, so a filter simulation costs far less (README, CI time). It compresses more at tt and sf, but less at fast and ss_cold, where the thermometer cell missed the row. At a held code Gm now moves by 1.45% to 1.62% for 30 mV more on VDDA and by -0.03% to -0.53% for 10 C more, where the thermometer cell moved by 6.2% to 13.1% and 1.6% to 5.1% (``signoff sim build/helper_benches/extra.toml gm_held`` at the five corners).
+
+The rows of lpf5 come from the best bench on the schematic, ``signoff sim signoff/rx_filter.toml best --schematic`` on e5263ba for the thermometer cell, and the lpf5 note (lpf5 at its best code, section Results) gives the lean figures with their run. The lean filter keeps 0.6 dB to 1.3 dB more stopband and less ripple at every corner, and it draws about 50% more current, 0.12 mW to 0.18 mW against 3 mW.
+
+The thermometer cell
+--------------------
+
+The sections below describe the cell with the thermometer tail as it stood at e5263ba, which the lean cell replaces. They keep its figures and studies. Where they say this commit or the adopted cell, they mean the commit that made each figure, and their ports and code refer to that cell.
+
+Design
+~~~~~~
+
 gm_cell is the one transconductor of the filter. It has two mirrored halves, a and b, each the self-biased inverter amplifier of the reference paper (CMOS Low-voltage Filter for RFID Reader Using a Self-biased Transconductor, section 2, figure 3). Half a takes inp on its input inverter M1a and M2a and inn on its output inverter M3a and M4a, and drives outp. Half b takes the inputs crossed and drives outn. The input inverter's drain is the self-bias node, which drives the gates of every tail segment of its half. gm_cell_single is half a alone with the same code logic, kept for the gain comparison.
 
 MC1 and MC2 are wide switches that tie the upper and the lower tail nodes of the two halves together. With the tail nodes tied, the tail is a virtual ground for the differential signal. The bias nodes of the two halves then move in opposite senses and their effects on the shared tail cancel. Weak links left the bias node in the signal path, and Gm at the top code fell to half between DC and 1 MHz (design review, change C1).
@@ -11,7 +638,7 @@ MC1 and MC2 are wide switches that tie the upper and the lower tail nodes of the
 Each output carries a common-mode load of four inverters fed from the tail nodes of its own half, one with its input tied to its output and one cross-coupled from the other output. The load inverters have the output inverter's lengths at a twentieth of its W/L, so their gm is a fixed share of Gm, about 5%, over process and temperature. The cross-coupled inverter is 1.22 times the diode-connected one, which cancels most of the output inverter's conductance (section Third pass).
 
 Ports
-~~~~~
+^^^^^
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +663,7 @@ Ports
      - 1.2 V analog supply and its return
 
 Code
-~~~~
+^^^^
 
 The code has seven bits. Each half has a pmos and an nmos tail, and each tail has four banks that add up as a thermometer. Every tail device is gated by the bias node of its half, and every segment hangs from the rail and reaches the tail node through one switch.
 
@@ -53,7 +680,7 @@ The bottom segment is 40 steps of bank 0, so the first step is 2.5% of the tail 
 Every tail device is a finger 0.3 um wide, and all devices of a bank have the bank's length. A fine segment smaller than the bank's unit is a series stack of unit fingers, and a larger one is a set of parallel fingers. The unit of bank 0 is 8 steps, of bank 1 and 2 it is 4 steps and of bank 3 it is 2 steps, which keeps the lengths of the four banks within a factor of 2.3 of each other. In a probe of single devices near threshold outside the repository, the conductance per square moved by up to 33% between widths of 0.15 um and 2.4 um at the fast corner, and that of the nmos by up to 35% between lengths of 3 um and 50 um, so a binary weight is never drawn by width or length alone (design review, change C3).
 
 Sizes
-~~~~~
+^^^^^
 
 The sizes live in design/gm_cell.tcl, and ``bin/gmc gmid`` and ``bin/gmc netlist`` write both schematics from it (The gmc tool, section Cell netlists). The layout reads them from the schematic.
 
@@ -89,12 +716,12 @@ The sizes live in design/gm_cell.tcl, and ``bin/gmc gmid`` and ``bin/gmc netlist
      - 1
 
 Layout
-------
+~~~~~~
 
 layout/gm_cell.py places the inverters of both halves in two common-centroid rows per device kind, with a dummy at each end, each device next to its twin of the other half and the halves swapped between the two rows. The tail links sit in the middle of the inner rows, and the CM-load devices of each kind form a row of their own beside them. The nmos inverter rows never fold and are the widest rows of the cell, 157 um, so every tail row folds to that width. The tails fill folded rows above and below, one bank of both halves to a row, half a mirrored by half b about the cell's centre line, with every tail finger its own entry so that a bank folds between any two fingers. The code logic forms folded rows at the top edge, where the code bits enter. Every nmos row sits in a p+ ring on vssa and every pmos row in an n+ ring on vdda.
 
 Normal operation
-----------------
+~~~~~~~~~~~~~~~~
 
 The figures below come from ``make signoff`` (``signoff run signoff/rx_filter.toml``) on the extracted netlists of this commit, at the five corners of the locked limits. Gm is the current into outp per volt of differential input, read by an AC analysis at 1 MHz with the outputs shorted together and the inputs at the output common mode. Each bench first finds the code nearest 50 uS with the search of benches/code_search.inc, which places each trial from the near-constant ratio of Gm between codes and relies on monotonic Gm. The rows gm_conductance and gm_psrr share the runs of one bench, gm_small_signal, and gm_code measures the rows gm_gain and gm_large at the code its scan finds, with no search. Study commands further down that name a bench gm_psrr, gm_conductance, gm_gain or gm_large were run before those benches were merged, and the merged benches print the same figures.
 
@@ -185,7 +812,7 @@ The layout of gm_cell is 39,101 um2 and that of gm_cell_single 20,896 um2 in the
 The gain over gm_cell_single is larger than the 6 dB of equations (3) and (7) of the reference paper, because the CM load of gm_cell cancels most of its output conductance and gm_cell_single has no such load.
 
 Gain equations
-~~~~~~~~~~~~~~
+^^^^^^^^^^^^^^
 
 tests/reference/gain_equations.py derives the gains with sympy from the node equations of one half. A half has the input inverter on the bias node, the output inverter on the output and the two tails with their gates on the bias node, and every transistor carries gm, gds and the body term. A differential signal moves the two halves of gm_cell in opposite senses, so each link is a conductance to a virtual ground at its middle, and the cross-coupled load sees minus its own output.
 
@@ -212,10 +839,10 @@ The script then takes gm, gds and gmb of every device from an ngspice operating 
 Both derived gains lie within 0.1% of the simulated ones, and equation (7) within 0.1% of gm_cell_single. The simulated ratio is 2.863, 9.14 dB, against the paper's 2. Equation (3) misses gm_cell by 31%, for two reasons outside the paper's model that pull in opposite senses. The strong links tie the tails, which alone would bring the ratio down to 1, and the CM load's cross-coupled inverter cancels most of the output conductance, which raises gm_cell's gain by about 2.9 times over the single stage.
 
 Special cases
--------------
+~~~~~~~~~~~~~
 
 Supply rejection
-~~~~~~~~~~~~~~~~
+^^^^^^^^^^^^^^^^
 
 The cell meets its supply-rejection row in every sample at tt and fast and misses it at slow by 0.8 dB in the worst sample, and it is the main open risk of the design. The inverters are now larger than in the first cell (section Third pass). The split below was measured on the first cell, before the thermometer tail. Without mismatch the schematic rejects VDDA by more than 130 dB. VDDA ripple moves the upper tail node and the common mode of every node, and each device of the output inverter turns that into a current in proportion to its gm. The two halves cancel this current only as far as their output inverters match.
 
@@ -257,12 +884,12 @@ The groups add to 60.0 dB rms, so the output inverter sets the figure, its nmos 
 In a sizing probe on the first cell that we did not keep in the repository, M4 at 180 um2 and M3 at 90 um2 raised the worst sample at tt to 57.9 dB on the schematic, but cut Gm at the top code at slow to 42 uS, under its row. Scaling the input inverter with the output inverter keeps the code range, and the adopted cell has M4 at 242 um2 and M3 at 160 um2 (section Third pass).
 
 Large signal
-~~~~~~~~~~~~
+^^^^^^^^^^^^
 
 The gm_large row steps the input to +15 mV and -15 mV and reads the output current 0.3 us later, about the replica's integration window, and compares the chord Gm with the one from steps of 0.5 mV. The cell compresses by 0.35% at tt and 1.40% at fast against 1%, where the first cell compressed by 1.11% and 1.85%. At the low codes of the fast corner the tail of each half limits the current, so the input and output inverters of a half share a nearly fixed current like a differential pair. At slow and ss_cold the chord Gm is higher than the small-signal Gm instead. Three attempts are in section Third pass, and none is adopted for this row.
 
 Gm over frequency
-~~~~~~~~~~~~~~~~~
+^^^^^^^^^^^^^^^^^
 
 Gm is not a pure conductance over the band. At 1 kHz it is 4% to 16% higher than at 1 MHz, and above 1 MHz its phase lags more and more, by 1.6 to 2.3 degrees at the passband edge of 1.4 MHz. We traced both effects to their devices on the schematic with ``build/venv/bin/python doc/gm_cell_frequency.py``. The script has ``bin/gmc characterise tt`` write its characterisation deck afresh and sets in it the process, VDDA and temperature of each corner of the locked limits and of the two crossings of the sign-off plan. It keeps the deck's search for the code nearest 50 uS at 1 MHz, then runs an S-parameter sweep from 1 kHz to 20 MHz at 40 points a decade and one more analysis at each frequency of the tables. Y21, from the differential input on port 1 to the output short on port 2, is negative at low frequency. We therefore take Gm as minus Y21, and its lag as minus its phase, which is 180 degrees less the phase of Y21. Each experiment below reruns the same deck at the code found, with one change. The 77 runs took 7 minutes on two cores, and the decks and logs stay in build/study/frequency.
 
@@ -643,7 +1270,7 @@ We fit K (1 + s/wz) / (1 + s/wp) to the ratio of Gm as drawn to Gm with the bias
 The tied tails cancel the bias nodes' effects only as far as the links are strong (section Design). At the code nearest 50 uS, the links of change C1 leave a step of 4% to 16% of Gm in this path below the doublet. The filter benches run this same cell, so their figures include both the doublet and the feed-forward.
 
 Held code
-~~~~~~~~~
+^^^^^^^^^
 
 The second review of the plan asked how far Gm moves at a held code. benches/gm_held.sp finds the code nearest 50 uS, then moves VDDA up by 30 mV and the temperature up by 10 C with the code held. We ran it on the schematic with ``tclsh benches/standalone.tcl gm_held``.
 
@@ -686,7 +1313,7 @@ The second review of the plan asked how far Gm moves at a held code. benches/gm_
 Gm follows the overdrive of the inverters, so it rises by 0.2% to 0.44% for each millivolt of VDDA at a held code. The baseband must retune before every receive slot, and between searches VDDA may move by at most 10 mV and the temperature by at most 5 C (design review, S2).
 
 Common mode
-~~~~~~~~~~~
+^^^^^^^^^^^
 
 benches/gm_common_mode.sp moves both inputs together at the code nearest 50 uS and reads the output common mode with the outputs shorted together. We ran it on the schematic of this commit with ``tclsh benches/standalone.tcl gm_common_mode``.
 
@@ -729,7 +1356,7 @@ benches/gm_common_mode.sp moves both inputs together at the code nearest 50 uS a
 With a gain below 1 the cell settles its own common mode. In the first cell the gain rose to 3.2 to 4.5 at 1 MHz, because the self-bias loop, slowed by 14,100 um2 of tail gate, no longer followed there. With the thermometer tail the bias node carries 1,018 um2 of gate, and the gain of the adopted cell is between 0.68 and 0.87 at 10 Hz and at 1 MHz at every corner and crossing. lpf5 must still show that the common-mode loops of the whole ladder are stable (signoff/pending).
 
 Common-mode loop
-~~~~~~~~~~~~~~~~
+^^^^^^^^^^^^^^^^
 
 benches/gm_cm_loop.sp wires two cells as a gyrator, cell a from node x to node y and cell b from y back to x with its inputs crossed, at the code nearest 50 uS. Node x carries 10.7 pF and node y 16 pF per side, the L4 internal node and node 5 of the plan's ladder, its smallest gyrator pair. A common-mode current goes into x, and the bench prints cm_peaking_db, the peak of the common-mode voltage at x from 100 Hz to 100 MHz over its value at 100 Hz, with 50 points a decade. Each cell inverts its input common mode, so the pair is a positive common-mode loop.
 
@@ -782,7 +1409,7 @@ The first cell's figures come from ``signoff run signoff/rx_filter.toml`` on the
 An AC peak cannot tell a growing loop from its stable mirror, so benches/gm_cm_kick.sp kicks the same pair with 20 nA of common-mode current for 200 ns at node x and reads the common mode of x until 40 us. We ran it on the schematic of this commit with ``tclsh benches/standalone.tcl gm_cm_kick``. The kick peaks at 159 uV to 162 uV, never swings below its resting value by more than 0.002% of its peak, and has decayed to at most 2.6% of its peak after 30 us. The thermometer cell with the first inverters had decayed to at most 1.3%, since its common-mode gain was lower.
 
 Crossings
-~~~~~~~~~
+^^^^^^^^^
 
 Every cell row also runs in the sign-off at the two crossings of the plan, ss_cold (corner slow at -40 C) and ff_hot (corner fast at 85 C and 1.08 V), on the extracted netlist. The mismatch rows run there without samples. The figures below come from ``signoff run signoff/rx_filter.toml`` on this commit.
 
@@ -826,12 +1453,12 @@ Every cell row also runs in the sign-off at the two crossings of the plan, ss_co
 The extracted cell converges at every code at both crossings. ss_cold now holds its gain and conductance rows, which the thermometer cell missed with -0.33% of Gm. At ff_hot the load still cancels too little, because the output conductance itself spreads by about 0.96% of Gm between -40 C and 85 C (section Third pass). gm_large at ss_cold misses, and signoff/pending lists all three.
 
 Second pass
------------
+~~~~~~~~~~~
 
 The second review of the cell (design review, R10 and R11) asks for a compact tail, common-mode control that damps a gyrator pair to at most 3 dB of peaking at every corner and crossing, and a cell under 20,000 um2. We studied both on the schematic before drawing anything. The study generators are copies of cells/write_cells.tcl that we did not keep in the repository, and every figure below comes from schematic runs of gm_code.sp and gm_cm_loop.sp at the seven conditions of benches/standalone.tcl.
 
 Compact tail
-~~~~~~~~~~~~
+^^^^^^^^^^^^
 
 The present tail puts 14,092 um2 of gate on the two bias nodes. Its small conductances come from long fingers, one step of 2.7% of the bank start per finger, with 37 fingers in the base. A compact tail makes a unit of several steps and builds the small fine bits from series stacks of units, so the lengths shrink by the number of steps in a unit.
 
@@ -896,7 +1523,7 @@ Neither candidate holds every code row yet.
 - Series stacks add a device and a node for every unit, so both candidates have more devices than the present cell, which works against the run time that the review also asks to cut.
 
 Common-mode load
-~~~~~~~~~~~~~~~~
+^^^^^^^^^^^^^^^^
 
 A stronger CM load is the other way to damp the pair. We scaled the load's widths by 2, 4 and 8 at constant length and retuned the cross-coupled ratio so that the net conductance at tt without mismatch stays near 0.45% of Gm. The mismatch samples use the kit's mismatch models with the seeds 1 to 30 of the sign-off, and on the unchanged cell at tt they reproduce the gm_conductance figures of ``signoff sim signoff/rx_filter.toml gm_conductance --schematic --samples 30 --corner tt`` digit for digit. The study ran on the schematic, so its figures differ from the extracted ones of section Normal operation, for example 0.04% to 0.36% against 0.11% to 0.33% at fast.
 
@@ -945,7 +1572,7 @@ We then wrote it into cells/write_cells.tcl and drew it. The layout passed DRC a
 The candidate studies also showed that the present generator merges the 0.3 um units of a segment into gates of up to 5 um, for example three gates of 3.7 um in a base, so the tail segments are not drawn at one gate width as the section Code says. With every unit as its own 0.3 um gate, Gm at the bottom code rose by 13% at tt and by 20% at fast, so the gate width of each segment must be fixed together with the next tail.
 
 Thermometer tail
-~~~~~~~~~~~~~~~~
+^^^^^^^^^^^^^^^^
 
 Every earlier candidate selected one bank with the coarse bits, so a bank boundary compared devices of two different lengths and its step moved with the corner. The adopted tail adds the banks up as a thermometer (section Code), so a boundary only ever adds one segment and Gm rises across it at every corner. The banks may then differ in length, and we chose the units so that the four banks stay within a factor of 2.3 of each other in length.
 
@@ -1002,12 +1629,12 @@ In the last one the long stacked load cancels differently at DC and at 1 MHz, so
 The thermometer tail has more devices than the first cell, because every fine segment below a bank's unit is a series stack and the 20 segment enables take 140 logic devices. Its layout was still 1.6 times the area row, and the larger inverters of the third pass make it 2.0 times. Its tail fingers need about 3,400 um of gate length in rows at 0.3 um width, and the row builder's rings and routing channels take the rest of a pitch of about 6 um.
 
 Third pass
-----------
+~~~~~~~~~~
 
 The third pass takes the rows that the thermometer cell still missed at the crossings and the supply-rejection row. The study figures come from the schematic unless a table says extracted, on copies of cells/write_cells.tcl with changed sizes that we did not keep in the repository. We ran ``tclsh benches/standalone.tcl BENCH CONDITION`` for the rows without mismatch and ``signoff sim signoff/rx_filter.toml gm_psrr --corner CORNER --schematic --samples 30`` for supply rejection, in each copy.
 
 Output conductance over temperature
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
 The net output conductance is the output inverter's own conductance less the part of the CM load that the cross-coupled inverter cancels. With the cross-coupled inverter equal to the diode-connected one, the bench reads the output conductance alone. In the thermometer cell that is 1.62% of Gm at ss_cold and 2.61% at ff_hot, and it rises with temperature at every corner. The long CM load cancels the opposite way, 1.95% of Gm at ss_cold and 1.28% at ff_hot at the ratio of 1.42, because it runs in strong inversion while the inverters run near threshold. We made four attempts and one variant of the last.
 
@@ -1062,7 +1689,7 @@ Attempt 2 broke the match between the input inverter, which sets the bias, and t
 The CM load of attempt 3 sees the same gate and source voltages as the output inverter and has its lengths, so its share of Gm follows the inverter over process and temperature. It then cancels a fixed share, and the temperature spread of the output conductance itself is what is left. Doubling the inverters' length lowered that spread only from 1.04% to 0.96%, which leaves about 0.02% at each end of the 1% window. With mismatch and extraction on top, ff_hot stays over the row. The extracted adopted cell reads 0.18% at ss_cold and 1.19% at ff_hot (section Crossings).
 
 Supply rejection remedies
-~~~~~~~~~~~~~~~~~~~~~~~~~
+^^^^^^^^^^^^^^^^^^^^^^^^^
 
 The thermometer cell's worst sample is set by the output inverter's mismatch (section Supply rejection). We tried three sizes of both inverters over the same 30 seeds, each with a CM load at its own inverter's lengths as in attempt 3 above. The figures are the worst sample on the schematic.
 
@@ -1124,7 +1751,7 @@ The adopted cell takes the nmos of both inverters to 2.46 times their first W an
 A change of the ratio by 2% moves the worst sample at slow by up to 4 dB, far more than the mean. We read this as the worst of 30 samples being one draw near the edge of a wide spread, so that any change of the cell picks other samples, but we have not shown it. The row is a 30-sample bar, so the adopted cell still misses it at slow (signoff/pending).
 
 Schematic against layout
-~~~~~~~~~~~~~~~~~~~~~~~~
+^^^^^^^^^^^^^^^^^^^^^^^^
 
 We ran the adopted cell's gm_psrr at tt on both netlists over the sign-off's 30 seeds with ``signoff sim signoff/rx_filter.toml gm_psrr --corner tt --schematic --samples 30`` and took the extracted figures from the sign-off run. Without mismatch we compare the crossings of the same run with ``signoff sim signoff/rx_filter.toml gm_psrr --corner tt --samples 0``, with and without ``--schematic``, which runs gm_psrr at tt at -40 C and at 85 C with 1.08 V.
 
@@ -1154,7 +1781,7 @@ Both effects are present. The same seed draws other values on the two netlists, 
 
 
 Large signal attempts
-~~~~~~~~~~~~~~~~~~~~~
+^^^^^^^^^^^^^^^^^^^^^
 
 gm_large errs in two senses. At fast the chord Gm at 15 mV falls below the small-signal Gm, because at the low codes of fast the tail limits the current of each half. At slow and ss_cold it rises above it, because the inverters run near threshold there, where the current grows faster than linearly with the input. A change that moves one error tends to move the other the opposite way.
 
@@ -1197,7 +1824,7 @@ On the schematic, attempt 1 reads 1.26% at slow, 1.30% at fast and 3.35% at ss_c
 We also saw that the inverters' finger width moves this row. With fingers of 10 um instead of 5 um at the same W and L, gm_large at slow rose from 1.26% to 2.02% on the schematic and to 1.47% on the extracted cell. The net output conductance at ff_hot rose from 1.17% to 1.66%, so the inverter fingers stay at 4.1 um (nmos) and 5 um (pmos).
 
 Score over 300 samples
-~~~~~~~~~~~~~~~~~~~~~~
+^^^^^^^^^^^^^^^^^^^^^^
 
 Outside CI we ran ``signoff sim signoff/rx_filter.toml gm_psrr --corner tt --samples 300`` on the extracted adopted cell. The first cell's figures are those of the same command at the review that asked for this pass.
 

@@ -272,7 +272,7 @@ The predistorted decks land within 0.1% of the lossless edge and 0.02 dB of its 
 Device tables
 -------------
 
-``bin/gmc gmid CORNER`` sweeps sg13_lv_nmos and sg13_lv_pmos at a corner of the locked limits. Each device is one finger 5 um wide, the widest finger the cell draws, at the lengths 0.13, 0.25, 0.5, 1, 2, 4, 8 and 16 um and at any lengths given with ``-lengths``. VGS runs from 0 to the corner's supply in 10 mV steps and VDS takes 20 mV, for the tails, and every 50 mV up to the supply. Each of the sweeps runs in a folder of its own under build/gmid/runs with the kit's start-up file, PDK=ihp-sg13g2 and one thread, as many at once as the process may use cores, and the tool prints a line as each one ends.
+``bin/gmc gmid CORNER`` sweeps sg13_lv_nmos and sg13_lv_pmos at a corner of the locked limits. Each device is one finger 5 um wide, near the widest finger of 5.5 um that the cell draws, at the lengths 0.13, 0.25, 0.5, 1, 2, 4, 8 and 16 um and at any lengths given with ``-lengths``. VGS runs from 0 to the corner's supply in 10 mV steps and VDS takes 20 mV, for the tails, and every 50 mV up to the supply. Each of the sweeps runs in a folder of its own under build/gmid/runs with the kit's start-up file, PDK=ihp-sg13g2 and one thread, as many at once as the process may use cores, and the tool prints a line as each one ends.
 
 The tables build/gmid/CORNER/nmos.txt and pmos.txt hold, for each point, ID/W in A/um, gm/ID, gm/gds and fT from gm and the gate capacitance. PMOS figures are magnitudes. The tool refuses a corner that the lock does not name and any kit but the lock's, so the made-up kit nokit is refused. A failed run, a sweep with a point missing, a point that is not a positive number and a table with a missing, repeated or garbled row are errors, and no table is written from them.
 
@@ -281,31 +281,36 @@ tests/gmid.test compares three points of the tt tables with direct operating poi
 Cell netlists
 -------------
 
-``bin/gmc netlist design/gm_cell.tcl`` writes cells/gm_cell.spice and cells/gm_cell_single.spice, with a first line naming the generator, from the cell specification and the tables of slow and fast in build/gmid. The specification holds the inverter sizes, the ratios of the CM load, the links, the tail plan in units of conductance, and the logic sizes. The tool derives the CM load from the output inverter, the length of each tail bank from its unit of conductance and the finger width, and each switch from the conductance it carries. The netlists it writes equal those of the hand sizing before it, apart from the first line.
+``bin/gmc netlist design/gm_cell.tcl`` writes cells/gm_cell.spice, cells/gm_cell_single.spice and cells/tune_dac.spice, with a first line naming the generator, from the cell specification and the gm/ID tables of slow and fast in build/gmid. The specification holds the targets and limits, the gate areas and candidate lengths of the inverters, the ratios of the CM load, the links and tails, the bias capacitor, the matching and tracking figures of M8, the coarse ratio of the DAC and the sizes of its reference and logic. The tool chooses the rest in this order, and build/gmc/gm_cell/sizing.txt keeps each choice with the figure that set it.
 
-Before it writes anything, the tool estimates Gm from the tables at every corner it reads and checks the sizing limits of the specification.
+#. **Inverters.** For every pair of candidate lengths, with widths that keep each device's gate area, the tool finds the half current that gives the target Gm and the top Gm at slow. Of the pairs that leave at least the headroom reserve at slow and the top code, it keeps the one with the least gm/ID at the target, for the large-signal row. The gate areas themselves hold the supply-rejection row.
+#. **M8.** Its gate area is (n A_VT gm/ID / tracking)^2, with gm/ID at the weak inversion of fast, the matching coefficient of the specification and n sigmas over the 2% of gm_tracking. Of the candidate lengths it keeps the longest whose saturation voltage, taken as 2 ID/gm, stays under the limit at slow and the top code.
+#. **DAC.** The fine field is the narrowest whose step at the bottom of a range, (ratio - 1) / 2^bits of the current, keeps the DAC's step limit, which gives six bits at a coarse ratio of 1.5. The fine base is 2^bits / (ratio - 1) units with a margin, so that every coarse carry rises, and the four diode copies of M8 step by the coarse ratio in whole fingers, 108, 72, 48 and 32, at four times M8 in the ratio of current.
+#. **Reference.** The beta multiplier's current comes from the tables, RN1's gate voltage less RN2's across the resistor. The tool sets the resistor's length so that the DAC's range sits in the middle, in ratio, of the range the cell needs from the bottom Gm at fast to the top Gm at slow, and then lengthens it by the trim of the specification (next paragraph).
+
+The estimate takes the half's current from the DAC through the selected diode copy, reads M8 at the foot voltage that the half's headroom leaves, and divides the current between the input and output inverters and the CM load in the ratio of their widths. Gm is half the sum of the output inverter's gm. A missed limit stops the tool with a line for each, and nothing is written.
 
 - Gm at the top code must reach 1.15 times the target at every corner, so the least of them is judged.
 - Gm at the bottom code must stay under 0.87 times the target at every corner, so the greatest of them is judged.
-- The step at the codes around the one nearest target must stay at or under 3% at every corner.
-- Every finger must lie between 0.15 um and 5 um.
+- The step at the codes around the one nearest target must stay at or under the DAC's 1.5% at every corner.
+- gm_cell may have at most 40 devices and tune_dac at most 60.
+- Every finger must lie between 0.15 um and 5.5 um.
+- The choices above report a headroom, a saturation voltage or a range that misses, and a fine field whose width differs from the code pins of the benches and the filter.
 
-The estimate takes each half as one self-biased inverter in its tails, with input, output and bias node at the voltage where the nmos and pmos carry the same current. The tails have their gates at that voltage and carry the current of both inverters and of the CM load. Gm is half the sum of the output inverter's gm. A missed limit stops the tool with a line for each, and nothing is written. build/gmc/gm_cell/sizing.txt keeps the estimates.
-
-.. list-table:: Table estimates against the extracted cell, from ``make test`` and the two-core CI run of commit ee3f2a0
+.. list-table:: Table estimates against the schematic, from the sizing report and the sign-off runs named in the gm_cell note, section Sizing
    :header-rows: 1
 
    * - Figure
      - Estimate (uS)
-     - Extracted (uS)
+     - Schematic (uS)
    * - Gm at the top code, slow
-     - 64.48
-     - 66.68
+     - 65.57
+     - 72.96
    * - Gm at the bottom code, fast
-     - 31.56
-     - 40.80
+     - 27.94
+     - 37.33
 
-The estimate lies 3% and 23% low. It reads the tails from 5 um fingers at one table length, where the cell draws 0.3 um fingers at four lengths, and the conductance per square moves by up to 33% with width near threshold (gm_cell note, section Code). tests/netlist.test holds the estimate within 30% of these two figures, which a factor of 2 would break. The tool does not yet choose the inverter sizes or the tail plan from the tables, so signoff/pending lists that.
+Without the trim the estimate put the bottom Gm at fast at 32.6 uS where the schematic gave 42.5 uS, 2% under its limit. It reads M8 at a foot voltage of the half's headroom less 50 mV, where the schematic's foot at fast sits near 0.6 V, and M8's current rises with its drain voltage. The trim of 1.2 lengthens the resistor so that both ends of the simulated range keep a margin. tests/netlist.test holds the estimate within 30% of these two figures, which a factor of 2 would break.
 
 The same command writes the cell benches in benches/ from the templates in design/benches. A template is a plain deck with placeholders between at signs for what the cell specification sets.
 
@@ -319,20 +324,20 @@ The same command writes the cell benches in benches/ from the templates in desig
    * - ``@TOP_RATIO@``, ``@BOTTOM_RATIO@``
      - the code range as ratios of the target
    * - ``@CODE_PINS@``
-     - the code pins of gm_cell, MSB first
+     - the code pins of tune_dac, MSB first
    * - ``@CODE_SOURCES@``
      - one behavioural source per code pin, at the supply where its bit of v(code) is set
    * - ``@RAMPED_CODE_SOURCES@``
      - the same sources at v(vdda), for the power-up ramp
 
-Each written bench begins with a line naming the specification and its template. An unknown placeholder, one left without its closing sign and a missing template stop the tool, and nothing is written. tests/netlist.test checks that the committed benches equal what the tool writes and that a changed Gm target changes the target line of every bench and nothing else.
+The command also writes benches/line_load.inc, the gates of M8 in eleven more cells, which every bench hangs on vtune_n so that the line carries the load of the twelve cells that share it. Each written bench begins with a line naming the specification and its template. An unknown placeholder, one left without its closing sign and a missing template stop the tool, and nothing is written. tests/netlist.test checks that the committed benches equal what the tool writes and that a changed Gm target changes the target line of every bench and nothing else.
 
 The charts of the tables that the estimate reads are doc/gmid_slow.png and doc/gmid_fast.png. They were made with these commands, and their PNG description names the script.
 
 ::
 
-    bin/gmc gmid slow -lengths 4.92
-    bin/gmc gmid fast -lengths 4.92
+    bin/gmc gmid slow -lengths "1.41 2.83 5.66 6.96 9.84 11.3 12.5"
+    bin/gmc gmid fast -lengths "1.41 2.83 5.66 6.96 9.84 11.3 12.5"
     build/venv/bin/python doc/gmid_charts.py build/gmid doc
 
 Filter netlist
@@ -422,7 +427,7 @@ tests/gmc.test holds these cases besides the reference runs. tests/gmid.test and
 
 - Tables with a missing, garbled, repeated or nan row, a missing table, a point just past the grid and a length off it are refused. So are a corner that the lock does not name, the kit nokit, a lock with an unreadable corner line, a run without ngspice on the PATH and a failed run.
 - Cell specifications with a missing key, a garbled size, a negative or non-numeric value, a short list and an unknown key are refused, and nothing is written.
-- Each sizing limit is checked just past it, and the least top code, the greatest bottom code and the greatest step are each checked with unequal corners in both orders. Fingers just past 5 um and under 0.15 um, an estimate that does not rise and one that is not a number are reported.
+- Each sizing limit is checked just past it, and the least top code, the greatest bottom code and the greatest step are each checked with unequal corners in both orders. Fingers just past 5.5 um and under 0.15 um, an estimate that does not rise and one that is not a number are reported.
 
 - Bad specifications, each refused with its message and no output folder: orders 1, 2, 4 and 5.0, ripple 0 and -0.01 dB, stopband ratios 1 and 0.999, the garbled numbers 0.5x and 0x10, a missing key, a missing file, a repeated key, an unknown key, a line of three words, both stopband forms, the kit nokit, node loss -0.001 and 0.051, five replica units, integration windows of 8 and 17 cycles (k of 1.447 and 3.075), and pin capacitance just over node l4's pair.
 - The same keys just inside their limits are taken: order 3, 0.01 dB of ripple, windows of 9 and 16 cycles, one replica unit, and pin capacitance just under node l4's pair.

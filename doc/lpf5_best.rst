@@ -4,7 +4,7 @@ lpf5 at its best code
 Design
 ------
 
-lpf5 is the fifth-order elliptic Gm-C low-pass of the receive channel, written by ``bin/gmc netlist design/lpf5.tcl`` from the filter specification and the characterisation of gm_cell at tt (The gmc tool, section Filter netlist). It holds 11 gm_cell instances wired as the fully differential ladder, a grounded MIM pair of twice each node's capacitance per side to VSSA, less the cells' pin capacitance, and the floating pairs of C2 and C4. All 11 cells share one 7-bit code. The common-mode reference vcm is a diode-connected inverter with the sizes of the cell's CM load.
+lpf5 is the fifth-order elliptic Gm-C low-pass of the receive channel, written by ``bin/gmc netlist design/lpf5.tcl`` from the filter specification and the characterisation of gm_cell at every corner (The gmc tool, section Filter netlist). It holds 11 gm_cell instances wired as the fully differential ladder, a grounded MIM pair of twice each node's capacitance per side to VSSA, less the cells' pin capacitance, and the floating pairs of C2 and C4. Each MIM has a lead resistor in series (section Excess phase). All cells take their current from one line, vtune_n, which tune_dac sets from the 8-bit code outside the filter (Receive channel filter: architecture, section Tuning DAC). The common-mode reference vcm is a twelfth gm_cell with its four pins tied, so it sits at the cells' own common mode.
 
 .. list-table::
    :header-rows: 1
@@ -18,9 +18,9 @@ lpf5 is the fifth-order elliptic Gm-C low-pass of the receive channel, written b
    * - outp, outn
      - out
      - differential output of node 5, nominally loaded by 1 pF per side
-   * - coarse1, coarse0, fine4 to fine0
+   * - vtune_n
      - in
-     - the code of every cell, coarse1 the most significant bit
+     - tuning line of every cell, from tune_dac
    * - vcm
      - out
      - common-mode reference for the driver of the inputs
@@ -31,158 +31,238 @@ lpf5 is the fifth-order elliptic Gm-C low-pass of the receive channel, written b
 Bench best
 ----------
 
-benches/best.sp is the filter with ideal tuning. Its inputs come from ideal sources around vcm, and each output carries 1 pF. The control script searches the code MSB first with benches/edge_search.inc. Each trial is an AC analysis from 10 kHz to 2 MHz, and a trial whose passband edge lies at or under 1.40 MHz keeps its bit. The highest such code and its upper neighbour, which is always one of the refused trials, are compared, and the nearer one is taken. The search takes seven trials, and eight where code 0 must be measured. A target under the edge at code 0 or over the edge at code 127 is an error, and so is a trial without a passband.
+benches/best.sp is the filter with ideal tuning. tune_dac drives the line from ideal code sources, the inputs come from ideal sources around vcm, and each output carries 1 pF. The control script searches the code MSB first with benches/edge_search.inc. Each trial is an AC analysis from 10 kHz to 2 MHz, and a trial whose passband edge lies at or under 1.40 MHz keeps its bit. The highest such code and its upper neighbour, which is always one of the refused trials, are compared, and the nearer one is taken. The search takes eight trials, and nine where code 0 must be measured. A target under the edge at code 0 or over the edge at code 255 is an error, and so is a trial without a passband.
 
-At the code found, the deck measures the response from 10 kHz to 20 MHz, the supply rejection at 1 MHz from a second AC analysis driven from VDDA, the supply power from the operating point of the first, and the output noise from 10 kHz to 1.4 MHz. These are the figures of the rows best_* in the sign-off. They have the locked limits of the binding rows, which the tuned bench of the real loop will take over in a later part.
+At the code found, the deck measures the response from 10 kHz to 20 MHz, the supply rejection at 1 MHz from a second AC analysis driven from VDDA, the supply power of the filter and tune_dac from the operating point of the first, and the output noise from 10 kHz to 1.4 MHz. These are the figures of the rows best_* in the sign-off.
+
+benches/lpf5_powerup.sp holds the code at 128, the first trial of the tuning loop, with the code bits ramped with VDDA. It checks the common mode of every ladder node, the outputs and vcm and the supply current after ramps of 1 us and 100 us against the operating point.
+
+Plain Newton iteration from zero fails on the filter, so both benches go straight to gmin stepping. With the lean cell the default gmin steps converge at every corner, at every code that the search visits and in every mismatch sample below, so the benches no longer set gminfactor, and the characterisation deck no longer sets gminfactor or node sets. We ran the search at all five corners with plain Newton iteration first, with the default gmin steps and with the old steps of 1.5, on an earlier version of the lean cell, and all three found the same codes and figures.
 
 Results
 -------
 
-.. list-table:: Rows best_* on the schematic, from ``signoff sim signoff/rx_filter.toml best --schematic`` on this commit, with the margin to the nearer limit
+.. list-table:: Rows best_* on the schematic, since lpf5 is not drawn, from ``signoff run signoff/rx_filter.toml`` on this commit
    :header-rows: 1
 
    * - Corner
      - Code
      - Edge (1.3 to 1.5 MHz)
-     - Ripple (at most 1 dB)
-     - Ripple margin (at most 0.7 dB)
+     - Ripple (at most 1 dB, margin row 0.7 dB)
      - Stopband (at least 50 dB)
      - Power (at most 3 mW)
      - Noise (stretch, at most 150 uV)
+     - Supply rejection without mismatch
    * - tt
-     - 61
-     - 1.410 MHz, 90 kHz
-     - 0.508 dB, 0.492 dB
-     - 0.192 dB
-     - 51.19 dB, 1.19 dB
-     - 0.105 mW, 2.89 mW
-     - 36.6 uV, 113.4 uV
+     - 121
+     - 1.404 MHz
+     - 0.311 dB
+     - 52.11 dB
+     - 0.155 mW
+     - 36.8 uV
+     - 113.2 dB
    * - slow
-     - 109
-     - 1.397 MHz, 97 kHz
-     - 0.622 dB, 0.378 dB
-     - 0.078 dB
-     - 50.88 dB, 0.88 dB
-     - 0.119 mW, 2.88 mW
-     - 39.1 uV, 110.9 uV
+     - 192
+     - 1.402 MHz
+     - 0.314 dB
+     - 51.47 dB
+     - 0.182 mW
+     - 38.6 uV
+     - 114.8 dB
    * - fast
-     - 2
-     - 1.398 MHz, 98 kHz
-     - 0.580 dB, 0.420 dB
-     - 0.120 dB
-     - 51.86 dB, 1.86 dB
-     - 0.095 mW, 2.91 mW
-     - 33.9 uV, 116.1 uV
+     - 49
+     - 1.402 MHz
+     - 0.534 dB
+     - 53.11 dB
+     - 0.121 mW
+     - 34.0 uV
+     - 111.8 dB
    * - sf
-     - 59
-     - 1.398 MHz, 98 kHz
-     - 0.480 dB, 0.520 dB
-     - 0.220 dB
-     - 51.13 dB, 1.13 dB
-     - 0.105 mW, 2.90 mW
-     - 36.8 uV, 113.2 uV
+     - 122
+     - 1.402 MHz
+     - 0.318 dB
+     - 52.10 dB
+     - 0.155 mW
+     - 36.9 uV
+     - 109.4 dB
    * - fs
-     - 61
-     - 1.397 MHz, 97 kHz
-     - 0.524 dB, 0.476 dB
-     - 0.176 dB
-     - 51.21 dB, 1.21 dB
-     - 0.104 mW, 2.90 mW
-     - 36.9 uV, 113.1 uV
+     - 120
+     - 1.402 MHz
+     - 0.307 dB
+     - 52.11 dB
+     - 0.154 mW
+     - 36.9 uV
+     - 117.4 dB
 
-Every row is met at every corner on the schematic, and so is the row best_ripple_margin of our own, which keeps 0.3 dB of the 1 dB row for tuning and mismatch (design review R18). The elements are now fitted against the measured cells (section Excess phase). They cut the ripple by 0.30 dB to 0.37 dB at every corner and cost 1.7 dB to 2.2 dB of stopband, which now has the least margin, 0.88 dB at slow. The code range covers the corners with little room. Fast needs code 2 and slow code 109 of 0 to 127.
+Every row is met at every corner, and so is the margin row of 0.7 dB. The stopband has the least margin, 1.47 dB at slow, and the ripple keeps 0.17 dB of the margin row at fast. The codes run from 49 at fast to 192 at slow, so the range keeps 49 codes at the bottom and 63 at the top.
+
+.. list-table:: Rows lpf5_powerup_*, from ``signoff run signoff/rx_filter.toml`` on this commit, at most 2%
+   :header-rows: 1
+
+   * - Corner
+     - Common mode after the ramps
+     - Supply current after the ramps
+   * - tt
+     - 0.00003%
+     - 0.0005%
+   * - slow
+     - 0.00006%
+     - 0.0002%
+   * - fast
+     - 0.00018%
+     - 0.0028%
+   * - sf
+     - 0.00006%
+     - 0.0001%
+   * - fs
+     - 0.00017%
+     - 0.0017%
+
+Every node returns to the operating point after both ramps at every corner.
 
 Response at tt
 --------------
 
 .. image:: lpf5_response.png
 
-``build/venv/bin/python doc/lpf5_study.py response`` ran benches/best.sp at tt with one ``wrdata`` line added after the response at the code found, and drew the figure. It found code 61, an edge of 1.410 MHz, 0.508 dB of ripple and 51.19 dB of stopband.
+``build/venv/bin/python doc/lpf5_study.py response`` ran benches/best.sp at tt with one ``wrdata`` line added after the response at the code found, and drew the figure. It found code 121, an edge of 1.404 MHz, 0.311 dB of ripple and 52.11 dB of stopband, with a passband gain of -6.31 dB.
 
 Excess phase
 ------------
 
-With the elements predistorted only for the cells' output conductance, the ripple was 0.79 dB to 0.99 dB, 0.009 dB under the 1 dB row at slow. The cell's Gm lags by 1.6 to 2.3 degrees at the edge and is 4% to 16% higher below 30 kHz than at 1 MHz (gm_cell note, section Gm over frequency). The lag is the gate-drain capacitance of the output inverter, a capacitor from each input pin to the output pin of its half, and the low-frequency step is the self-bias loop.
+The lean cell keeps a self-bias doublet inside the passband. Its Gm is 4.4% to 8.8% higher at 1 kHz than at 1 MHz, with most of the step between 30 kHz and 300 kHz, and it lags by 2.6 to 3.0 degrees at the ripple edge. The input admittance gains a real part of about 0.4 uS per cell above 300 kHz, so a node with two cell inputs loses about 1.5% of Gm more than its outputs say.
 
-The plan offers two remedies, and ``bin/gmc compensation design/lpf5.tcl`` compares them on the filter built from the measured cells of every corner (The gmc tool, section Excess phase).
-
-- **Lead resistors** in series with every MIM, sized for the lag at the ripple edge at tt, about 3.7 ns. We wrote them into lpf5 and ran ``signoff sim signoff/rx_filter.toml best --schematic`` on a copy outside the repository. The passband sagged, so the search needed codes 87 at tt and 26 at fast, and the stopband fell to 21.6 dB to 28.7 dB. Slow ran out of codes.
-- **Fitted elements.** The prototype is predistorted for a node loss of 2.971% in place of the 1.19% that the output conductance gives, the loss with the least ripple at its worst corner among those whose stopband, in the filter built from the measured cells, holds 51 dB at every corner. We read the extra loss as the real part of the cells' input admittance (section Input capacitance).
-
-.. list-table:: The filter with the fitted elements, from the measured cells against the transistor-level bench best
+.. list-table:: gm_cell at the code nearest 50 uS, from ``bin/gmc characterise CORNER`` on this commit
    :header-rows: 1
 
    * - Corner
-     - Ripple, measured cells
-     - Ripple, best
-     - Stopband, measured cells
-     - Stopband, best
+     - Code
+     - Gm at 1 MHz
+     - Gm at 1 kHz over Gm at 1 MHz
+     - Lag at 1.382 MHz
+     - Node loss from the outputs
+     - Input capacitance per pin at 1 MHz
+     - Real part of the input admittance at 1.3 MHz
    * - tt
-     - 0.565 dB
-     - 0.508 dB
-     - 51.34 dB
-     - 51.19 dB
+     - 132
+     - 50.12 uS
+     - +6.4%
+     - 2.77 degrees
+     - 1.25%
+     - 3.62 pF
+     - 0.39 uS
    * - slow
-     - 0.701 dB
-     - 0.622 dB
-     - 51.64 dB
-     - 50.88 dB
+     - 179
+     - 50.08 uS
+     - +8.8%
+     - 2.97 degrees
+     - 1.64%
+     - 3.74 pF
+     - 0.34 uS
    * - fast
-     - 0.642 dB
-     - 0.580 dB
-     - 51.41 dB
-     - 51.86 dB
+     - 80
+     - 49.98 uS
+     - +4.4%
+     - 2.61 degrees
+     - 0.73%
+     - 3.54 pF
+     - 0.44 uS
    * - sf
-     - 0.558 dB
-     - 0.480 dB
-     - 51.34 dB
-     - 51.13 dB
+     - 132
+     - 49.91 uS
+     - +5.7%
+     - 2.74 degrees
+     - 1.25%
+     - 3.62 pF
+     - 0.38 uS
    * - fs
-     - 0.604 dB
-     - 0.524 dB
-     - 51.42 dB
-     - 51.21 dB
+     - 131
+     - 49.95 uS
+     - +7.0%
+     - 2.79 degrees
+     - 1.26%
+     - 3.62 pF
+     - 0.39 uS
 
-The measured cells take each cell at the code nearest 50 uS, where best retunes the code to the edge, and they read the ripple 0.06 dB to 0.08 dB high and the stopband up to 0.76 dB off. So the tool keeps 1 dB of stopband over the row, fit_stopband_db in design/lpf5.tcl.
+The characterisation drives its two cells through tune_dac at the code nearest 50 uS. Ten more cells on the line, for the twelve of the filter, moved no figure and no point of the two-port by more than 0.01% at tt in a run outside the repository, so the deck leaves them out.
+
+Neither remedy of the first cell works alone. Elements fitted for more loss cannot take up a lag of this size before the stopband falls, and lead resistors for the whole lag over-correct it, as they did for the first cell (The gmc tool, section Excess phase), since the lag is not a delay that loads neither node. So the fit now takes lead resistors for a share of the lag, from none to all of it in eighths, beside each fitted loss, and keeps the design with the least ripple at its worst corner whose stopband holds fit_stopband_db. ``bin/gmc compensation design/lpf5.tcl`` gives the figures below, each the worst of the five corners.
+
+.. list-table:: The filter built from the measured cells, at the worst corner, from ``bin/gmc compensation design/lpf5.tcl`` on this commit
+   :header-rows: 1
+
+   * - Remedy
+     - Ripple
+     - Stopband
+   * - None, predistorted for 1.25% of loss
+     - 2.753 dB
+     - 54.03 dB
+   * - Lead resistors for 5.53 ns
+     - 0.914 dB
+     - 29.72 dB
+   * - Elements predistorted for 2.781% of loss, with lead resistors for 0.625 of the lag, 3.456 ns
+     - 0.379 dB
+     - 52.12 dB
+
+The fitted design holds the stopband 2 dB over the row, fit_stopband_db in design/lpf5.tcl, since best reads the stopband at slow 0.66 dB under the worst corner of the measured cells. A floor of 51 dB gave 2.898% of loss and the same share, and best then kept only 0.55 dB of stopband at slow, in a run outside the repository.
 
 .. image:: lpf5_compensation.png
 
-``build/venv/bin/python doc/lpf5_study.py compensation`` ran benches/best.sp at tt with the committed lpf5 and with the design predistorted for the output conductance alone, which the tool's netlist step writes into build/study/compensation, and drew both responses.
+``build/venv/bin/python doc/lpf5_study.py compensation`` ran benches/best.sp at tt with the committed lpf5 and with the design predistorted for the output conductance alone, which the tool's netlist step writes into build/study/compensation, and drew both responses. Without compensation the passband falls by 0.45 dB from 10 kHz to 420 kHz and then peaks 2.08 dB over its level at 10 kHz at 1.29 MHz. The committed filter keeps only a fall of 0.31 dB from 10 kHz to 430 kHz, which follows the step of Gm.
 
-.. list-table:: benches/best.sp at tt, from ``doc/lpf5_study.py compensation`` on this commit
+We checked each remedy with benches/best.sp at every corner, in runs outside the repository on copies of lpf5 written by the tool, on the cell of commit 3f5ef70, whose nmos inverters had 9 fingers of 4.75 um where the drawn cell has 8 of 5.34 um. That cell had 1.18% of node loss where the present one has 1.25%, and the tool then fitted 2.774% of loss with the same share of the lag.
+
+.. list-table:: benches/best.sp on trial filters, each at its own code, ripple and stopband
    :header-rows: 1
 
    * - Filter
-     - Code
-     - Edge
-     - Ripple
-     - Stopband
-     - Supply rejection
-     - Power
-     - Noise
-   * - Without compensation
-     - 63
-     - 1.392 MHz
-     - 0.849 dB
-     - 52.98 dB
-     - 110.7 dB
-     - 0.108 mW
-     - 36.9 uV
-   * - Fitted elements
-     - 61
-     - 1.410 MHz
-     - 0.508 dB
-     - 51.19 dB
-     - 111.4 dB
-     - 0.105 mW
-     - 36.6 uV
+     - tt
+     - slow
+     - fast
+     - sf
+     - fs
+   * - No remedy, 1.18% of loss
+     - 2.602 dB, 54.05 dB
+     - 2.716 dB, 53.85 dB
+     - 2.618 dB, 54.55 dB
+     - 2.526 dB, 54.03 dB
+     - 2.590 dB, 54.08 dB
+   * - 2.774% of loss without lead resistors
+     - 2.061 dB, 52.58 dB
+     - 2.126 dB, 52.14 dB
+     - 2.112 dB, 53.28 dB
+     - 2.042 dB, 52.56 dB
+     - 2.085 dB, 52.59 dB
+   * - Lead resistors for the whole lag
+     - 0.774 dB, 29.69 dB
+     - out of codes
+     - 0.838 dB, 53.37 dB
+     - 0.780 dB, 29.23 dB
+     - 0.776 dB, 30.32 dB
+   * - As committed
+     - 0.307 dB, 52.01 dB
+     - 0.293 dB, 51.37 dB
+     - 0.559 dB, 53.05 dB
+     - 0.314 dB, 52.00 dB
+     - 0.302 dB, 52.01 dB
+   * - As committed, vcm from a diode-connected inverter on the rails
+     - 1.060 dB, 50.15 dB
+     - 0.349 dB, 50.62 dB
+     - 0.735 dB, 42.18 dB
+     - 0.776 dB, 50.68 dB
+     - 1.250 dB, 49.80 dB
 
-The fit flattens the passband near its upper end, where the design without compensation dipped to -7.02 dB at 0.46 MHz and rose to 0.24 dB over its gain at 10 kHz at 1.29 MHz. The fall from 10 kHz stays, 0.36 dB down to 0.37 MHz. It follows the low-frequency step of Gm, which the fitted loss does not undo, and the row gm_low_frequency_step bounds that step in the cell.
+Common-mode reference
+---------------------
+
+vcm was a diode-connected inverter with the sizes of the CM load, supplied from the rails. With the lean cell it sits 0.24 V to 0.48 V under the cells' common mode, at 0.44 V against 0.80 V at tt. Each cell inverts its input common mode, so that offset spread along the ladder, with node 1 at 0.65 V and the output at 0.80 V at tt, and each cell then had its own Gm and input admittance. A cell whose inputs sit 0.1 V under its outputs has 15% less Gm and no step, within 0.9% from 1 kHz to 1.26 MHz, in a run of the characterisation deck at tt outside the repository. So the filter no longer matched the measured-cell model, which takes every cell at its own level, and the committed design loses up to 10.9 dB of stopband with that reference, at fast (last row above).
+
+The architecture takes vcm from a CM-load inverter supplied by the tail nodes of a cell at the same code (Receive channel filter: architecture, section Transconductor). A gm_cell with its four pins tied holds its CM-load inverters diode-connected on its own tails at the same code, so lpf5 now uses one. Every node then sits at the reference's level, 0.800 V at tt, 0.641 V at slow, 0.959 V at fast, 0.826 V at sf and 0.776 V at fs, and the input cell works like the others, which also restores the passband gain to -6.31 dB. The reference cell adds about 4% to the power at tt.
 
 Supply rejection
 ----------------
 
-Without mismatch the halves cancel and the filter rejects the supply by about 110 dB, so the row is set by mismatch alone. The sign-off run leaves the 30 samples at tt, slow and fast out, since each run searches its own code and takes 300 s to 450 s on one core, about 9 core-hours for all 90 (signoff/pending, lpf5:best_supply_rejection). Even at a held code a sample would cost about 31 s of one core, 11 s to expand the 685,000 lines of the deck and about 20 s for one operating point, in a run at tt outside the repository, so 90 samples need at least 46 core-minutes of the 120 that CI has on two cores. We ran the 30 samples at tt outside it with ``signoff sim signoff/rx_filter.toml best --corner tt --samples 30``, and the first 10 samples at slow and fast with ``--samples 10``. These ran on the netlist of commit 72ee832, before the fitted elements, and we have not run them again.
+Without mismatch the halves cancel and the filter rejects the supply by 109 dB to 117 dB, so the row is set by mismatch alone. A run of best takes about 10 s of one core, so we ran the 30 samples at tt, slow and fast on this commit with ``signoff sim signoff/rx_filter.toml best --corner CORNER --schematic --samples 30 -j 6``.
 
 .. list-table:: Supply rejection at 1 MHz over mismatch samples, each at its own best code, at least 40 dB
    :header-rows: 1
@@ -196,33 +276,31 @@ Without mismatch the halves cancel and the filter rejects the supply by about 11
      - Mean less 3 sigma
    * - tt
      - 30
-     - 63 in all
-     - 55.3 dB
-     - 60.7 dB
-     - 76.4 dB
-     - 46.2 dB
+     - 116 to 126
+     - 47.8 dB
+     - 56.4 dB
+     - 70.9 dB
+     - 43.0 dB
    * - slow
-     - 10
-     - 111 and 112
-     - 58.4 dB
-     - 63.4 dB
-     - 78.3 dB
-     - not given for 10 samples
+     - 30
+     - 189 to 196
+     - 47.2 dB
+     - 56.4 dB
+     - 63.3 dB
+     - 45.4 dB
    * - fast
-     - 8 of 10
-     - 4
-     - 57.5 dB
-     - 62.3 dB
-     - 82.5 dB
-     - not given for 10 samples
+     - 30
+     - 44 to 55
+     - 45.4 dB
+     - 54.8 dB
+     - 66.7 dB
+     - 41.3 dB
 
-At fast the operating point failed in samples 3 and 7, after gmin and source stepping, so the bench is not yet robust there, and those two samples give no figure. At slow, half the samples land on code 111 in place of 112, and those reach 1.01 dB to 1.06 dB of ripple, over the 1 dB limit, though the locked ripple row is judged without mismatch.
+Every sample holds the row, the worst by 5.4 dB at fast. The same runs keep the ripple at most 0.55 dB and the stopband at least 51.36 dB in every sample.
 
-Every sample at tt holds the row, the worst by 15.3 dB. The spread is wide, with a sigma of 5.4 dB, and skewed upward, since the supply reaches the output as a sum over 11 cells whose terms partly cancel in some samples. The worst sample lies 2.8 dB under the worst cell sample at tt (gm_psrr, 58.1 dB).
+To find which nodes dominate, ``build/venv/bin/python doc/lpf5_study.py cells`` widens the output NMOS of half a (XM4a) by 1% in one cell at a time and runs the filter at code 121 at tt.
 
-To find which nodes dominate, ``build/venv/bin/python doc/lpf5_study.py cells`` widens the output NMOS of half a (XM4a) by 1% in one cell at a time and runs the filter at code 63 at tt. The same skew costs up to 20 dB more in one cell than in another.
-
-.. list-table:: Supply rejection at 1 MHz with one cell skewed, tt, code 63, from the run of ``doc/lpf5_study.py cells`` at the commit that added this note
+.. list-table:: Supply rejection at 1 MHz with one cell skewed, tt, code 121, from ``doc/lpf5_study.py cells`` on this commit
    :header-rows: 1
 
    * - Skewed cell
@@ -230,78 +308,81 @@ To find which nodes dominate, ``build/venv/bin/python doc/lpf5_study.py cells`` 
      - Supply rejection
    * - xl4_left_in
      - l4
-     - 69.4 dB
-   * - xl2_left_in
-     - l2
-     - 70.8 dB
+     - 61.0 dB
    * - xl2_right_in
      - l2
-     - 72.4 dB
-   * - xl4_right_in
-     - l4
-     - 72.5 dB
+     - 62.2 dB
    * - xl2_right_out
      - n3
-     - 73.3 dB
-   * - xl4_right_out
-     - out
-     - 74.4 dB
-   * - xsource
-     - n1
-     - 79.1 dB
-   * - xinput
-     - n1
-     - 81.2 dB
-   * - xload
-     - out
-     - 83.7 dB
+     - 63.0 dB
+   * - xl2_left_in
+     - l2
+     - 63.0 dB
+   * - xl4_right_in
+     - l4
+     - 63.2 dB
    * - xl2_left_out
      - n1
-     - 85.1 dB
+     - 63.2 dB
+   * - xl4_right_out
+     - out
+     - 64.3 dB
    * - xl4_left_out
      - n3
-     - 89.7 dB
+     - 65.3 dB
+   * - xsource
+     - n1
+     - 65.4 dB
+   * - xinput
+     - n1
+     - 65.8 dB
+   * - xload
+     - out
+     - 68.0 dB
    * - none
      - none
-     - 110.7 dB
+     - 113.1 dB
 
-The four cells that feed the internal nodes of the two simulated inductors, l2 and l4, dominate, and the two cells that feed node 1 and node 3 back from those nodes on the left matter least. We have not measured the swing of each node, so we do not yet know whether the gain from each node to the output explains the order.
+The cells that feed the internal nodes of the two simulated inductors, l2 and l4, still lead, but the spread between cells has shrunk from the first cell's 20 dB to 7.0 dB.
 
 Input capacitance
 -----------------
 
-The tool takes the input capacitance of gm_cell at 1 MHz, 2.75 pF per pin at tt, and takes it off each node's MIM. tests/netlist.test compares the characterisation with a second simulation, a transient with ramps of 2 us. The output conductance and capacitance agree within 0.2%, but the input capacitance reads 1.32 times the characterisation, and that case stays in as a listed miss (tests/misses). An AC sweep of the characterisation deck shows why.
+The tool takes the input capacitance of gm_cell at 1 MHz, 3.62 pF per pin at tt, and takes it off each node's MIM. The doublet makes it fall with frequency, as the differential two-port of the characterisation at tt shows.
 
-.. list-table:: Input capacitance of gm_cell per pin at tt, code 64, from AC points of the characterisation deck
+.. list-table:: Input of gm_cell per pin at tt, code 132, from ``bin/gmc characterise tt`` on this commit
    :header-rows: 1
 
    * - Frequency
      - Capacitance
-   * - 1 kHz
-     - 5.71 pF
-   * - 40 kHz
-     - 4.69 pF
+     - Real part of the differential input admittance
+   * - 5 kHz
+     - 5.35 pF
+     - 0.003 uS
    * - 100 kHz
-     - 3.45 pF
+     - 4.19 pF
+     - 0.260 uS
+   * - 300 kHz
+     - 3.71 pF
+     - 0.367 uS
    * - 1 MHz
-     - 2.75 pF
+     - 3.62 pF
+     - 0.386 uS
+   * - 10 MHz
+     - 3.62 pF
+     - 0.388 uS
 
-The self-bias node of each half follows the differential input with a gain of 28.7 below about 60 kHz and of 1.77 at 1 MHz, so the gate-drain capacitance of the input inverter appears multiplied at low frequency. The output conductance and capacitance move by under 0.07% from 1 kHz to 10 MHz. Across the passband a node therefore sees up to about twice the input capacitance that the tool assumed, with a loss that changes with frequency. The fit of the elements now judges the filter with the cell's measured two-port at every frequency, input admittance included (section Excess phase).
+tests/netlist.test compares the characterisation with a transient with ramps of 2 us. The output conductance and capacitance agree within 0.1%, and the input capacitance reads 1.17 times the characterisation, nearer its value at low frequency, so that case stays in as a listed miss. The ramps now take Gear steps. With trapezoidal steps the lean cell rang at the ideal sources, from rail to rail on the input ramp and by nanoamps on the output ramp, where the readings are of that size.
 
 Run time
 --------
 
-In the two-core CI run of commit 186e5ce the five runs of best took 198 s to 446 s of one core, 331 s on average, with the whole machine busy. Of the 30 samples at tt, run four at once, 27 took 292 s to 446 s. The first three took about 900 s, while eight other runs shared the cores. Each of the seven or eight trials of the search and the three measuring analyses needs an operating point of the 19,000 equations from gmin stepping, about 400 Newton iterations each. The budget of the tuned bench is 20 s a run (design review, R3), so the tuned bench cannot search on the filter itself.
-
-The bench now lowers gmin by a factor of 1.5 a step in place of 2.5. With 2.5 the operating point of fs at code 56, which the search of the fitted filter visits after codes 64, 32 and 48, failed through gmin stepping, true gmin stepping and source stepping, and the transient operating point had not converged after 20 minutes. The same point converged alone with 2.5, and after those three codes with factors of 1.5, 4 and 10, with the first Newton pass and with KLU. With 1.5 the five runs of ``signoff sim signoff/rx_filter.toml best --schematic`` on this commit took 188 s to 303 s of one core, run five at once beside other work, and gave the figures of the runs with 2.5 to the digit at tt, slow, fast and sf.
-
-KLU took about a third of the time, 165 s a run at tt, and gave the same figures to five digits, but it lost the operating point of three samples in 30 at tt with gmin steps of 2.5, and of one with steps of 10, where the sparse solver found all three. The bench keeps the sparse solver.
+benches/lpf5_op.sp holds lpf5 and tune_dac at code 121, the best code of tt, and runs the analyses of the plan's budget of 5 s, an operating point, AC analyses from the input and from VDDA from 10 kHz to 20 MHz at 20 points a decade, and the output noise to 1.4 MHz. Run three times in ngspice on one core with one thread, from a folder beside cells/ with the kit's start-up file beside the deck, while the test suite ran on two other cores, the whole deck took 4.6 s, 5.2 s and 4.6 s of user time against the 5 s of the plan, the operating point about 0.7 s of it and the noise analysis most of the rest. The run gave vcm at 0.801 V, the line at 0.199 V, 129 uA from VDDA as in best at tt, and 113 dB between the gain from the input and that from VDDA at 1 MHz. The first cell took 20.7 s for its operating point alone. The README, section CI time, gives the core-seconds of best and lpf5_powerup in the CI run. ``bin/gmc compensation design/lpf5.tcl`` and ``bin/gmc netlist design/lpf5.tcl`` each take about three minutes, nearly all of it in the fit, which judges nine shares of the lag.
 
 Open items
 ----------
 
 - The layout of lpf5, after which its rows are judged on the extracted netlist.
-- Supply rejection over 30 samples at tt, slow and fast on the fitted filter, the samples in the sign-off run, and the operating point of two samples in ten at fast.
-- The stopband margin of 0.88 dB at slow, which the extracted layout must keep.
-- The code range, with fast at code 2.
+- The stopband margin of 1.37 dB at slow, which the extracted layout must keep.
+- The samples of supply rejection in the sign-off run, which now fit in its time.
 - Common-mode stability of the whole ladder, the output load range and the tuned bench (signoff/pending).

@@ -26,10 +26,11 @@ COMPENSATION_PICTURE = ROOT / "doc" / "lpf5_compensation.png"
 SPECIFICATION = ROOT / "design" / "lpf5.tcl"
 CHARACTERISATION = ROOT / "build" / "gmc" / "gm_cell" / "tt.txt"
 CORES = (4, 5)
-CODE = 63
+CODE = 122
 SKEW = 1.01
 INSTANCES = ("xinput", "xsource", "xl2_left_in", "xl2_right_in", "xl2_left_out", "xl2_right_out",
              "xl4_left_in", "xl4_right_in", "xl4_left_out", "xl4_right_out", "xload")
+REFERENCE = "xreference"
 BENCH_FIGURES = ("code", "passband_edge_mhz", "ripple_db", "stopband_db", "psrr_db", "power_mw", "noise_uvrms")
 EDGE_BOUNDS = (1.3e6, 1.5e6)
 STOPBAND_START = 2.5e6
@@ -172,8 +173,8 @@ def response():
     log, seconds = simulate(folder, response_deck(), CORES[0])
     texts, values = figures(log, BENCH_FIGURES)
     code = values["code"]
-    if code != int(code) or not 0 <= code <= 127:
-        raise StudyError(f"{log}: the code {texts['code']} is not one of 0 to 127")
+    if code != int(code) or not 0 <= code <= 255:
+        raise StudyError(f"{log}: the code {texts['code']} is not one of 0 to 255")
     frequency, gain = read_curve(folder / "response.txt")
     peak, size = plot_response(frequency, gain, int(code), values["passband_edge_mhz"])
     print("figure             value")
@@ -200,7 +201,7 @@ set spec [lindex [::gmc::lpf5::specification {{{SPECIFICATION}}} {{{CHARACTERISA
 set spec [dict replace $spec compensation none]
 set elements [dict get [::gmc::synthesis $spec] design elements]
 set stream [open {{{path}}} w]
-puts -nonewline $stream [::gmc::lpf5::netlist $spec study [::gmc::netlist::read {{{ROOT / 'design' / 'gm_cell.tcl'}}}] $elements]
+puts -nonewline $stream [::gmc::lpf5::netlist $spec study $elements]
 close $stream
 """
     status = subprocess.run(["tclsh"], input=script, text=True, capture_output=True)
@@ -220,13 +221,13 @@ def compensated_run(name, filter_path, core):
 
 
 def compensation():
-    filters = {"fitted": FILTER, "none": uncompensated_filter()}
+    filters = {"committed": FILTER, "none": uncompensated_filter()}
     with ThreadPoolExecutor(max_workers=2) as pool:
         jobs = {name: pool.submit(compensated_run, name, path, core)
                 for (name, path), core in zip(filters.items(), CORES)}
         results = {name: job.result() for name, job in jobs.items()}
     figure, (whole, detail) = plt.subplots(1, 2, figsize=(12, 4.5))
-    for name, colour in (("none", "tab:orange"), ("fitted", "tab:blue")):
+    for name, colour in (("none", "tab:orange"), ("committed", "tab:blue")):
         values, frequency, gain, _ = results[name]
         label = f"{name}, code {int(values['code'])}, ripple {values['ripple_db']:.3f} dB"
         whole.semilogx(frequency / 1e6, gain, color=colour, label=label)
@@ -240,7 +241,7 @@ def compensation():
     for axis, corner in ((whole, "lower left"), (detail, "lower left")):
         axis.grid(True, which="both", alpha=0.3)
         axis.legend(loc=corner, fontsize=8)
-    figure.suptitle("lpf5 at tt, each at its best code, with fitted elements and without compensation")
+    figure.suptitle("lpf5 at tt, each at its best code, as committed and without compensation")
     figure.tight_layout()
     figure.savefig(COMPENSATION_PICTURE, dpi=80,
                    metadata={"Description": "Written by doc/lpf5_study.py from benches/best.sp at tt"})
@@ -249,7 +250,7 @@ def compensation():
     if size >= 150e3:
         raise StudyError(f"{COMPENSATION_PICTURE} has {size} bytes, over 150 kB")
     print("filter   " + " ".join(f"{name:>18}" for name in BENCH_FIGURES) + "  run time")
-    for name in ("none", "fitted"):
+    for name in ("none", "committed"):
         values, _, _, seconds = results[name]
         print(f"{name:<8} " + " ".join(f"{values[figure]:>18.6g}" for figure in BENCH_FIGURES) + f"  {seconds:.0f} s")
     print(f"picture  {COMPENSATION_PICTURE.relative_to(ROOT)}, {size / 1e3:.0f} kB")
@@ -289,7 +290,7 @@ def ladder():
     nodes = {}
     for line in FILTER.read_text().splitlines():
         words = line.split()
-        if len(words) < 5 or not words[0].startswith("x") or words[-1] != "gm_cell":
+        if len(words) < 5 or not words[0].startswith("x") or words[-1] != "gm_cell" or words[0] == REFERENCE:
             continue
         positive, negative = words[3], words[4]
         if positive[:-1] == negative[:-1] and positive[-1] == "p" and negative[-1] == "n":
@@ -335,8 +336,8 @@ def fixed_deck(title, filter_path, skewed_path):
             body.append(line)
     if any(count != 1 for count in used.values()):
         raise StudyError(f"{BENCH}: expected each of {list(swaps)} once, found {used}")
-    for needed in (".lib cornerMOSlv.lib mos_tt", ".lib cornerCAP.lib cap_typ",
-                   ".option reltol=1e-4 noopiter gminfactor=2.5 keepopinfo"):
+    for needed in (".lib cornerMOSlv.lib mos_tt", ".lib cornerRES.lib res_typ", ".lib cornerCAP.lib cap_typ",
+                   ".option reltol=1e-4 noopiter keepopinfo"):
         if needed not in body:
             raise StudyError(f"{BENCH} has no line '{needed}'")
     control = [".control",
@@ -409,7 +410,7 @@ def main(arguments):
     parser = argparse.ArgumentParser(prog="lpf5_study.py")
     parser.add_argument("parts", nargs="+", choices=("response", "cells", "compensation"),
                         help="response: the bench at its code with the picture; cells: supply rejection by instance;"
-                        " compensation: the bench with and without the fitted elements")
+                        " compensation: the bench with the committed filter and without compensation")
     options = parser.parse_args(arguments)
     try:
         for part in options.parts:

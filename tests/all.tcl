@@ -49,6 +49,8 @@ proc run_file {file} {
     interp alias $child exit {} refuse_exit
     set output [file join [file dirname $testdir] build tests output [file tail $testdir] $name.out]
     file mkdir [file dirname $output]
+    # tcltest appends to its output file, so a run starts from an empty one.
+    file delete $output
     set failed [catch {
         $child eval [list set argv $argv]
         $child eval {package require tcltest 2}
@@ -85,8 +87,7 @@ proc run_file {file} {
         incr failures
     }
     # MISSES OF THIS FILE
-    set failing [lsort -unique [regexp -all -inline -line {^==== (\S+) FAILED$} $text]]
-    set failing [lmap {whole case} $failing {set case}]
+    set failing [lsort -unique [lmap {whole case} [regexp -all -inline -line {^==== (\S+) FAILED$} $text] {set case}]]
     dict for {case reason} $misses {
         if {![string match "[file rootname $name]-*" $case]} {
             continue

@@ -108,22 +108,26 @@ test benches-2.0 {Gm of gm_small_signal at its target code equals the op-point g
     set bench [figures [run_deck gm_small_signal [read_file [file join $root benches gm_small_signal.sp]]] {target_code gm_us}]
     set code [dict get $bench target_code]
     set bits {}
-    foreach weight {64 32 16 8 4 2 1} {
+    foreach weight {128 64 32 16 8 4 2 1} {
         lappend bits [expr {($code & $weight) ? 1.2 : 0}]
     }
     set text "* op-point gm of the output inverter
 .lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
 .include ../cells/gm_cell.spice
+.include ../cells/tune_dac.spice
 vdd vdda 0 1.2
 "
-    foreach bit {coarse1 coarse0 fine4 fine3 fine2 fine1 fine0} value $bits {
+    foreach bit {coarse1 coarse0 fine5 fine4 fine3 fine2 fine1 fine0} value $bits {
         append text "v$bit $bit 0 $value\n"
     }
-    append text {ecommonp common half outp 0 0.5
+    append text {xdac coarse1 coarse0 fine5 fine4 fine3 fine2 fine1 fine0 vtune_n vdda 0 tune_dac
+ecommonp common half outp 0 0.5
 ecommonn half 0 outn 0 0.5
 vinp inp common 0
 vinn inn common 0
-xdut inp inn outp outn coarse1 coarse0 fine4 fine3 fine2 fine1 fine0 vdda 0 gm_cell
+xdut inp inn outp outn vtune_n vdda 0 gm_cell
 vshort outp outn 0
 .control
 op
@@ -180,7 +184,9 @@ proc search {name law target {short vshort}} {
     return [dict get [figures $log {target_code target_gm trials}] target_code]
 }
 
-set linear {10 + 0.5 * v(code)}
+# Both end codes of this law read back exactly through the AC analysis, so a target equal to
+# either one is not lost to rounding.
+set linear {10.5 + 0.5 * v(code)}
 
 # The same stand-in with ports for the S-parameter trials: 0.2 uS across the short and 3 nS from
 # the supply port into it. ports lists the ports that the deck has.
@@ -213,39 +219,39 @@ proc port_search {name law target ports} {
 
 test benches-3.0 {a target exactly on a code's Gm gives that code} -body {
     search boundary $linear 30
-} -result 40
+} -result 39
 
 test benches-3.1 {between two codes the search picks the nearer, lower one} -body {
     search nearer_lower $linear 30.2
-} -result 40
+} -result 39
 
 test benches-3.2 {between two codes the search picks the nearer, upper one} -body {
     search nearer_upper $linear 30.3
-} -result 41
+} -result 40
 
 test benches-3.3 {a target on Gm of either end code gives that end} -body {
-    list [search bottom_end $linear 10] [search top_end $linear 73.5]
-} -result {0 127}
+    list [search bottom_end $linear 10.5] [search top_end $linear 138]
+} -result {0 255}
 
 test benches-3.4 {a target just under Gm at code 0 exhausts the range} -body {
-    search past_bottom $linear 9.99
+    search past_bottom $linear 10.49
 } -result {error: the target lies under Gm at code 0, so the code range is exhausted}
 
-test benches-3.5 {a target just over Gm at code 127 exhausts the range} -body {
-    search past_top $linear 73.51
-} -result {error: the target lies over Gm at code 127, so the code range is exhausted}
+test benches-3.5 {a target just over Gm at code 255 exhausts the range} -body {
+    search past_top $linear 138.01
+} -result {error: the target lies over Gm at code 255, so the code range is exhausted}
 
 test benches-3.6 {an AC result without the short's current fails} -body {
     search missing_short $linear 30 vother
-} -result {error: the small-signal analysis at code 64 gave no Gm}
+} -result {error: the small-signal analysis at code 104 gave no Gm}
 
 test benches-3.7 {an AC result of zero Gm fails} -body {
     search zero_gm {0 * v(code)} 30
-} -result {error: the small-signal analysis at code 64 gave no Gm}
+} -result {error: the small-signal analysis at code 104 gave no Gm}
 
 test benches-3.10 {an AC result whose Gm is not a number fails} -body {
-    search garbled_gm {(10 + 0.5 * v(code)) / (v(code) - 64)} 30
-} -result {error: the small-signal analysis at code 64 gave no Gm}
+    search garbled_gm {(10.5 + 0.5 * v(code)) / (v(code) - 104)} 30
+} -result {error: the small-signal analysis at code 104 gave no Gm}
 
 test benches-3.11 {S-parameter trials find the code of AC trials and keep the short's and the supply's figures} -body {
     set ports [port_search ports $linear 30.2 {2 3}]
@@ -255,24 +261,24 @@ test benches-3.11 {S-parameter trials find the code of AC trials and keep the sh
         [expr {abs([dict get $ports target_gm] / [dict get $ac target_gm] - 1) < 1e-6}] \
         [expr {abs([dict get $ports target_output] / 2e-7 - 1) < 1e-6}] \
         [expr {abs([dict get $ports target_supply] / 3e-9 - 1) < 1e-6}]
-} -result {40 1 1 1 1}
+} -result {39 1 1 1 1}
 
 test benches-3.12 {S-parameter trials without a supply port fail} -body {
     port_search no_supply $linear 30.2 {2}
-} -result {error: the S-parameter analysis at code 64 gave no Y_2_3}
+} -result {error: the S-parameter analysis at code 104 gave no Y_2_3}
 
 test benches-3.13 {S-parameter trials without a short port fail} -body {
     port_search no_short $linear 30.2 {3}
-} -result {error: the small-signal analysis at code 64 gave no Gm}
+} -result {error: the small-signal analysis at code 104 gave no Gm}
 
-# A law with the ratio of the cell's corners needs at most four trials, against nine for a
+# A law with the ratio of the cell's corners needs at most four trials, against ten for a
 # binary search with its check of the next code.
 test benches-3.8 {the search closes in four trials on the cell's laws at tt, slow and fast} -body {
     set trials {}
     foreach {name law} {
-        law_tt   {16.37 * exp(0.0169 * v(code))}
-        law_slow {6.83 * exp(0.018 * v(code))}
-        law_fast {40.8 * exp(0.0155 * v(code))}
+        law_tt   {29.37 * exp(0.00458 * v(code))}
+        law_slow {23.60 * exp(0.00464 * v(code))}
+        law_fast {37.39 * exp(0.00451 * v(code))}
     } {
         set log [run_deck $name [search_deck $law 50]]
         lappend trials [expr {[dict get [figures $log {target_code target_gm trials}] trials] <= 4}]
@@ -280,15 +286,15 @@ test benches-3.8 {the search closes in four trials on the cell's laws at tt, slo
     set trials
 } -result {1 1 1}
 
-# A law with uneven steps, like the bank boundaries of the tail, must give the code of a full scan.
+# A law with uneven steps, like the range boundaries of tune_dac, must give the code of a full scan.
 test benches-3.9 {on uneven steps the search agrees with a scan of every code} -body {
-    set law {10 + 0.4 * v(code) + 3 * (v(code) > 31.5) + 2 * (v(code) > 63.5) + 1.5 * (v(code) > 95.5)}
+    set law {10 + 0.2 * v(code) + 3 * (v(code) > 63.5) + 2 * (v(code) > 127.5) + 1.5 * (v(code) > 191.5)}
     set found {}
-    foreach target {22.1 23.2 36.7 51.9 66.9} {
+    foreach target {22.13 23.2 36.67 39.2 51.87 54.2 66.9} {
         set best 0
         set best_distance Inf
-        for {set code 0} {$code < 128} {incr code} {
-            set gm [expr {10 + 0.4 * $code + 3 * ($code > 31.5) + 2 * ($code > 63.5) + 1.5 * ($code > 95.5)}]
+        for {set code 0} {$code < 256} {incr code} {
+            set gm [expr {10 + 0.2 * $code + 3 * ($code > 63.5) + 2 * ($code > 127.5) + 1.5 * ($code > 191.5)}]
             if {abs($gm - $target) < $best_distance} {
                 set best $code
                 set best_distance [expr {abs($gm - $target)}]
@@ -297,7 +303,7 @@ test benches-3.9 {on uneven steps the search agrees with a scan of every code} -
         lappend found [expr {[search uneven_[string map {. _} $target] $law $target] == $best}]
     }
     set found
-} -result {1 1 1 1 1}
+} -result {1 1 1 1 1 1 1}
 
 # EDGE SEARCH
 # A stand-in single pole on outp, whose conductance in mS is LAW of the code, gives the search of
@@ -352,7 +358,7 @@ proc edge_reading {name law target} {
     return "[format %.6G [expr {[dict get $found best_edge] * 1e6}]] / 1e6"
 }
 
-set pole {1 + v(code) / 64}
+set pole {1 + v(code) / 128}
 
 test benches-5.0 {a target on the law's edge of a code gives that code} -body {
     edge_search edge_on_code $pole [law_edge $pole 40]
@@ -367,34 +373,34 @@ test benches-5.2 {a target 1 Hz under the edge at code 0 exhausts the range} -bo
     edge_search edge_past_bottom $pole "$edge - 1e-6"
 } -result {error: the target lies under the edge at code 0, so the code range is exhausted}
 
-test benches-5.3 {a target 1 Hz over the edge at code 127 exhausts the range} -body {
-    set edge [edge_reading edge_top_reading $pole [between $pole 126 0.7]]
+test benches-5.3 {a target 1 Hz over the edge at code 255 exhausts the range} -body {
+    set edge [edge_reading edge_top_reading $pole [between $pole 254 0.7]]
     edge_search edge_past_top $pole "$edge + 1e-6"
-} -result {error: the target lies over the edge at code 127, so the code range is exhausted}
+} -result {error: the target lies over the edge at code 255, so the code range is exhausted}
 
-# Code 64 is the first trial, so its edge is kept through six more trials before it is weighed
-# against the edge at code 63.
+# Code 128 is the first trial, so its edge is kept through seven more trials before it is weighed
+# against the edge at code 127.
 test benches-5.4 {between two codes the search picks the nearer, lower one} -body {
-    edge_search edge_nearer_lower $pole [between $pole 63 0.3]
-} -result 63
+    edge_search edge_nearer_lower $pole [between $pole 127 0.3]
+} -result 127
 
 test benches-5.5 {between two codes the search picks the nearer, upper one} -body {
-    edge_search edge_nearer_upper $pole [between $pole 63 0.7]
-} -result 64
+    edge_search edge_nearer_upper $pole [between $pole 127 0.7]
+} -result 128
 
 test benches-5.6 {a target nearer the edge at code 0 than at code 1 gives code 0} -body {
     edge_search edge_bottom_end $pole [between $pole 0 0.3]
 } -result 0
 
-test benches-5.7 {a target nearer the edge at code 127 than at code 126 gives code 127} -body {
-    edge_search edge_top_end $pole [between $pole 126 0.7]
-} -result 127
+test benches-5.7 {a target nearer the edge at code 255 than at code 254 gives code 255} -body {
+    edge_search edge_top_end $pole [between $pole 254 0.7]
+} -result 255
 
 test benches-5.8 {a target equal to the search's edge at either end code gives that end} -body {
     set bottom [edge_reading edge_bottom_equal_reading $pole [between $pole 0 0.3]]
-    set top [edge_reading edge_top_equal_reading $pole [between $pole 126 0.7]]
+    set top [edge_reading edge_top_equal_reading $pole [between $pole 254 0.7]]
     list [edge_search edge_bottom_equal $pole $bottom] [edge_search edge_top_equal $pole $top]
-} -result {0 127}
+} -result {0 255}
 
 # A conductance of 100 mS puts the corner near 100 MHz, so the gain falls by less than 0.01 dB
 # up to 2 MHz.
@@ -402,37 +408,37 @@ test benches-5.9 {a flat response puts the edge over 2 MHz at every code and exh
     edge_search edge_flat 100 1.0
 } -result {error: the target lies under the edge at code 0, so the code range is exhausted}
 
-# From code 100 up the conductance is 100 mS, which puts those edges over 2 MHz.
+# From code 200 up the conductance is 100 mS, which puts those edges over 2 MHz.
 test benches-5.13 {edges over 2 MHz above the target count as over it} -body {
-    edge_search edge_over {v(code) < 100 ? 1 + v(code) / 64 : 100} 1.0
-} -result 62
+    edge_search edge_over {v(code) < 200 ? 1 + v(code) / 128 : 100} 1.0
+} -result 124
 
 test benches-5.10 {an AC result without the negative output fails} -body {
     edge_search edge_missing_output $pole 1.0 other
-} -result {error: the AC analysis at code 64 gave no passband edge}
+} -result {error: the AC analysis at code 128 gave no passband edge}
 
 test benches-5.11 {an AC result of an infinite conductance fails} -body {
-    edge_search edge_garbled {(1 + v(code) / 64) / (v(code) - 64)} 1.0
-} -result {error: the AC analysis at code 64 gave no passband edge}
+    edge_search edge_garbled {(1 + v(code) / 128) / (v(code) - 128)} 1.0
+} -result {error: the AC analysis at code 128 gave no passband edge}
 
 # Conductances of 891 mS and 1122 mS hold the gain at -59 dB and -61 dB, flat to 2 MHz, either
 # side of the search's floor of -60 dB for a passband.
 test benches-5.14 {a passband just over -60 dB counts and one just under it has no edge} -body {
     list [edge_search edge_floor_over 891 1.0] [edge_search edge_floor_under 1122 1.0]
-} -result {{error: the target lies under the edge at code 0, so the code range is exhausted} {error: the AC analysis at code 64 gave no passband edge}}
+} -result {{error: the target lies under the edge at code 0, so the code range is exhausted} {error: the AC analysis at code 128 gave no passband edge}}
 
-# Codes 0 and 1 take the most trials, seven bits and then code 0.
-test benches-5.12 {the search ends in at most eight trials anywhere inside the range} -body {
+# Codes 0 and 1 take the most trials, eight bits and then code 0.
+test benches-5.12 {the search ends in at most nine trials anywhere inside the range} -body {
     set trials {}
     foreach {name target} [list \
         edge_trials_0 [between $pole 0 0.3] \
         edge_trials_1 [between $pole 0 0.7] \
         edge_trials_40 [law_edge $pole 40] \
-        edge_trials_63 [between $pole 63 0.3] \
-        edge_trials_127 [between $pole 126 0.7] \
+        edge_trials_127 [between $pole 127 0.3] \
+        edge_trials_255 [between $pole 254 0.7] \
     ] {
         set found [figures [run_deck $name [edge_deck $pole $target]] {best_code best_edge trials}]
-        lappend trials [expr {[dict get $found trials] <= 8}]
+        lappend trials [expr {[dict get $found trials] <= 9}]
     }
     set trials
 } -result {1 1 1 1 1}
@@ -442,7 +448,7 @@ test benches-5.12 {the search ends in at most eight trials anywhere inside the r
 # where the transient ended. A stop at 5 us stands for a solver that gives up.
 test benches-4.0 {a power-up transient that ends early fails the bench} -body {
     set text [read_file [file join $root benches gm_powerup.sp]]
-    if {![regsub -line {^tran 100n 101u 0 100n$} $text "stop when time > 5u\ntran 100n 101u 0 100n" text]} {
+    if {![regsub -line {^tran 100n 101u 0 1u$} $text "stop when time > 5u\ntran 100n 101u 0 1u" text]} {
         error "gm_powerup.sp has no fast-ramp transient to stop"
     }
     set failed [catch {run_deck powerup_stopped $text}]

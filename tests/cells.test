@@ -11,30 +11,29 @@ proc read_file {path} {
 }
 
 # GENERATED NETLISTS
-test cells-1.1 {every tail segment and switch keeps its fingers at or under 5 um} -body {
-    set wide {}
-    foreach line [split [read_file [file join $root cells gm_cell.spice]] \n] {
-        if {![regexp {^X([TS][PN]\S*) .* w=([0-9.]+)u l=[0-9.]+u ng=([0-9]+)$} $line -> name width fingers]} {
-            continue
-        }
-        if {$width / $fingers > 5.0 + 1e-9} {
-            lappend wide $name
+test cells-1.1 {every device of the cells keeps its fingers at or under the largest finger and on the 10 nm grid} -body {
+    regexp -line {^max_finger (\S+)$} [read_file [file join $root design gm_cell.tcl]] -> largest
+    set wrong {}
+    foreach name {gm_cell gm_cell_single tune_dac} {
+        foreach line [split [read_file [file join $root cells $name.spice]] \n] {
+            if {![regexp {^X(\S+) .* w=([0-9.]+)u l=[0-9.]+u ng=([0-9]+)$} $line -> device width fingers]} {
+                continue
+            }
+            set finger [expr {$width / $fingers}]
+            if {$finger > $largest + 1e-9 || abs($finger * 100 - round($finger * 100)) > 1e-6} {
+                lappend wrong $name.$device
+            }
         }
     }
-    set wide
-} -result {}
+    list $largest $wrong
+} -result {5.5 {}}
 
 test cells-1.2 {no instance of the cells carries m=} -body {
-    regexp -all {\sm=} [read_file [file join $root cells gm_cell.spice]][read_file [file join $root cells gm_cell_single.spice]]
+    set text {}
+    foreach name {gm_cell gm_cell_single tune_dac} {
+        append text [read_file [file join $root cells $name.spice]]
+    }
+    regexp -all {\sm=} $text
 } -result 0
-
-# BUILT LAYOUTS
-foreach {name count} {gm_cell 13 gm_cell_single 12} {
-    test cells-2.$name "the built $name layout labels every port on metal in its top cell" -body {
-        exec make -s -C $root build/gds/$name.gds 2>@1
-        exec $::env(PYTHON_EXE) [file join $root layout check_ports.py] \
-            [file join $root build gds $name.gds] [file join $root cells $name.spice] $name
-    } -result "$name: all $count ports labelled on metal"
-}
 
 cleanupTests

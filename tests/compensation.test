@@ -234,12 +234,67 @@ foreach {number lead fitted result} {
     4.8 {0.7 52.0} {0.6 52.0} fitted
     4.9 {0.5 50.5} {0.6 52.0} fitted
     4.10 {0.5 50.5} {0.4 50.9} none
+    4.11 {0.6 52.0} {Inf -Inf} lead
 } {
     test compensation-$number "the better remedy of none at 0.9 dB, lead at $lead and fitted at $fitted" -body {
         ::gmc::compensation::better [dict create fit_stopband_db 51] \
             [dict create none {0.9 53.0} lead $lead fitted $fitted]
     } -result $result
 }
+
+# OUT OF REACH
+# A curve flat to 0 dB whose 1 dB edge lies at EDGE, from 5 kHz, the start of the characterisation, to
+# 20 MHz at 200 points a decade.
+proc edge_curve {edge} {
+    set corner [expr {$edge / pow(pow(10.0, 0.1) - 1.0, 0.1)}]
+    set gains {}
+    for {set i 0} {$i <= 1240} {incr i} {
+        set frequency [expr {5e3 * pow(10.0, $i / 200.0)}]
+        lappend gains [list $frequency [expr {-10.0 * log10(1.0 + pow($frequency / $corner, 10))}]]
+    }
+    return $gains
+}
+
+# The curve starts at half the ripple band's start, so an edge at half the lossless edge scales that
+# start onto the band. One 1% under it leaves the band uncovered and one 1% over it covers the band.
+test compensation-4.12 {an edge that needs twice the Gm is judged to fail and one just inside is measured} -body {
+    set spec [lagging_spec 0.0]
+    set half [expr {[::gmc::measured::lossless_edge $spec] / 2.0}]
+    set under [::gmc::measured::figures $spec [edge_curve [expr {0.99 * $half}]]]
+    set over [::gmc::measured::figures $spec [edge_curve [expr {1.01 * $half}]]]
+    list [dict get $under ripple_db] [dict get $under stopband_db] \
+        [expr {[dict get $over ripple_db] < 1.0}] [expr {[dict get $over stopband_db] > 0}]
+} -result {Inf -Inf 1 1}
+
+# An ideal cell with a floor no design reaches: the fit names no loss and keeps its scan. The design of
+# the scan's best stopband then holds a floor set to its own stopband and misses one 0.001 dB over it.
+test compensation-4.13 {where no design holds the floor the fit names no loss, and the floor is met just at it} -body {
+    set spec [dict replace [lagging_spec 0.0] fit_stopband_db 100]
+    set corners [dict create a [dict get [::gmc::lpf5::read_figures [characterisation ideal 0.0]] admittance]]
+    lassign [::gmc::measured::fit $spec $corners] loss elements scan
+    set best_loss [lindex [lsort -real -decreasing -index 2 $scan] 0 0]
+    set design [lindex [::gmc::measured::designs $spec [list $best_loss]] 0]
+    set stopband [lindex [::gmc::measured::judge $spec $corners [dict get $design elements]] 1]
+    set at [lindex [::gmc::measured::weigh [dict replace $spec fit_stopband_db $stopband] $corners $best_loss $design {}] 1]
+    set past [lindex [::gmc::measured::weigh [dict replace $spec fit_stopband_db [expr {$stopband + 0.001}]] \
+        $corners $best_loss $design {}] 1]
+    list $loss $elements [expr {[llength $scan] > 1}] [expr {[lindex $at 0] == $best_loss}] $past
+} -result {{} {} 1 1 {}}
+
+# A cell whose Gm lags by a feed-forward that loads neither node, the lag that a lead resistor cancels:
+# the fit takes lead resistors for a share of it, with less ripple than the same elements without them.
+# A cell without lag has no lead to share.
+test compensation-4.14 {a lagging ideal cell takes lead resistors for a share of its lag and a cell without lag none} -body {
+    set spec [dict replace [lagging_spec 3e-9] fit_stopband_db 40]
+    set corners [dict create a [dict get [::gmc::lpf5::read_figures [characterisation shared 3e-9]] admittance]]
+    lassign [::gmc::measured::fit $spec $corners] loss elements scan share
+    lassign [::gmc::measured::shared $spec $share] led remedy
+    set with [lindex [::gmc::measured::judge $led $corners $elements $remedy] 0]
+    set without [lindex [::gmc::measured::judge $spec $corners $elements] 0]
+    set plain [dict replace [lagging_spec 0.0] fit_stopband_db 40]
+    set still [dict create a [dict get [::gmc::lpf5::read_figures [characterisation unshared 0.0]] admittance]]
+    list [expr {$share > 0}] $remedy [expr {$with < $without}] [lindex [::gmc::measured::fit $plain $still] 3]
+} -result {1 lead 1 0}
 
 # A copy of the tool with the lead of the wrong sign, tests/faults/lead_sign.patch, and a specification
 # that names the lead.

@@ -67,35 +67,39 @@ proc law {bottom ratio code} {
 }
 
 set design [::gmc::netlist::read [file join $root design gm_cell.tcl]]
-set cells [::gmc::netlist::cells $design design/gm_cell.tcl]
 
-# Both corners span 40 uS to 60 uS with steps of about 0.32%.
+# Both corners span 40 uS to 60 uS over the 256 codes, with steps of about 0.16%.
 proc range_law {bottom top} {
-    list law $bottom [expr {pow($top / $bottom, 1.0 / 127)}]
+    list law $bottom [expr {pow($top / $bottom, 1.0 / 255)}]
 }
 
-proc missed {estimates} {
-    global design cells
+proc missed {estimates {cells {}}} {
+    global design
     lindex [::gmc::netlist::limits $design $estimates $cells] 1
 }
 
 # GENERATED NETLISTS
+# The tables hold every length that the cell specification offers.
+set lengths {2.83 5.66 6.96 9.84 12.5}
 foreach corner {slow fast} {
-    gmc gmid $corner -lengths 4.92 -out [file join $scratch tables]
+    gmc gmid $corner -lengths $lengths -out [file join $scratch tables]
 }
+set lock [::gmc::lock::read [file join $root signoff rx_filter.limits.toml]]
+set slow [::gmc::netlist::tables [file join $scratch tables] slow $lock]
+set fast [::gmc::netlist::tables [file join $scratch tables] fast $lock]
 
 test netlist-1.0 {the committed schematics and cell benches equal what gmc netlist writes from the tables, and no other bench claims the tool} -body {
     lassign [gmc netlist design/gm_cell.tcl -tables [file join $scratch tables] -out [file join $scratch cells] \
         -benches [file join $scratch benches] -report [file join $scratch report]] status output
     set differ {}
-    foreach name {gm_cell gm_cell_single} {
+    foreach name {gm_cell gm_cell_single tune_dac} {
         if {[read_file [file join $scratch cells $name.spice]] ne [read_file [file join $root cells $name.spice]]} {
             lappend differ $name.spice
         }
     }
-    foreach name $::gmc::benches::names {
-        if {[read_file [file join $scratch benches $name.sp]] ne [read_file [file join $root benches $name.sp]]} {
-            lappend differ $name.sp
+    foreach name [concat [lmap name $::gmc::benches::names {set _ $name.sp}] line_load.inc] {
+        if {[read_file [file join $scratch benches $name]] ne [read_file [file join $root benches $name]]} {
+            lappend differ $name
         }
     }
     # A committed bench that the tool does not write must not claim to be written by it.
@@ -113,14 +117,14 @@ test netlist-1.0 {the committed schematics and cell benches equal what gmc netli
             [read_file [file join $root benches gm_code.sp]]]
 } -result {0 {} 1 1 1}
 
-# The extracted figures of the two-core CI run of ee3f2a0 are 66.68 uS at the top code at slow and
-# 40.80 uS at the bottom code at fast. The estimate ignores the narrow tail fingers and reads the tails
-# at one table length, and it lies low by 3% and 23% there.
-test netlist-1.1 {the table estimates lie within 30% of the extracted figures of the sign-off} -body {
+# The schematic figures of gm_code are 77.01 uS at the top code at slow and 37.40 uS at the bottom code
+# at fast (the sizing run of the cell note, Sizing). The estimate lies low by 15% and 25% there, as the
+# cell note says.
+test netlist-1.1 {the table estimates lie within 30% of the schematic figures} -body {
     set report [read_file [file join $scratch report sizing.txt]]
     regexp -line {^slow_top_us\s+(\S+)} $report -> top
     regexp -line {^fast_bottom_us\s+(\S+)} $report -> bottom
-    list [expr {abs($top / 66.68 - 1) < 0.3}] [expr {abs($bottom / 40.80 - 1) < 0.3}]
+    list [expr {abs($top / 77.01 - 1) < 0.3}] [expr {abs($bottom / 37.40 - 1) < 0.3}]
 } -result {1 1}
 
 test netlist-1.2 {tables missing for a corner are an error and write nothing} -body {
@@ -140,6 +144,31 @@ test netlist-1.3 {a table of the wrong corner is refused} -setup {
         status output
     list $status [string match "*holds corner fast, not slow" $output]
 } -result {1 1}
+
+test netlist-1.8 {a table with a garbled row is refused and nothing is written} -setup {
+    file mkdir [file join $scratch garbled slow] [file join $scratch garbled fast]
+    foreach corner {slow fast} {
+        foreach name {nmos.txt pmos.txt} {
+            file copy -force [file join $scratch tables $corner $name] [file join $scratch garbled $corner $name]
+        }
+    }
+    set lines [split [read_file [file join $scratch garbled slow nmos.txt]] \n]
+    set index [lsearch -regexp $lines {^[0-9]}]
+    write_file [file join $scratch garbled slow nmos.txt] [join [lreplace $lines $index $index "1.000 fifty 0.3"] \n]
+} -body {
+    lassign [gmc netlist design/gm_cell.tcl -tables [file join $scratch garbled] -out [file join $scratch garbled_cells]] \
+        status output
+    list $status [string match "*nmos.txt line * cannot read *fifty*" $output] [file exists [file join $scratch garbled_cells]]
+} -result {1 1 0}
+
+test netlist-1.9 {limits whose kit is nokit are refused} -setup {
+    set text [string map {{kit = "ihp-sg13g2"} {kit = "nokit"}} [read_file [file join $root signoff rx_filter.limits.toml]]]
+    write_file [file join $scratch cases nokit.toml] $text
+} -body {
+    lassign [gmc netlist design/gm_cell.tcl -tables [file join $scratch tables] -lock [file join $scratch cases nokit.toml] \
+        -out [file join $scratch nokit_cells]] status output
+    list $status [string match "*nokit*" $output] [file exists [file join $scratch nokit_cells]]
+} -result {1 1 0}
 
 # BENCH TEMPLATES
 # A copy of the bench templates without the one named skip, with text replaced by edit in the others.
@@ -173,8 +202,9 @@ foreach {number name about skip edit message} {
 }
 
 # At gm_s 47.5e-6 the target of every bench is 47.5 uS, and every other line stays as committed, the
-# window of gm_code included, since it is set as ratios of the target.
-test netlist-1.7 {a changed gm_s in the cell specification changes the target line of every bench} -body {
+# window of gm_code included, since it is set as ratios of the target. The sizing moves with the target,
+# so the written cells are not compared here.
+test netlist-1.7 {a changed gm_s in the cell specification changes the target line of every bench that has one} -body {
     set folder [file join $scratch target]
     lassign [gmc netlist [design_case target gm_s 47.5e-6] -tables [file join $scratch tables] \
         -out [file join $folder cells] -benches [file join $folder benches] -report [file join $folder report]] \
@@ -189,16 +219,20 @@ test netlist-1.7 {a changed gm_s in the cell specification changes the target li
             }
         }
     }
-    list $status [llength $changed] [lsort -unique $changed]
-} -result {0 8 {{let target = 47.5}}}
+    set targeted 0
+    foreach name $::gmc::benches::names {
+        incr targeted [regexp -line {^let target = 50$} [read_file [file join $root benches $name.sp]]]
+    }
+    list $status [expr {$targeted > 0 && [llength $changed] == $targeted}] [lsort -unique $changed]
+} -result {0 1 {{let target = 47.5}}}
 
 # SPECIFICATION ERRORS
 foreach {number name key value message} {
     2.0 missing   load_ratio     {}             {*load_ratio is missing}
-    2.1 garbled   inverter_nmos  {{w 49.2 l}}   {*inverter_nmos: expected w, l and ng*}
-    2.2 negative  tail_bottom    -0.0094        {*tail_bottom: -0.0094 is not above 0}
+    2.1 garbled   link_nmos      {{w 20 l}}     {*link_nmos: expected w, l and ng*}
+    2.2 negative  coarse_ratio   -1.5           {*coarse_ratio: -1.5 is outside 1.01 to 4}
     2.3 word      cross_ratio    large          {*cross_ratio: 'large' is not a number}
-    2.4 short     tail_fractions {{0.027 0.028}} {*tail_fractions: expected 3 values, got 2}
+    2.4 empty     line_lengths   {{}}           {*line_lengths: expected at least one value, got 0}
     2.5 stray     tail_width     0.3            {*unknown key tail_width}
 } {
     test netlist-$number "a cell specification with a $name entry is refused" -body {
@@ -229,19 +263,19 @@ test netlist-3.4 {the greatest bottom code is judged, in the other order} -body 
     missed [dict create slow [range_law 40e-6 60e-6] fast [range_law 43.51e-6 60e-6]]
 } -result {{Gm at the bottom code at fast is 43.51 uS against at most 43.50 uS}}
 
-test netlist-3.5 {a code step just over the limit is reported} -body {
-    missed [dict create slow {law 2e-6 1.0301} fast [range_law 40e-6 60e-6]]
-} -match glob -result {{the code step near target at slow is 3.01% against at most 3.00%}}
+test netlist-3.5 {a code step just over the DAC's step limit is reported} -body {
+    missed [dict create slow {law 2e-6 1.0151} fast [range_law 40e-6 60e-6]]
+} -match glob -result {{the code step near target at slow is 1.51% against at most 1.50%}}
 
 test netlist-3.6 {the greatest step is judged, in the other order, and one just under passes} -body {
-    list [missed [dict create slow {law 2e-6 1.0299} fast {law 2e-6 1.0301}]] \
-        [missed [dict create slow {law 2e-6 1.0299} fast {law 2e-6 1.0299}]]
-} -result {{{the code step near target at fast is 3.01% against at most 3.00%}} {}}
+    list [missed [dict create slow {law 2e-6 1.0149} fast {law 2e-6 1.0151}]] \
+        [missed [dict create slow {law 2e-6 1.0149} fast {law 2e-6 1.0149}]]
+} -result {{{the code step near target at fast is 1.51% against at most 1.50%}} {}}
 
 test netlist-3.7 {fingers just past both finger limits are reported} -body {
-    set text "XWIDE a b c vdda sg13_lv_pmos w=10.02u l=1u ng=2\nXNARROW a b c vssa sg13_lv_nmos w=0.14u l=1u ng=1\n"
-    lindex [::gmc::netlist::limits $design [dict create slow [range_law 40e-6 60e-6]] [dict create case $text]] 1
-} -result {{NARROW has fingers of 0.14 um against at least 0.15 um} {WIDE has fingers of 5.01 um against at most 5.0 um}}
+    set text "XWIDE a b c vdda sg13_lv_pmos w=11.02u l=1u ng=2\nXNARROW a b c vssa sg13_lv_nmos w=0.14u l=1u ng=1\n"
+    missed [dict create slow [range_law 40e-6 60e-6]] [dict create case $text]
+} -result {{NARROW has fingers of 0.14 um against at least 0.15 um} {WIDE has fingers of 5.51 um against at most 5.5 um}}
 
 test netlist-3.8 {an estimate that does not rise is an error} -body {
     missed [dict create slow {law 50e-6 1.0}]
@@ -250,6 +284,56 @@ test netlist-3.8 {an estimate that does not rise is an error} -body {
 test netlist-3.9 {an estimate that is not a number is an error} -body {
     missed [dict create slow {apply {{code} {return nan}}}]
 } -returnCodes error -result {the estimate at slow gives no rising Gm from the bottom to the top code}
+
+# Device counts one over and at each cell's limit, from lines of instances.
+proc instances {count} {
+    string repeat "XM a b c vssa sg13_lv_nmos w=1u l=1u ng=1\n" $count
+}
+
+test netlist-3.10 {a cell one device over its count is reported and one at its count passes} -body {
+    list [missed [dict create slow [range_law 40e-6 60e-6]] [dict create gm_cell.spice [instances 41] tune_dac.spice [instances 60]]] \
+        [missed [dict create slow [range_law 40e-6 60e-6]] [dict create gm_cell.spice [instances 40] tune_dac.spice [instances 61]]] \
+        [missed [dict create slow [range_law 40e-6 60e-6]] [dict create gm_cell.spice [instances 40] tune_dac.spice [instances 60]]]
+} -result {{{gm_cell has 41 devices against at most 40}} {{tune_dac has 61 devices against at most 60}} {}}
+
+# CHOICES
+proc chosen {key value} {
+    global design slow fast
+    lassign [::gmc::netlist::size [dict replace $design $key $value] $slow $fast] sizes missed
+    list $sizes $missed
+}
+
+test netlist-3.11 {a reserve just over the widest candidate's headroom is reported and one just under passes} -body {
+    lassign [chosen headroom_reserve [dict get $design headroom_reserve]] sizes missed
+    set widest [expr {[dict get $design headroom_reserve] + [dict get $sizes headroom_widest_v]}]
+    lassign [chosen headroom_reserve [expr {$widest + 0.001}]] - over
+    lassign [chosen headroom_reserve [expr {$widest - 0.001}]] - under
+    list [expr {[dict get $sizes headroom_left_v] >= 0}] $missed \
+        [lindex $over 0] $under
+} -result {1 {} {the inverters leave -1 mV of headroom at slow and the top code against at least 0 mV} {}}
+
+test netlist-3.12 {the least gm/ID is chosen whatever the order of the candidates} -body {
+    lassign [chosen inverter_lengths_nmos [dict get $design inverter_lengths_nmos]] forward
+    lassign [chosen inverter_lengths_nmos [lreverse [dict get $design inverter_lengths_nmos]]] backward
+    lassign [chosen inverter_lengths_pmos [lreverse [dict get $design inverter_lengths_pmos]]] swapped
+    list [expr {[dict get $forward inverter_nmos] eq [dict get $backward inverter_nmos]}] \
+        [expr {[dict get $forward inverter_pmos] eq [dict get $swapped inverter_pmos]}]
+} -result {1 1}
+
+test netlist-3.13 {a saturation limit just under the least that M8 needs is reported and one just over passes} -body {
+    lassign [chosen line_saturation 1.0] sizes
+    set least [dict get $sizes line_least_saturation_v]
+    lassign [chosen line_saturation [expr {$least - 0.0005}]] - over
+    lassign [chosen line_saturation [expr {$least + 0.0005}]] - under
+    list [string match "M8 needs * mV to saturate at slow and the top code against at most * mV" [lindex $over 0]] $under
+} -result {1 {}}
+
+test netlist-3.14 {a step limit just over the five-bit step gives five fine bits and a mismatch with the code pins} -body {
+    set five [expr {(1.5 - 1) / 32 + 1e-4}]
+    lassign [chosen dac_max_step $five] sizes
+    lassign [chosen dac_max_step [expr {(1.5 - 1) / 32 - 1e-4}]] six
+    list [dict get $sizes fine_bits] [dict get $six fine_bits] [::gmc::netlist::dac_ports $sizes]
+} -result {5 6 {coarse1 coarse0 fine4 fine3 fine2 fine1 fine0}}
 
 # FILTER NETLIST
 test netlist-4.0 {the committed filter equals what gmc netlist writes from a characterisation at every corner} -body {
@@ -264,11 +348,12 @@ test netlist-4.0 {the committed filter equals what gmc netlist writes from a cha
         [string match "* Written by gmc netlist from design/lpf5.tcl and*" [read_file [file join $root cells lpf5.spice]]]
 } -result {{0 0 0 0 0} 0 1 1}
 
-test netlist-4.1 {the filter has eleven cells, no m= and no device left unsized} -body {
+test netlist-4.1 {the filter has eleven ladder cells and a reference cell, no m= and no device left unsized} -body {
     set text [read_file [file join $root cells lpf5.spice]]
-    list [regexp -all -line {^x\S+ .* gm_cell$} $text] [regexp -nocase {\sm=} $text] \
+    list [regexp -all -line {^x\S+ .* gm_cell$} $text] \
+        [regexp -all -line {^xreference vcm vcm vcm vcm vtune_n vdda vssa gm_cell$} $text] [regexp -nocase {\sm=} $text] \
         [regexp -all -line {^x\S+ \S+ \S+ cap_cmim w=\S+u l=\S+u$} $text]
-} -match glob -result {11 0 *}
+} -match glob -result {12 1 0 *}
 
 # A characterisation written from a text with LINES.
 proc characterisation_case {name lines} {
@@ -332,19 +417,22 @@ test netlist-4.9 {a MIM device under 7 um is refused} -body {
 proc ramp_deck {code ramp} {
     global root
     set text "* gm_cell with its [expr {$ramp eq "input" ? "differential input" : "output short"}] ramped\n"
-    append text ".lib cornerMOSlv.lib mos_tt\n.temp 27\n"
+    append text ".lib cornerMOSlv.lib mos_tt\n.lib cornerRES.lib res_typ\n.lib cornerCAP.lib cap_typ\n.temp 27\n"
     append text ".include [file join $root cells gm_cell.spice]\n"
+    append text ".include [file join $root cells tune_dac.spice]\n"
     append text ".param vdd=1.2\n"
-    append text ".nodeset v(common)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2}\n"
-    append text ".option reltol=1e-4 noopiter gminfactor=2.5\n"
+    # With the lean cell, trapezoidal steps ring at the ideal sources, from rail to rail on the input
+    # ramp and by nanoamps on the output ramp, where the readings are of that size. Gear steps do not.
+    append text ".option reltol=1e-4 noopiter method=gear\n"
     append text "vdd vdda 0 dc {vdd}\n"
     append text "vcode code 0 $code\n[::gmc::benches::code_sources {{vdd}}]\n"
+    append text "xdac $::gmc::netlist::code_ports vtune_n vdda 0 tune_dac\n"
     set held "dc 0"
     set rising "pwl(0 0 1u 0 3u 10m)"
     append text "vdiff diff 0 [expr {$ramp eq "input" ? $rising : $held}]\n"
     append text "ecommonp common half outp 0 0.5\necommonn half 0 outn 0 0.5\n"
     append text "einp inp common diff 0 0.5\neinn inn common diff 0 -0.5\n"
-    append text "xdut inp inn outp outn $::gmc::netlist::code_ports vdda 0 gm_cell\n"
+    append text "xdut inp inn outp outn vtune_n vdda 0 gm_cell\n"
     append text "vshort outp outn [expr {$ramp eq "output" ? $rising : $held}]\n"
     append text ".control\ntran 10n 3u 0 10n\n"
     append text "let input_current = (i(einn) - i(einp)) / 2\n"

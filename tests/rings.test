@@ -34,17 +34,17 @@ proc check_case {name {cell rings_cell}} {
 test rings-1.0 {the built layouts pass} -body {
     exec make -s -C $root gds 2>@1
     set results {}
-    foreach cell {gm_cell gm_cell_single} {
+    foreach cell {gm_cell tune_dac} {
         lappend results [check_rings [file join $root build gds $cell.gds] $cell]
     }
     join $results \n
 } -match glob -result {0 {gm_cell: * MOS devices in closed rings of their kind, * rings tied to their supplies}
-0 {gm_cell_single: * MOS devices in closed rings of their kind, * rings tied to their supplies}}
+0 {tune_dac: * MOS devices in closed rings of their kind, * rings tied to their supplies}}
 
 test rings-1.1 {make check-rings passes on the built layouts} -body {
     exec make -s -C $root check-rings 2>@1
 } -match glob -result {gm_cell: * rings tied to their supplies
-gm_cell_single: * rings tied to their supplies}
+tune_dac: * rings tied to their supplies}
 
 # CASES
 test rings-2.0 {the ring cases build through make} -body {

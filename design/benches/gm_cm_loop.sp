@@ -1,19 +1,22 @@
 * gm_cell common-mode loop of a gyrator pair
 .lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
 .include ../cells/gm_cell.spice
+.include ../cells/tune_dac.spice
 .param vdd=1.2
 * From all nodes at zero, ngspice lost the operating point at some codes, so it starts the outputs at
 * mid-supply and works to a tighter relative tolerance.
-* The first Newton pass from the initial guess ends in NaN here and ngspice falls back to gmin
-* stepping, so the deck starts with gmin stepping. Each gmin step that fails costs 50 iterations.
-* A factor of 2.5 between steps, in place of 10, fails less often and cut gm_code by a third.
+* The first Newton pass from the initial guess fails here and ngspice falls back to gmin stepping,
+* so the deck starts with gmin stepping.
 .nodeset v(common)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2} v(xp)={vdd/2} v(xn)={vdd/2} v(yp)={vdd/2} v(yn)={vdd/2}
-.option reltol=1e-4 noopiter gminfactor=2.5
+.option reltol=1e-4 noopiter
 
 * SUPPLY AND CODE
 vdd vdda 0 dc {vdd} ac 0
 vcode code 0 0
 @CODE_SOURCES@
+xdac @CODE_PINS@ vtune_n vdda 0 tune_dac
 
 * CELL WITH SHORTED OUTPUTS
 * The inputs follow the output common mode through an ideal buffer. Referred to outp alone,
@@ -24,7 +27,7 @@ ecommonp common half outp 0 0.5
 ecommonn half 0 outn 0 0.5
 einp inp common diff 0 0.5
 einn inn common diff 0 -0.5
-xdut inp inn outp outn @CODE_PINS@ vdda 0 gm_cell
+xdut inp inn outp outn vtune_n vdda 0 gm_cell
 vshort outp outn 0
 
 * GYRATOR PAIR
@@ -34,8 +37,8 @@ vshort outp outn 0
 * Resistors of 1 mohm and 1e15 ohm open the loop for the code search, where the inputs of both cells
 * sit at the common mode of the cell under test, and close it for the measurement. An operating
 * point of the closed pair costs several times that of three open cells.
-xa ap an yp yn @CODE_PINS@ vdda 0 gm_cell
-xb bn bp xp xn @CODE_PINS@ vdda 0 gm_cell
+xa ap an yp yn vtune_n vdda 0 gm_cell
+xb bn bp xp xn vtune_n vdda 0 gm_cell
 rloopap xp ap 1e15
 rloopan xn an 1e15
 rloopbn yn bn 1e15
@@ -50,6 +53,12 @@ cyp yp 0 16p
 cyn yn 0 16p
 iinjectp 0 xp dc 0 ac 0
 iinjectn 0 xn dc 0 ac 0
+
+* LINE LOAD
+* The gates of M8 in eleven more cells give the line the load of the twelve cells that share it
+* in the filter and the tuner.
+.include ../benches/line_load.inc
+xlineload vtune_n 0 line_load
 
 .control
 let target = @TARGET_US@

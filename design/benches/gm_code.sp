@@ -1,19 +1,25 @@
 * gm_cell transconductance against code, and large-signal Gm and gain at the code nearest target
 .lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
 .include ../cells/gm_cell.spice
+.include ../cells/tune_dac.spice
 .param vdd=1.2
 * From all nodes at zero, ngspice lost the operating point at some codes, so it starts the outputs at
 * mid-supply and works to a tighter relative tolerance.
-* The first Newton pass from the initial guess ends in NaN here and ngspice falls back to gmin
-* stepping, so the deck starts with gmin stepping. Each gmin step that fails costs 50 iterations.
-* A factor of 2.5 between steps, in place of 10, fails less often and cut gm_code by a third.
+* The first Newton pass from the initial guess fails here and ngspice falls back to gmin stepping,
+* so the deck starts with gmin stepping.
 .nodeset v(common)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2}
-.option reltol=1e-4 noopiter gminfactor=2.5
+* Each of the 256 AC analyses finds its operating point by gmin stepping from the start. Steps of
+* up to a factor of 20 in gmin, against the default 10, took a third fewer iterations at every
+* corner and reached the same Gm at every code. Factors of 15 and 25 were slower at some corners.
+.option reltol=1e-4 noopiter gminfactor=20
 
 * SUPPLY AND CODE
 vdd vdda 0 dc {vdd} ac 0
 vcode code 0 0
 @CODE_SOURCES@
+xdac @CODE_PINS@ vtune_n vdda 0 tune_dac
 
 * CELL WITH SHORTED OUTPUTS
 * The inputs follow the output common mode through an ideal buffer. Referred to outp alone,
@@ -24,10 +30,21 @@ ecommonp common half outp 0 0.5
 ecommonn half 0 outn 0 0.5
 einp inp common diff 0 0.5
 einn inn common diff 0 -0.5
-xdut inp inn outp outn @CODE_PINS@ vdda 0 gm_cell
+xdut inp inn outp outn vtune_n vdda 0 gm_cell
 vshort outp short 0
 * The short opens to 1e15 ohm for the open-loop gain.
 rshort short outn 1m
+* With the inputs on an ideal copy of the output common mode, the cell's own capacitance alone left
+* that loop unstable, and in a transient the common mode swung off the operating point within
+* 0.5 us. A load of 1 pF a side holds it, and the shorted outputs carry no signal across it.
+cloadp outp 0 1p
+cloadn outn 0 1p
+
+* LINE LOAD
+* The gates of M8 in eleven more cells give the line the load of the twelve cells that share it
+* in the filter and the tuner.
+.include ../benches/line_load.inc
+xlineload vtune_n 0 line_load
 
 .control
 let target = @TARGET_US@
@@ -36,9 +53,9 @@ let high = @TOP_RATIO@ * target
 
 * GM AT EVERY CODE
 * Gm is read at 1 MHz, in the filter's band, from an AC analysis at each code.
-let gm = vector(128) * 0
+let gm = vector(256) * 0
 let code = 0
-while code lt 128
+while code lt 256
   alter vcode dc = code
   ac lin 1 1meg 1meg
   let code_gm = abs(i(vshort)) * 1e6
@@ -53,8 +70,8 @@ if vecmin(gm) le 0
 end
 
 * STEPS
-let lower = gm[0,126]
-let upper = gm[1,127]
+let lower = gm[0,254]
+let upper = gm[1,255]
 let worst_step_ratio = vecmin(upper / lower)
 let monotonic = 1
 if vecmin(upper - lower) le 0
@@ -62,14 +79,14 @@ if vecmin(upper - lower) le 0
 end
 let inside = (gm ge low) * (gm le high)
 let window_codes = mean(inside) * length(inside)
-let near = ((inside[0,126] + inside[1,127]) gt 0)
+let near = ((inside[0,254] + inside[1,255]) gt 0)
 let step_pct = 100 * (upper - lower) / lower
 let max_step_pct = vecmax(step_pct * near - 1e9 * (1 - near))
 
 * NEAREST CODE
 let target_code = 0
 let code = 1
-while code lt 128
+while code lt 256
   if abs(gm[code] - target) lt abs(gm[target_code] - target)
     let target_code = code
   end
@@ -77,7 +94,7 @@ while code lt 128
 end
 
 * FIGURES
-let gm_top_us = gm[127]
+let gm_top_us = gm[255]
 let gm_bottom_us = gm[0]
 echo "gm_top_us = $&gm_top_us"
 echo "gm_bottom_us = $&gm_bottom_us"

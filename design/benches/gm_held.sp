@@ -1,6 +1,9 @@
 * gm_cell Gm at a held code when VDDA and the temperature move
 .lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
 .include ../cells/gm_cell.spice
+.include ../cells/tune_dac.spice
 .param vdd=1.2
 * From all nodes at zero, ngspice lost the operating point at some codes, so it starts the outputs at
 * mid-supply and works to a tighter relative tolerance.
@@ -11,6 +14,7 @@
 vdd vdda 0 dc {vdd} ac 0
 vcode code 0 0
 @CODE_SOURCES@
+xdac @CODE_PINS@ vtune_n vdda 0 tune_dac
 
 * CELL WITH SHORTED OUTPUTS
 * The inputs follow the output common mode through an ideal buffer. Referred to outp alone,
@@ -21,11 +25,17 @@ ecommonp common half outp 0 0.5
 ecommonn half 0 outn 0 0.5
 einp inp common diff 0 0.5
 einn inn common diff 0 -0.5
-xdut inp inn outp outn @CODE_PINS@ vdda 0 gm_cell
+xdut inp inn outp outn vtune_n vdda 0 gm_cell
 vshort outp outn 0
 
 * TEMPERATURE PROBE
 btemperature temperature 0 v=temper
+
+* LINE LOAD
+* The gates of M8 in eleven more cells give the line the load of the twelve cells that share it
+* in the filter and the tuner.
+.include ../benches/line_load.inc
+xlineload vtune_n 0 line_load
 
 .control
 let target = @TARGET_US@

@@ -3,7 +3,7 @@ import re
 
 from .kit import db, LAYERS, TECHNOLOGY, CONT, VIA, METAL_AREA, GRID, snap
 from .netlist import read, NetlistError
-from .devices import Transistor, box, square, horizontal, vertical, RISER, RISER_PITCH, VIA_REACH
+from .devices import Transistor, Passive, box, square, horizontal, vertical, RISER, RISER_PITCH, VIA_REACH
 from .route import Router, LayoutError, CLEAR, clusters
 
 # SCHEME
@@ -18,6 +18,9 @@ from .route import Router, LayoutError, CLEAR, clusters
 # unless it is less than a tenth wider, since a row saved is worth more. A row with a dummy at each end is
 # an array and never folds. A symmetric row, whose widths read the same from both ends, folds so that each
 # part keeps entries of the left half with their mirror partners.
+#
+# A passive row holds MIM capacitors and poly resistors. It has no ring and no rail, and it faces the
+# channel above it unless it is the first row.
 SLOT_GAP = 500
 RING = 360
 RING_METAL = 260
@@ -31,17 +34,19 @@ SPINE_GAP = 600
 FOLD_SLACK = 1.1
 INNER = RING + RING_MARGIN
 RAILS = {"nmos": "vssa", "pmos": "vdda"}
+PASSIVE = "passive"
 PART = re.compile(r"^(.+):(\d+)of(\d+)$")
 
 
 class Row:
     def __init__(self, kind, entries):
-        if kind not in RAILS:
-            raise LayoutError("a row is nmos or pmos, not %s" % kind)
+        if kind not in RAILS and kind != PASSIVE:
+            raise LayoutError("a row is nmos, pmos or %s, not %s" % (PASSIVE, kind))
         self.kind = kind
         self.entries = entries.split() if isinstance(entries, str) else list(entries)
         self.facing = "down" if kind == "pmos" else "up"
-        self.transistors = []
+        self.margin = RING_MARGIN if kind == PASSIVE else INNER
+        self.items = []
         self.rail = None
         self.columns = []
         self.taps = []
@@ -87,21 +92,45 @@ class Drawing:
         row = Row(kind, entries)
         if all(entry.lower() == "dummy" for entry in row.entries):
             raise LayoutError("a %s row needs at least one device" % kind)
+        if kind == PASSIVE:
+            row.items = [self.passive(entry) for entry in row.entries]
+            self.rows.append(row)
+            return row
         row.rail = self.rails.setdefault(kind, self.net(self.rail_names[kind]))
         for index, entry in enumerate(row.entries):
             if entry.lower() == "dummy":
-                row.transistors.append(self.dummy(row, index))
+                row.items.append(self.dummy(row, index))
             else:
-                row.transistors.append(self.transistor(row, entry))
+                row.items.append(self.transistor(row, entry))
         self.rows.append(row)
         return row
+
+    def passive(self, entry):
+        if entry.lower() == "dummy":
+            raise LayoutError("a %s row has no dummies" % PASSIVE)
+        device = self.circuit.device(entry)
+        if device.kind != PASSIVE:
+            raise LayoutError("%s is a %s, placed in a %s row" % (device.name, device.model, PASSIVE))
+        if device.name in self.parts:
+            raise LayoutError("%s is placed twice" % entry)
+        if device.model.lower() == "rppd":
+            substrate = self.net(self.rail_names["nmos"])
+            if device.nets[2] != substrate:
+                raise LayoutError("%s has its bulk on %s, but the substrate is %s"
+                                  % (device.name, device.nets[2], substrate))
+            if device.number("b", 0) != 0:
+                raise LayoutError("%s is bent; we draw resistors of one segment" % device.name)
+        self.parts[device.name] = [(1, 1)]
+        nets = {"plus": device.nets[0], "minus": device.nets[1]}
+        return Passive(self.layout, device.model.lower(), device.width_nm, device.length_nm, nets, entry)
 
     def transistor(self, row, entry):
         match = PART.match(entry)
         name, part, parts = (match.group(1), int(match.group(2)), int(match.group(3))) if match else (entry, 1, 1)
         device = self.circuit.device(name)
         if device.kind is None:
-            raise LayoutError("%s is a %s; rows hold only sg13_lv_nmos and sg13_lv_pmos" % (device.name, device.model))
+            raise LayoutError("%s is a %s; rows hold only sg13_lv_nmos, sg13_lv_pmos, cap_cmim and rppd"
+                              % (device.name, device.model))
         if device.kind != row.kind:
             raise LayoutError("%s is %s, placed in a %s row" % (device.name, device.kind, row.kind))
         if device.terminal("b") != self.rails[row.kind]:
@@ -141,7 +170,8 @@ class Drawing:
                 raise LayoutError("%s is placed as %s; give every part 1of%d to %dof%d once"
                                   % (device.name, placed, parts, parts, parts))
         if undrawn:
-            raise LayoutError("we draw only sg13_lv_nmos and sg13_lv_pmos so far, not %s" % " ".join(undrawn))
+            raise LayoutError("we draw only sg13_lv_nmos, sg13_lv_pmos, cap_cmim and rppd so far, not %s"
+                              % " ".join(undrawn))
         if missing:
             raise LayoutError("devices in no row: %s" % " ".join(missing))
 
@@ -151,12 +181,16 @@ class Drawing:
             raise LayoutError("no rows")
         self.check_complete()
         self.fold()
+        for index, row in enumerate(self.rows):
+            if row.kind == PASSIVE:
+                row.facing = "up" if index else "down"
         self.arrange()
         router = Router(self)
         self.stack(router)
         for row in self.rows:
             self.place(row)
-            self.ring(row)
+            if row.kind != PASSIVE:
+                self.ring(row)
         # Neighbouring PMOS rows share one well, so that the narrow gap between them needs no well space.
         for upper, lower in zip(self.rows, self.rows[1:]):
             if upper.kind == lower.kind == "pmos":
@@ -167,36 +201,34 @@ class Drawing:
         self.tie()
 
     def fold(self):
-        width = max(span(row.transistors) if row.array else narrowest(row.transistors) for row in self.rows)
+        width = max(span(row.items) if row.array else narrowest(row.items) for row in self.rows)
         width = max(width, self.least_width)
-        width = max([width] + [span(row.transistors) for row in self.rows
-                               if span(row.transistors) <= width * FOLD_SLACK])
+        width = max([width] + [span(row.items) for row in self.rows if span(row.items) <= width * FOLD_SLACK])
         rows = []
         for row in self.rows:
-            if row.array or span(row.transistors) <= width:
+            if row.array or span(row.items) <= width:
                 rows.append(row)
                 continue
-            for indexes in folds(row.transistors, width):
+            for indexes in folds(row.items, width):
                 part = Row(row.kind, [row.entries[index] for index in indexes])
                 part.rail = row.rail
-                part.transistors = [row.transistors[index] for index in indexes]
+                part.items = [row.items[index] for index in indexes]
                 rows.append(part)
         self.rows = rows
 
     def arrange(self):
-        reaches = [[item.reach(row.mirrored(index)) for index, item in enumerate(row.transistors)]
-                   for row in self.rows]
+        reaches = [[item.reach(row.mirrored(index)) for index, item in enumerate(row.items)] for row in self.rows]
         for index, (upper, lower) in enumerate(zip(self.rows, self.rows[1:])):
             if (upper.kind, lower.kind) == ("pmos", "nmos") and len(upper.entries) == len(lower.entries):
                 shared = [(max(a[0], b[0]), max(a[1], b[1])) for a, b in zip(reaches[index], reaches[index + 1])]
                 reaches[index] = reaches[index + 1] = shared
         for row, reach in zip(self.rows, reaches):
             columns, width = slots(reach)
-            row.width = width + 2 * INNER
-            row.left, row.right = -width // 2 - INNER, width // 2 + INNER
-            for index, (item, x) in enumerate(zip(row.transistors, columns)):
+            row.width = width + 2 * row.margin
+            row.left, row.right = -width // 2 - row.margin, width // 2 + row.margin
+            for index, (item, x) in enumerate(zip(row.items, columns)):
                 item.place(x, row.mirrored(index), row.facing == "down")
-            row.height = max(item.box.height() for item in row.transistors) + 2 * INNER
+            row.height = max(item.box.height() for item in row.items) + 2 * row.margin
         inner = max(row.right for row in self.rows) + WELL_OVER_RING + SPINE_GAP
         self.spine_x = {self.rails[kind]: inner + (RISER_PITCH if kind == "pmos" else 0) for kind in self.rails}
 
@@ -209,11 +241,11 @@ class Drawing:
 
     def place(self, row):
         implants = db.Box()
-        for item in row.transistors:
+        for item in row.items:
             if row.facing == "down":
-                item.lift(row.outer.bottom + INNER - item.box.bottom)
+                item.lift(row.outer.bottom + row.margin - item.box.bottom)
             else:
-                item.lift(row.outer.top - INNER - item.box.top)
+                item.lift(row.outer.top - row.margin - item.box.top)
             item.draw(self.top)
             implants += item.implant_box()
         if row.kind == "pmos" and not implants.empty():
@@ -255,6 +287,8 @@ class Drawing:
         """Tie every ring from the middle of both its sides to the spines of its rail, one at each side of the cell."""
         reach = {}
         for row in self.rows:
+            if row.kind == PASSIVE:
+                continue
             y = snap(row.outer.center().y)
             for sign, x in ((-1, row.outer.left + RING // 2), (1, row.outer.right - RING // 2)):
                 spine = sign * self.spine_x[row.rail]

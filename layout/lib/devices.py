@@ -1,5 +1,6 @@
 from .kit import db, LAYERS, LIBRARY, CONT, CONT_IN_POLY, VIA, VIA1_IN_METAL1, VIA_END, METAL1_SPACE, \
-    METAL1_AREA, METAL_AREA, snap
+    METAL1_AREA, METAL_AREA, GRID, TOP_VIA, TOP_VIA_IN_METAL5, TOP_VIA_IN_TOP_METAL, TOP_METAL_WIDTH, \
+    WIDE_METAL_SPACE, snap
 
 # SCHEME
 # A transistor's Metal2 straps, from the top of its Metal1 fingers: the gate
@@ -18,6 +19,14 @@ RISER_PITCH = 440
 VIA_REACH = VIA // 2 + VIA_END
 PAD = VIA + 2 * VIA1_IN_METAL1
 SPREAD_PITCH = 4000
+
+# A passive device's terminal reaches its riser through a stack of vias and square pads, from its own metal
+# to the Metal2 pad under the riser. The MIM's risers lie at either side of its middle, above its plates.
+PASSIVES = {"cap_cmim": "cmim", "rppd": "rppd"}
+LADDER = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5"]
+STACK_PAD = 400
+ISLAND = snap(TOP_VIA + 2 * TOP_VIA_IN_METAL5 + 2 * GRID)
+PLATE_RISER = 2000
 
 
 def um(nm):
@@ -61,29 +70,87 @@ class Riser:
         self.y = y
 
 
-class Transistor:
-    def __init__(self, layout, kind, width, length, fingers, nets, name):
+class Item:
+    """A PCell of the kit in a row, with the straps or via stacks that bring its terminals to risers."""
+
+    def __init__(self, layout, pcell, params, nets, name):
         self.layout = layout
-        self.kind = kind
         self.name = name
         self.nets = nets
-        self.cell = layout.create_cell(kind, LIBRARY, {"w": um(width), "l": um(length), "ng": str(fingers)})
+        self.cell = layout.create_cell(pcell, LIBRARY, params)
         if self.cell is None:
-            raise RuntimeError("the kit's library %s gave no %s PCell; is KLAYOUT_PATH set?" % (LIBRARY, kind))
+            raise RuntimeError("the kit's library %s gave no %s PCell; is KLAYOUT_PATH set?" % (LIBRARY, pcell))
         self.shapes = {}
         self.risers = []
+        self.turn = db.Trans()
         self.trans = db.Trans()
-        self.measure()
-        self.strap()
+        self.implant = db.Box()
 
     def region(self, name):
         index = self.layout.find_layer(*LAYERS[name])
         if index is None:
             return db.Region()
-        return db.Region(self.cell.begin_shapes_rec(index)).merged()
+        return db.Region(self.cell.begin_shapes_rec(index)).merged().transformed(self.turn)
 
     def add(self, layer, shape):
         self.shapes.setdefault(layer, []).append(shape)
+
+    def outline(self, *boxes):
+        extent = db.Box()
+        for shape in boxes:
+            extent += shape
+        for shapes in self.shapes.values():
+            for shape in shapes:
+                extent += shape
+        for riser in self.risers:
+            extent += vertical(riser.x, riser.y, riser.y, RISER)
+        return extent
+
+    # PLACEMENT
+    def reach(self, mirror):
+        """Extent left and right of the middle column, as drawn mirrored or not."""
+        left, right = self.middle - self.extent.left, self.extent.right - self.middle
+        return (right, left) if mirror else (left, right)
+
+    def place(self, column, mirror, flip):
+        """Put the middle column at x = column and the extent's bottom at y = 0, mirrored left to right and
+        flipped upside down as asked."""
+        turn = ORIENTATIONS[(mirror, flip)]
+        middle = turn * db.Point(self.middle, 0)
+        self.trans = db.Trans(column - middle.x, -self.extent.transformed(turn).bottom) * turn
+
+    def lift(self, dy):
+        self.trans = db.Trans(0, dy) * self.trans
+
+    @property
+    def box(self):
+        return self.extent.transformed(self.trans)
+
+    def placed_risers(self):
+        placed = []
+        for riser in self.risers:
+            point = self.trans * db.Point(riser.x, riser.y)
+            placed.append(Riser(riser.net, point.x, point.y))
+        return placed
+
+    def implant_box(self):
+        return self.implant.transformed(self.trans) if not self.implant.empty() else db.Box()
+
+    # DRAWING
+    def draw(self, target):
+        target.insert(db.CellInstArray(self.cell.cell_index(), self.trans * self.turn))
+        for layer, shapes in self.shapes.items():
+            index = self.layout.layer(*LAYERS[layer])
+            for shape in shapes:
+                target.shapes(index).insert(shape.transformed(self.trans))
+
+
+class Transistor(Item):
+    def __init__(self, layout, kind, width, length, fingers, nets, name):
+        Item.__init__(self, layout, kind, {"w": um(width), "l": um(length), "ng": str(fingers)}, nets, name)
+        self.kind = kind
+        self.measure()
+        self.strap()
 
     # PCELL GEOMETRY
     def measure(self):
@@ -160,51 +227,52 @@ class Transistor:
                 self.add("Via2", square(column, rows[terminal], VIA))
                 self.risers.append(Riser(self.nets[terminal], column, rows[terminal]))
 
-        # EXTENT
-        extent = self.activ + self.poly
-        if not self.implant.empty():
-            extent += self.implant
-        for shapes in self.shapes.values():
-            for shape in shapes:
-                extent += shape
-        for riser in self.risers:
-            extent += vertical(riser.x, riser.y, riser.y, RISER)
-        self.extent = extent
+        self.extent = self.outline(self.activ, self.poly, self.implant)
 
-    # PLACEMENT
-    def reach(self, mirror):
-        """Extent left and right of the gate column, as drawn mirrored or not."""
-        left, right = self.middle - self.extent.left, self.extent.right - self.middle
-        return (right, left) if mirror else (left, right)
 
-    def place(self, column, mirror, flip):
-        """Put the gate column at x = column and the extent's bottom at y = 0, mirrored left to right and
-        flipped upside down as asked."""
-        turn = ORIENTATIONS[(mirror, flip)]
-        middle = turn * db.Point(self.middle, 0)
-        self.trans = db.Trans(column - middle.x, -self.extent.transformed(turn).bottom) * turn
+class Passive(Item):
+    """A MIM capacitor or a poly resistor of one segment. The resistor is turned to lie along its row, with a
+    riser at each end. The capacitor's risers lie above its plates, on the side where a transistor's straps lie."""
 
-    def lift(self, dy):
-        self.trans = db.Trans(0, dy) * self.trans
+    def __init__(self, layout, model, width, length, nets, name):
+        Item.__init__(self, layout, PASSIVES[model], {"w": um(width), "l": um(length)}, nets, name)
+        self.model = model
+        if model == "rppd":
+            self.turn = db.Trans(db.Trans.R90)
+            self.heads()
+        else:
+            self.plates()
+        body = self.cell.bbox().transformed(self.turn)
+        self.middle = snap(body.center().x)
+        self.extent = self.outline(body)
 
-    @property
-    def box(self):
-        return self.extent.transformed(self.trans)
+    def stack(self, net, x, y, metal):
+        low = min(LADDER.index(metal), LADDER.index("Metal2"))
+        high = max(LADDER.index(metal), LADDER.index("Via2"))
+        for layer in LADDER[low:high + 1]:
+            if layer != metal:
+                self.add(layer, square(x, y, VIA if layer.startswith("Via") else STACK_PAD))
+        self.risers.append(Riser(net, x, y))
 
-    def placed_risers(self):
-        placed = []
-        for riser in self.risers:
-            point = self.trans * db.Point(riser.x, riser.y)
-            placed.append(Riser(riser.net, point.x, point.y))
-        return placed
+    # RESISTOR
+    def heads(self):
+        for head, net in zip(sorted((polygon.bbox() for polygon in self.region("Metal1").each()),
+                                    key=lambda shape: shape.left), (self.nets["plus"], self.nets["minus"])):
+            centre = head.center()
+            self.stack(net, snap(centre.x), snap(centre.y), "Metal1")
 
-    def implant_box(self):
-        return self.implant.transformed(self.trans) if not self.implant.empty() else db.Box()
-
-    # DRAWING
-    def draw(self, target):
-        target.insert(db.CellInstArray(self.cell.cell_index(), self.trans))
-        for layer, shapes in self.shapes.items():
-            index = self.layout.layer(*LAYERS[layer])
-            for shape in shapes:
-                target.shapes(index).insert(shape.transformed(self.trans))
+    # CAPACITOR
+    def plates(self):
+        bottom, top = self.region("Metal5").bbox(), self.region("TopMetal1").bbox()
+        y = bottom.top + WIDE_METAL_SPACE + ISLAND // 2
+        x = snap(bottom.center().x)
+        left, right = x - PLATE_RISER, x + PLATE_RISER
+        self.add("Metal5", box(right - ISLAND // 2, bottom.top - GRID, right + ISLAND // 2, y + ISLAND // 2))
+        self.stack(self.nets["minus"], right, y, "Metal5")
+        # The top plate has no Metal5 of its own, so a tab of TopMetal1 takes it out past the bottom plate to
+        # an island of Metal5 a wide metal's space away.
+        self.add("TopMetal1", box(left - TOP_METAL_WIDTH // 2, top.top - GRID, left + TOP_METAL_WIDTH // 2,
+                                  y + TOP_VIA // 2 + TOP_VIA_IN_TOP_METAL))
+        self.add("TopVia1", square(left, y, TOP_VIA))
+        self.add("Metal5", square(left, y, ISLAND))
+        self.stack(self.nets["plus"], left, y, "Metal5")

@@ -24,6 +24,10 @@ LAYERS = {
     "Via3": (49, 0),
     "Metal4": (50, 0),
     "Metal4.text": (50, 25),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
 }
 
 # RULES
@@ -37,6 +41,11 @@ METAL1_SPACE = 180
 METAL_SPACE = 210
 METAL1_AREA = 90000
 METAL_AREA = 144000
+WIDE_METAL_SPACE = 600
+TOP_VIA = 420
+TOP_VIA_IN_METAL5 = 100
+TOP_VIA_IN_TOP_METAL = 420
+TOP_METAL_WIDTH = 1640
 GRID = 5
 
 

@@ -4,6 +4,7 @@ SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6,
          "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpfa])?", re.I)
 MOS_MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
+PASSIVE_TERMINALS = {"cap_cmim": 2, "rppd": 3}
 
 
 class NetlistError(Exception):
@@ -28,6 +29,8 @@ class Device:
 
     @property
     def kind(self):
+        if self.model.lower() in PASSIVE_TERMINALS:
+            return "passive"
         return MOS_MODELS.get(self.model.lower())
 
     def terminal(self, which):
@@ -170,8 +173,10 @@ def add_device(circuit, number, tokens):
     if "m" in params and value(params["m"]) != 1:
         raise NetlistError("line %d: %s has m=%s; repeat the instance instead" % (number, name, params["m"]))
     device = Device(name, model, [circuit.spelled(net) for net in nets], params, number)
-    if device.kind and len(nets) != 4:
+    if device.kind in ("nmos", "pmos") and len(nets) != 4:
         raise NetlistError("line %d: %s needs d g s b" % (number, name))
+    if device.kind == "passive" and len(nets) != PASSIVE_TERMINALS[model.lower()]:
+        raise NetlistError("line %d: %s needs %d terminals" % (number, name, PASSIVE_TERMINALS[model.lower()]))
     if name in circuit.devices:
         raise NetlistError("line %d: %s appears twice" % (number, name))
     circuit.devices[name] = device

@@ -120,7 +120,7 @@ class Router:
             channel = self.channels[index + 1 if row.facing == "down" else index]
             side = "upper" if row.facing == "down" else "lower"
             across = channel.lower if side == "upper" else channel.upper
-            for item in row.transistors:
+            for item in row.items:
                 for number, riser in enumerate(item.placed_risers()):
                     row.columns.append((riser.x, riser.net))
                     if riser.net == row.rail:
@@ -138,7 +138,13 @@ class Router:
         for channel in self.channels:
             for net, row in sorted(channel.feeds.items()):
                 xs = [drop.x for drop in channel.drops if drop.net == net]
-                x = self.free(snap(sum(xs) / len(xs)), net, [], [channel.index], row.columns)
+                # A passive row may be wider than the ring across the channel, so the feed keeps to the ring.
+                low, high = row.left + row.margin, row.right - row.margin
+                target = min(max(snap(sum(xs) / len(xs)), low), high)
+                x = self.free(target, net, [], [channel.index], row.columns)
+                if not low <= x <= high:
+                    raise LayoutError("the ring of a %s row has no room to feed %s across the channel"
+                                      % (row.kind, net))
                 side = "lower" if row is channel.lower else "upper"
                 channel.add(Drop(net, x, side, row))
                 row.pads["up" if side == "lower" else "down"].append(x)

@@ -1,5 +1,5 @@
 namespace eval ::gmc::benches {
-    variable names {gm_code gm_small_signal gm_powerup gm_cm_loop gain gm_held gm_common_mode gm_cm_kick}
+    variable names {gm_code gm_small_signal gm_powerup gm_cm_loop gain gm_held gm_common_mode gm_cm_kick gm_matching gm_headroom tune_dac_code tune_dac_settling}
 }
 
 # PLACEHOLDERS

@@ -76,9 +76,18 @@ proc ::gmc::compensation::compare {spec elements corners} {
         }
         dict set result $remedy $judged
     }
-    lassign [::gmc::measured::fit $spec $corners] loss fitted scan
-    dict set result fitted [::gmc::measured::judge $spec $corners $fitted]
-    dict set result fitted_loss $loss
+    lassign [::gmc::measured::fit $spec $corners] loss fitted scan share
+    # Where no fitted design holds the stopband, the remedy is judged to fail and names no loss.
+    if {$loss eq {}} {
+        dict set result fitted {Inf -Inf}
+        dict set result fitted_loss none
+        dict set result fitted_share 0
+    } else {
+        lassign [::gmc::measured::shared $spec $share] led remedy
+        dict set result fitted [::gmc::measured::judge $led $corners $fitted $remedy]
+        dict set result fitted_loss $loss
+        dict set result fitted_share $share
+    }
     dict set result fitted_elements $fitted
     dict set result scan $scan
     return $result

@@ -125,7 +125,7 @@ proc ::gmc::row {key value} {
 
 # COMMANDS
 proc ::gmc::usage {} {
-    return "usage: gmc ladder SPEC ?-out FOLDER?\n       gmc gyrator SPEC ?-out FOLDER?\n       gmc gmid CORNER ?-kit KIT? ?-lengths LIST? ?-out FOLDER?\n       gmc netlist CELLSPEC ?-tables FOLDER? ?-out FOLDER? ?-benches FOLDER? ?-templates FOLDER?\n       gmc netlist FILTERSPEC ?-cell CELLSPEC? ?-characterisation FILE? ?-out FOLDER? ?-compensation FOLDER?\n       gmc compensation FILTERSPEC ?-characterisation FILE? ?-out FOLDER?\n       gmc characterise CORNER ?-cell CELLSPEC? ?-netlist FILE? ?-out FOLDER?\n       gmc simulate DECK -out FOLDER"
+    return "usage: gmc ladder SPEC ?-out FOLDER?\n       gmc gyrator SPEC ?-out FOLDER?\n       gmc gmid CORNER ?-kit KIT? ?-lengths LIST? ?-out FOLDER?\n       gmc netlist CELLSPEC ?-tables FOLDER? ?-out FOLDER? ?-benches FOLDER? ?-templates FOLDER?\n       gmc netlist FILTERSPEC ?-characterisation FILE? ?-out FOLDER? ?-compensation FOLDER?\n       gmc compensation FILTERSPEC ?-characterisation FILE? ?-out FOLDER?\n       gmc characterise CORNER ?-cell CELLSPEC? ?-netlist FILE? ?-out FOLDER?\n       gmc simulate DECK -out FOLDER"
 }
 
 proc ::gmc::main {arguments} {
@@ -183,11 +183,10 @@ proc ::gmc::run {{command {}} args} {
         netlist {
             set source [lindex $args 0]
             if {[::gmc::lpf5::is_filter $source]} {
-                set options [dict create -cell [file join design gm_cell.tcl] \
-                    -characterisation [file join build gmc gm_cell tt.txt] -out cells \
+                set options [dict create -characterisation [file join build gmc gm_cell tt.txt] -out cells \
                     -compensation [file join build gmc lpf5 compensation]]
                 set options [arguments $options $args]
-                set text [::gmc::lpf5::write $source [dict get $options -cell] [dict get $options -characterisation] \
+                set text [::gmc::lpf5::write $source [dict get $options -characterisation] \
                     [dict get $options -compensation]]
                 file mkdir [dict get $options -out]
                 set stream [open [file join [dict get $options -out] lpf5.spice] w]
@@ -202,16 +201,28 @@ proc ::gmc::run {{command {}} args} {
             set design [::gmc::netlist::read $source]
             set benches [::gmc::benches::decks $design $source [dict get $options -templates]]
             set lock [::gmc::lock::read [dict get $options -lock]]
-            set estimates {}
+            ::gmc::lock::kit $lock [dict get $lock kit]
+            set tables {}
             foreach corner {slow fast} {
-                dict set estimates $corner [::gmc::netlist::estimator $design \
-                    {*}[::gmc::netlist::tables [dict get $options -tables] $corner $lock]]
+                dict set tables $corner [::gmc::netlist::tables [dict get $options -tables] $corner $lock]
             }
-            set cells [::gmc::netlist::cells $design $source]
-            lassign [::gmc::netlist::limits $design $estimates $cells] report missed
+            lassign [::gmc::netlist::size $design [dict get $tables slow] [dict get $tables fast]] sizes chosen
+            set estimates {}
+            dict for {corner table} $tables {
+                dict set estimates $corner [::gmc::netlist::estimator $design $sizes $table]
+            }
+            set cells [::gmc::netlist::cells $design $sizes $source]
+            lassign [::gmc::netlist::limits $design $estimates $cells [::gmc::netlist::codes $sizes]] report missed
+            set missed [concat $chosen $missed]
+            if {[::gmc::netlist::dac_ports $sizes] ne $::gmc::netlist::code_ports} {
+                lappend missed "the DAC has the code pins [::gmc::netlist::dac_ports $sizes], the benches and the filter\
+                    carry $::gmc::netlist::code_ports"
+            }
             if {[llength $missed]} {
                 error "the sizing misses its limits:\n[join $missed \n]"
             }
+            set report [dict merge [::gmc::netlist::size_report $sizes] $report]
+            dict set benches line_load.inc [::gmc::netlist::line_load $sizes $source]
             # Everything is made before anything is written, so an error leaves no file behind.
             file mkdir [dict get $options -out] [dict get $options -benches] [dict get $options -report]
             foreach {folder files} [list [dict get $options -out] $cells [dict get $options -benches] $benches] {

@@ -8,26 +8,34 @@ namespace eval ::gmc::lpf5 {
 # CHARACTERISATION
 # gm_cell at the code nearest its target, from one run at a corner: Gm and the output admittance
 # from the code search's S-parameter analysis, Gm from 1 kHz to 20 MHz from one more, the input
-# capacitance from one AC point, and the admittance of every pin from 5 kHz to 20 MHz.
+# capacitance from one AC point, and the admittance of every pin from 5 kHz to 20 MHz. The cells
+# take their line from tune_dac, which lies beside gm_cell.
+# The line carries two cells here against twelve in the macro. Ten more cells on it moved no figure
+# and no point of the admittance by more than 0.01%, so the deck leaves them out.
 proc ::gmc::lpf5::characterisation_deck {cell corner target_us} {
     set text "* gm_cell characterisation at [dict get $corner name], written by gmc characterise\n"
     append text ".lib cornerMOSlv.lib mos_[dict get $corner process]\n"
+    foreach {library prefix} {cornerRES.lib res cornerCAP.lib cap} {
+        set variant [expr {[dict exists $corner $prefix] ? [dict get $corner $prefix] : "typ"}]
+        append text ".lib $library ${prefix}_$variant\n"
+    }
     append text ".temp [dict get $corner temp]\n"
     append text ".include [file normalize $cell]\n"
+    append text ".include [file normalize [file join [file dirname $cell] tune_dac.spice]]\n"
     append text ".param vdd=[dict get $corner vdd]\n"
-    append text ".nodeset v(common)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2} v(pincommon)={vdd/2}\
-        v(pin3)={vdd/2} v(pin4)={vdd/2}\n"
-    append text ".option reltol=1e-4 noopiter gminfactor=2.5\n"
+    # Plain Newton from zero fails, and gmin stepping converges at every corner with its default steps.
+    append text ".option reltol=1e-4 noopiter\n"
     append text "vdd vdda 0 dc {vdd} ac 0 portnum 3 z0 0.01\n"
     append text "vcode code 0 0\n"
     append text "[::gmc::benches::code_sources {{vdd}}]\n"
+    append text "xdac $::gmc::netlist::code_ports vtune_n vdda 0 tune_dac\n"
     append text "vdiff diff 0 dc 0 ac 1 portnum 1 z0 0.01\n"
     append text "ecommonp common half outp 0 0.5\necommonn half 0 outn 0 0.5\n"
     append text "einp inp common diff 0 0.5\neinn inn common diff 0 -0.5\n"
-    append text "xdut inp inn outp outn $::gmc::netlist::code_ports vdda 0 gm_cell\n"
+    append text "xdut inp inn outp outn vtune_n vdda 0 gm_cell\n"
     append text "vshort outp outn 0 portnum 2 z0 0.01\n"
     # A second cell, each pin behind a source of its own and the outputs held by 1 F, for its admittance.
-    append text "xpins pin1 pin2 pin3 pin4 $::gmc::netlist::code_ports vdda 0 gm_cell\n"
+    append text "xpins pin1 pin2 pin3 pin4 vtune_n vdda 0 gm_cell\n"
     append text "vpin1 pin1 pincommon 0\nvpin2 pin2 pincommon 0\nvpin3 pin3 hold3 0\nvpin4 pin4 hold4 0\n"
     append text "chold3 hold3 0 1\nchold4 hold4 0 1\n"
     append text "epincommonp pincommon pinhalf hold3 0 0.5\nepincommonn pinhalf 0 hold4 0 0.5\n"
@@ -242,14 +250,13 @@ proc ::gmc::lpf5::mim_devices {capacitance} {
 # NETLIST
 # gm_cell is non-inverting: half a takes inn on its output inverter and drives outp. The tool's
 # model cell inverts, so a cell of sign - gets its inputs crossed and a cell of sign + is wired straight.
-proc ::gmc::lpf5::netlist {spec source cell_design elements {note {}}} {
-    set code_ports $::gmc::netlist::code_ports
+proc ::gmc::lpf5::netlist {spec source elements {note {}}} {
     set header "* Written by gmc netlist from $source and the gm_cell characterisation at tt. Do not edit."
     set lines [list $header]
     if {$note ne {}} {
         lappend lines "* $note"
     }
-    lappend lines ".subckt lpf5 inp inn outp outn $code_ports vcm vdda vssa"
+    lappend lines ".subckt lpf5 inp inn outp outn vtune_n vcm vdda vssa"
     set last [lindex [::gmc::gyrator::nodes $elements] end]
     lappend lines "* transconductors"
     foreach cell [::gmc::gyrator::cells $elements] {
@@ -258,7 +265,7 @@ proc ::gmc::lpf5::netlist {spec source cell_design elements {note {}}} {
         if {$sign eq "-"} {
             set inputs [lreverse $inputs]
         }
-        lappend lines "x$name $inputs [side $to p $last] [side $to n $last] $code_ports vdda vssa gm_cell"
+        lappend lines "x$name $inputs [side $to p $last] [side $to n $last] vtune_n vdda vssa gm_cell"
     }
     set delay [dict get $spec excess_delay_s]
     set lead [expr {[dict get $spec compensation] eq "lead" && $delay > 0}]
@@ -304,10 +311,9 @@ proc ::gmc::lpf5::netlist {spec source cell_design elements {note {}}} {
             }
         }
     }
-    lappend lines "* common-mode reference, a diode-connected CM-load inverter"
-    set loads [::gmc::netlist::load_sizes $cell_design]
-    lappend lines [::gmc::netlist::device VCMP vcm vcm vdda pmos [dict get $loads load_pmos]]
-    lappend lines [::gmc::netlist::device VCMN vcm vcm vssa nmos [dict get $loads load_nmos]]
+    # The reference sits at the cells' own common mode, so the input cell works at the ladder's level.
+    lappend lines "* common-mode reference, a gm_cell with its four pins tied"
+    lappend lines "xreference vcm vcm vcm vcm vtune_n vdda vssa gm_cell"
     lappend lines ".ends lpf5"
     return "[join $lines \n]\n"
 }
@@ -335,7 +341,7 @@ proc ::gmc::lpf5::is_filter {path} {
 # The compensation that the specification names must be the better one for the measured filter, and
 # lead resistors must also bring the ideal deck with the cells' lag nearer to the one without it, or
 # nothing is written.
-proc ::gmc::lpf5::write {source cell_source characterisation folder} {
+proc ::gmc::lpf5::write {source characterisation folder} {
     lassign [specification $source $characterisation] spec figures
     set elements [dict get [::gmc::synthesis $spec] design elements]
     set chosen [dict get $spec compensation]
@@ -352,10 +358,17 @@ proc ::gmc::lpf5::write {source cell_source characterisation folder} {
     set note {}
     if {$chosen eq "fitted"} {
         set elements [dict get $comparison fitted_elements]
-        set note "Elements predistorted for a node loss of [dict get $comparison fitted_loss],\
-            fitted against the measured cell at every corner."
+        set share [dict get $comparison fitted_share]
+        lassign [::gmc::measured::shared $spec $share] spec remedy
+        set spec [dict replace $spec compensation $remedy]
+        set note "Elements predistorted for a node loss of [dict get $comparison fitted_loss]"
+        if {$share > 0} {
+            append note " and lead resistors for [format %g $share] of the lag,\
+                [format %.3f [expr {[dict get $spec excess_delay_s] * 1e9}]] ns"
+        }
+        append note ", fitted against the measured cell at every corner."
     }
-    netlist $spec $source [::gmc::netlist::read $cell_source] $elements $note
+    netlist $spec $source $elements $note
 }
 
 # The filter specification with the terms of the cell at tt, and the figures of that characterisation.

@@ -254,6 +254,11 @@ proc ::gmc::measured::figures {spec gains} {
     set edge [::gmc::measure::edge $frequencies $values $ceiling]
     set scale [expr {$target / $edge}]
     set frequencies [lmap f $frequencies {expr {$f * $scale}}]
+    # The characterisation starts at half the ripple band's start, so a filter that no longer covers
+    # the band needs twice its Gm for the edge, which no code reaches. It is judged to fail.
+    if {[lindex $frequencies 0] > [dict get $spec ripple_from_hz]} {
+        return [dict create edge_hz $edge ripple_db Inf stopband_db -Inf]
+    }
     set peak -Inf
     foreach f $frequencies g $values {
         if {$f <= $ceiling} {
@@ -277,62 +282,83 @@ proc ::gmc::measured::lossless_edge {spec} {
 
 # FITTED ELEMENTS
 # The measured cells load their nodes more than their output conductance says, since their inputs
-# draw a real current too. The fit predistorts the prototype for a larger node loss, from the
-# characterised one up by 0.25% at a time to 4% more, judges each design with the cells of every
-# corner given, and keeps the one with the least ripple at its worst corner whose stopband holds
-# fit_stopband_db at every corner. Three halvings of the step beyond it then place the loss.
+# draw a real current too, and their lag is only partly a delay that a lead resistor cancels. The fit
+# predistorts the prototype for a larger node loss, from the characterised one up by 0.25% at a time
+# to 4% more, with lead resistors for a share of the lag from none to all of it in eighths. It judges
+# each design with the cells of every corner given and keeps the one with the least ripple at its worst
+# corner whose stopband holds fit_stopband_db at every corner. Three halvings of the step beyond its
+# loss then place the loss at its share. The fit gives the loss, the elements, the scan of the losses
+# at that share and the share. Where no design holds the floor, it gives no loss, no elements and no
+# share, and the scan without lead resistors.
 proc ::gmc::measured::fit {spec corners} {
     set losses {}
     for {set i 0} {$i <= 16} {incr i} {
         lappend losses [format %.5f [expr {[dict get $spec node_loss] + 0.0025 * $i}]]
     }
-    set scan {}
+    set shares [expr {[dict get $spec excess_delay_s] > 0 ? {0 0.125 0.25 0.375 0.5 0.625 0.75 0.875 1} : {0}}]
+    set designs [designs $spec $losses]
     set best {}
-    set last {}
-    foreach loss $losses design [designs $spec $losses] {
-        set made($loss) $design
-        lassign [weigh $spec $corners $loss $design $best] entry best
-        if {$entry eq {}} {
-            break
+    foreach share $shares {
+        set scan {}
+        set last {}
+        foreach loss $losses design $designs {
+            set made($loss) $design
+            lassign [weigh $spec $corners $loss $design $best $share] entry best
+            if {$entry eq {}} {
+                break
+            }
+            lappend scan $entry
+            set last $loss
         }
-        lappend scan $entry
-        set last $loss
+        set scans($share) $scan
+        set lasts($share) $last
     }
     if {$best eq {}} {
-        error "no design loss keeps the measured filter's stopband at [dict get $spec fit_stopband_db] dB at every corner"
+        return [list {} {} [lsort -real -index 0 $scans(0)] {}]
     }
+    set share [lindex $best 4]
+    set scan $scans($share)
     set step 0.0025
     set low [lindex $best 0]
-    if {$low != $last} {
+    if {$low != $lasts($share)} {
         for {set halving 0} {$halving < 3} {incr halving} {
             set step [expr {$step / 2.0}]
             set loss [format %.5f [expr {$low + $step}]]
             set design [lindex [designs $spec [list $loss] [list $low $made($low)]] 0]
             set made($loss) $design
-            lassign [weigh $spec $corners $loss $design $best] entry best
+            lassign [weigh $spec $corners $loss $design $best $share] entry best
             if {$entry ne {}} {
                 lappend scan $entry
             }
             set low [lindex $best 0]
         }
     }
-    list [lindex $best 0] [lindex $best 3] [lsort -real -index 0 $scan]
+    list [lindex $best 0] [lindex $best 3] [lsort -real -index 0 $scan] $share
 }
 
-# The scan's entry for a design and the best design so far, which it replaces where its stopband holds
-# the floor and its worst ripple is less. A design that does not exist or has no room for the pins
-# gives no entry.
-proc ::gmc::measured::weigh {spec corners loss design best} {
+# The specification and remedy of lead resistors for a share of the lag.
+proc ::gmc::measured::shared {spec share} {
+    if {$share == 0} {
+        return [list $spec none]
+    }
+    list [dict replace $spec excess_delay_s [expr {$share * [dict get $spec excess_delay_s]}]] lead
+}
+
+# The scan's entry for a design with lead resistors for a share of the lag, and the best design so
+# far, which it replaces where its stopband holds the floor and its worst ripple is less. A design that
+# does not exist or has no room for the pins gives no entry.
+proc ::gmc::measured::weigh {spec corners loss design best {share 0}} {
     if {$design eq {}} {
         return [list {} $best]
     }
-    set judged [judge $spec $corners [dict get $design elements]]
+    lassign [shared $spec $share] led remedy
+    set judged [judge $led $corners [dict get $design elements] $remedy]
     if {$judged eq {}} {
         return [list {} $best]
     }
     lassign $judged ripple stopband
     if {$stopband >= [dict get $spec fit_stopband_db] && ($best eq {} || $ripple < [lindex $best 1])} {
-        set best [list $loss $ripple $stopband [dict get $design elements]]
+        set best [list $loss $ripple $stopband [dict get $design elements] $share]
     }
     list [concat $loss $judged] $best
 }

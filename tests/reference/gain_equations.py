@@ -153,8 +153,11 @@ def devices(path, subcircuit):
 def deck(cells):
     lines = ["* gm and gds of every device of gm_cell and gm_cell_single at the code nearest target, and both gains",
              ".lib cornerMOSlv.lib mos_tt",
+             ".lib cornerRES.lib res_typ",
+             ".lib cornerCAP.lib cap_typ",
              f".include {ROOT / 'cells' / 'gm_cell.spice'}",
              f".include {ROOT / 'cells' / 'gm_cell_single.spice'}",
+             f".include {ROOT / 'cells' / 'tune_dac.spice'}",
              ".param vdd=1.2"]
     text = (ROOT / "benches" / "gain.sp").read_text()
     body = text.split(".param vdd=1.2\n", 1)[1].split(".control", 1)[0]
@@ -242,8 +245,8 @@ def number(path, line, text):
 
 # LUMPED TAILS
 def tail(points, cell, found, members, port, bias):
-    """gm and gds of a tail bank seen as one device from the port to its rail, with its gate on bias.
-    The rail, every bulk and every gate other than bias are AC ground, as the enables are."""
+    """gm and gds of a tail seen as one device from the port to its rail, with its gate on bias.
+    The rail, every bulk and every gate other than bias are AC ground, as the line vtune_n is."""
     grounded = {found[name][1] for name in members} - {bias}
     inner = sorted({node for name in members for node in (found[name][0], found[name][2])} - {port, bias} - grounded
                    - {found[name][3] for name in members})
@@ -290,10 +293,11 @@ def lumped(points, cells, cell, half):
     for device, name in (("M1", f"M1{half}"), ("M2", f"M2{half}"), ("M3", f"M3{half}"), ("M4", f"M4{half}")):
         for parameter, table in (("gm", GM), ("gds", GD), ("gmb", GB)):
             values[table[device]] = points[(cell, name, parameter)]
-    for device, letter, port in (("M5", "P", f"top{half}"), ("M6", "N", f"bottom{half}")):
-        members = [name for name in found if re.match(rf"^[TS]{letter}{half}\d", name)]
-        if not members:
-            raise RuntimeError(f"{cell} has no {letter} tail in half {half}")
+    # The nmos tail is M6 over M8, whose gate is on the line.
+    for device, members, port in (("M5", [f"M5{half}"], f"top{half}"),
+                                  ("M6", [f"M6{half}", f"M8{half}"], f"bottom{half}")):
+        if any(name not in found for name in members):
+            raise RuntimeError(f"{cell} has no tail {' over '.join(members)} in half {half}")
         gm, gds = tail(points, cell, found, members, port, f"bias{half}")
         values[GM[device]] = gm
         values[GD[device]] = gds

@@ -1,6 +1,6 @@
 # Receive channel filter
 
-rx_filter is the baseband channel filter of a UHF RFID reader receiver on IHP SG13G2. It is a fifth-order elliptic low-pass built as a Gm-C filter from a doubly terminated LC ladder. Every resistor and gyrator uses one unit transconductor, gm_cell, which is a self-biased inverter amplifier drawn as two mirrored halves with a common-mode load. A successive-approximation loop in the tuner sets the transconductor bias so that the passband edge holds over process, supply and temperature. The macro uses the 1.2 V core devices only and runs from its own VDDA and VSSA.
+rx_filter is the baseband channel filter of a UHF RFID reader receiver on IHP SG13G2. It is a fifth-order elliptic low-pass built as a Gm-C filter from a doubly terminated LC ladder. Every resistor and gyrator uses one unit transconductor, gm_cell, which is a self-biased inverter amplifier drawn as two mirrored halves with a common-mode load. One tuning DAC, tune_dac, sets the current of every cell through a shared line, and a successive-approximation loop in the tuner sets its code so that the passband edge holds over process, supply and temperature. The macro uses the 1.2 V core devices only and runs from its own VDDA and VSSA.
 
 The binding rows hold after tuning at the typical and both extreme corners. The locked limits file of the sign-off holds them, and we never revise it.
 
@@ -59,11 +59,12 @@ PDK_ROOT must name the folder that holds ihp-sg13g2, and PYTHON_EXE the Python a
 
 | Target | Does |
 |---|---|
-| gds | builds build/gds/CELL.gds for gm_cell and gm_cell_single from layout/CELL.py and cells/CELL.spice |
-| check-rings | runs the guard-ring check on both built layouts |
+| gds | builds build/gds/CELL.gds for gm_cell, gm_cell_single and tune_dac from layout/CELL.py and cells/CELL.spice |
+| merged | extracts each drawn cell with `signoff extract` and merges its parallel fingers into the schematic's devices, in build/merged, for the simulations of the sign-off |
+| check-rings | runs the guard-ring check on every built layout |
 | test | fills build/venv, then runs tests/all.tcl |
 | venv | makes build/venv with the versions in tests/reference/requirements.txt |
-| signoff | builds the layouts, then runs the sign-off |
+| signoff | builds the layouts and the merged netlists, then runs the sign-off |
 | clean | removes build/ |
 
 ## Sign-off verdict
@@ -74,93 +75,53 @@ CI runs .ci/run in a fresh clone with an empty home folder. It installs make, tc
 
 ## CI time
 
-The whole CI run must end within 60 minutes on two cores, and the cell benches may take at most 40 core-minutes of it (Receive channel filter: architecture, section Sign-off). Each run of a bench uses one core, so we read its core-seconds from the times of its deck and its log in build/signoff/rx_filter/spec.
+The whole CI run must end within 60 minutes on two cores, with 30 minutes as the goal, and the plan gives each group of runs a budget on one core (Receive channel filter: architecture, section Sign-off). Each run of a bench uses one core, so we read its core-seconds from the times of its deck and its log in build/signoff/rx_filter/spec. A run's time so read may include a wait before it starts, and the runs of the spec check add up to 1,125 core-seconds against its 578 s of wall time on two cores. The tables hold the latest measured run, the two-core CI run of commit 2ddaeeb (`taskset -c 0,1 bash .ci/run` in a clean clone with an empty home folder), and each new measured run replaces them.
 
-In the sign-off run of commit 9d53a08 on eight cores, the runs of the cell benches add up to 144 core-minutes, and the whole sign-off used 132 minutes of user time, since eight runs at once slow each other. Most of it went into a code search of nine AC analyses, with two more analyses repeated at the codes it had found, in each of the 90 mismatch samples of gm_conductance and again in those of gm_psrr.
+### Whole run
 
-| Bench | Runs | Core-seconds per run | Core-seconds |
-|---|---|---|---|
-| gm_code, corners and crossings | 7 | 254 | 1,776 |
-| gm_conductance, samples and crossings | 92 | 23 | 2,127 |
-| gm_psrr, samples and crossings | 92 | 23 | 2,159 |
-| gm_powerup | 7 | 169 | 1,186 |
-| gm_cm_loop | 7 | 103 | 719 |
-| gm_large | 7 | 49 | 342 |
-| gain | 5 | 42 | 211 |
-| gm_gain | 7 | 21 | 145 |
+| Step | Wall time |
+|---|---|
+| apt and build/venv | 44 s |
+| make test, 311 cases and 2 listed misses | 923 s |
+| make signoff, drc, lvs and pex 29 s, the spec check 578 s and the faults 94 s | 672 s |
+| whole run | 1,640 s (27.3 minutes) |
 
-We changed how the benches measure and kept every row, corner, crossing, seed, sample count and limit.
+### Cell benches
 
-- Every bench finds the code nearest target with benches/code_search.inc. Each trial lies where a line in log Gm through the nearest measured codes meets the target, so the search takes two AC analyses at tt and four or five at slow and fast, and it measures no code twice.
-- gm_small_signal measures the rows gm_conductance and gm_psrr in one run for each sample. A seed draws the same mismatch in both rows, as it did in two benches.
-- gm_code scans every code, so it also measures gm_gain and gm_large at the code nearest target, with no search.
-- gm_cm_loop searches with its gyrator loop open and closes it for the measurement. An operating point of the closed pair took 21 s at slow, against about 4 s for the three open cells.
-- gm_powerup crosses the 1 us ramp in steps of at most 10 ns through breakpoints and may then step by up to 100 ns, where a limit of 10 ns held for all 101 us. Limits of 200 ns and 1 us after the ramp stopped the transient at ss_cold just after the ramp, so we kept 100 ns.
-- The decks whose first Newton pass ends in NaN start with gmin stepping (option noopiter). gain.sp keeps the Newton pass, because without it its open-loop operating point gave no positive gain at any corner.
-
-Every figure that the benches print agrees with the run of 9d53a08 at every corner and sample, except those of the chord Gm, which move by up to 0.004 points of a percentage, and those of the power-up, which move by under 0.001 points.
-
-We measured the result as a two-core machine sees it, with `taskset -c 0,1 bash .ci/run` in a clean clone of commit 9dab4bf and an empty home folder. The whole CI run took 1,490 s (24.8 minutes) of wall time and 47.1 minutes of user time. The spec check took 1,424 s, and its runs add up to 46.7 core-minutes, which misses the 40 core-minutes of the plan (signoff/pending, ci:cell_bench_time).
+All cell benches of gm_cell and tune_dac have a budget of 15 core-minutes. They run on the extracted cells with their fingers merged (section Merged fingers), and they take 17.0 core-minutes, over the budget (signoff/pending, ci:cell_bench_time).
 
 | Bench | Runs | Core-seconds per run | Core-seconds |
 |---|---|---|---|
-| gm_code, with the gain and large-signal rows | 7 | 209 | 1,465 |
-| gm_small_signal, samples and crossings | 92 | 8.3 | 760 |
-| gm_powerup | 7 | 34 | 240 |
-| gm_cm_loop | 7 | 32 | 227 |
-| gain | 5 | 22 | 109 |
+| gm_powerup, corners, crossings and samples | 97 | 3.5 | 338 |
+| tune_dac_code, samples | 30 | 7.1 | 213 |
+| gm_code, corners and crossings | 7 | 22.7 | 159 |
+| gm_matching, samples and crossings | 92 | 1.6 | 144 |
+| gm_small_signal, corners, samples and crossings | 97 | 1.0 | 99 |
+| gain | 5 | 8.1 | 40 |
+| gm_cm_loop | 7 | 1.9 | 13 |
+| tune_dac_settling | 2 | 5.3 | 11 |
+| gm_headroom | 7 | 0.6 | 4 |
+| all cell benches | 344 | 3.0 | 1,021 (17.0 minutes) |
 
-gm_code now takes more than half. Its 896 AC analyses each need an operating point from gmin stepping, and ngspice starts every one from scratch. We tried other solver settings on single operating points and on whole runs of the extracted cell. Other gmin factors helped at some codes and hurt at others, a larger gmin floor saved no iterations, the default relative tolerance saved no time, node damping alone took twice the iterations, and KLU, faster at one code, made the first runs of a sign-off no faster, so none is kept.
+gain took 1.75 s a run of its deck at tt alone on one core, so most of its 8.1 s in the table is waiting.
 
-The two tables come from different loads. The first had eight runs at once and the second two. The deck of gm_code from 9d53a08 at tt, run alone on one core, took 218 s of user time beside one other run just after the first table's run and 232 s alone after the second, so the machine itself changed by about 6% between them.
+### Filter benches
 
-The decks whose operating points start with gmin stepping now lower gmin by a factor of 2.5 per step in place of ngspice's 10 (gm_code, gm_small_signal and gm_cm_loop). A step that fails costs up to 50 iterations and a retry, and the smaller factor fails less often. Run alone on the extracted cell of commit 4891117 with six runs beside it, gm_code took 185 s in place of 259 s at tt, 165 s in place of 253 s at fast and 179 s in place of 284 s at ss_cold. The figures of gm_code moved only in the chord Gm, by at most 0.005 points of a percentage, and three samples of gm_small_signal at tt, slow and fast gave the same figures to the digit.
-
-In the two-core CI run of commit ee3f2a0 (`taskset -c 0,1 bash .ci/run` in a clean clone with an empty home folder), the whole run took 1,416 s (23.6 minutes) of wall time and the spec check 1,340 s. The runs of the cell benches add up to 44.0 core-minutes, which still misses the 40 core-minutes of the plan (signoff/pending, ci:cell_bench_time). Every figure of its report equals that of the run of commit 4891117 except gm_large, which moved by at most 0.005 points of a percentage, and every verdict is the same.
-
-| Bench | Runs | Core-seconds per run | Core-seconds |
-|---|---|---|---|
-| gm_code, with the gain and large-signal rows | 7 | 186 | 1,305 |
-| gm_small_signal, samples and crossings | 92 | 8.1 | 749 |
-| gm_powerup | 7 | 41 | 284 |
-| gm_cm_loop | 7 | 27 | 187 |
-| gain | 5 | 23 | 117 |
-
-gm_powerup is unchanged since the run of commit 9dab4bf and still took 41 s a run in place of 34 s, so two runs on the same machine differ by up to about 20% for one bench. We tried three more ways to cut the operating points of gm_code and kept none.
-
-- The first Newton pass from all nodes at zero never converges on the extracted cell at code 64, with 100, 300 or 1,000 iterations, with a 1 ohm short, without the nodeset or with the inputs held at a fixed common mode.
-- A nodeset of all 298 nodes taken from the solution at code 63 converges in 6 iterations at code 63 itself, but at the codes around it the first pass fails and the nodeset slows gmin stepping, so eight codes took 10.3 s in place of 6.2 s on the schematic.
-- A limit of 20 iterations for each gmin step cut gm_code by 3.5% at tt and fast and by 7% at ss_cold.
-
-The code search of gm_small_signal then took Gm, the output conductance and the supply current from one S-parameter analysis at each trial, with the input, the output short and the supply as its three ports, so a sample needs no analysis after its search (commit 5f663a7). In the two-core CI run of commit 6db1260 (`taskset -c 0,1 bash .ci/run` in a clean clone with an empty home folder), the whole run took 989 s (16.5 minutes) of wall time and the spec check 876 s. The runs of the cell benches add up to 28.8 core-minutes, within the 40 core-minutes of the plan.
+One run of lpf5 at a held code, with its operating point, the AC analyses from the input and from VDDA and the noise, has a budget of 5 s. benches/lpf5_op.sp took 4.6 s to 5.2 s in three runs (lpf5 at its best code, section Run time).
 
 | Bench | Runs | Core-seconds per run | Core-seconds |
 |---|---|---|---|
-| gm_code, with the gain and large-signal rows | 7 | 127 | 890 |
-| gm_small_signal, samples and crossings | 92 | 4.5 | 411 |
-| gm_powerup | 7 | 29 | 202 |
-| gm_cm_loop | 7 | 21 | 145 |
-| gain | 5 | 15 | 77 |
+| best | 5 | 7.9 | 39 |
+| lpf5_powerup | 5 | 13.0 | 65 |
 
-gm_code is the same deck as in the run of commit ee3f2a0 and took 127 s a run in place of 186 s, and the other unchanged benches ran about 25% to 35% faster too, so most of the gain over that run is the machine's, not the benches'. At the speed of the run of ee3f2a0 the cell benches would take about 40 core-minutes, on the limit. gm_small_signal is the one bench that changed, and at that speed it would take about 9.5 minutes in place of 12.5.
+### Faults
 
-Every figure of the report of 6db1260 agrees with the sign-off run of commit 9d53a08, the start of this work, at every corner, crossing and sample, and every verdict is the same. The chord Gm moved by at most 0.0044 points of a percentage, the power-up errors by at most 0.00075 points, gm_conductance by 0.000003 points and gm_psrr by 0.0001 dB. All other figures are equal to the digit.
+The fault check took 94 s of wall time for both faults.
 
-With the filter benches, the two-core CI run of commit 4b603a9 (`taskset -c 0,1 bash .ci/run` in a clean clone with an empty home folder) took 2,947 s (49.1 minutes) of wall time and ended SIGNOFF OPEN with every row as listed in signoff/pending.
-
-| Bench | Runs | Core-seconds per run | Core-seconds |
-|---|---|---|---|
-| gm_code, with the gain, large-signal and low-frequency rows | 7 | 196 | 1,372 |
-| gm_small_signal, samples and crossings | 92 | 6.4 | 586 |
-| gm_powerup | 7 | 42 | 292 |
-| gm_cm_loop | 7 | 26 | 184 |
-| gain | 5 | 19 | 94 |
-| best | 5 | 277 | 1,384 |
-| lpf5_powerup | 5 | 235 | 1,175 |
-
-The cell benches add up to 42.1 core-minutes, over the 40 of the plan (signoff/pending, ci:cell_bench_time). Only gm_code changed among them, by one AC analysis at the code found, one operating point of one cell in each of its 7 runs, and it took 196 s a run against 127 s in the run of 6db1260. gm_powerup, gm_cm_loop and gain are the same decks as in that run and took 24% to 41% longer a run, and lpf5_powerup, unchanged since the run of 72ee832, took 30% longer than there. best now steps gmin by 1.5 and took 277 s a run in place of 360 s.
-
-A second two-core CI run, of commit 8d289e6, took 2,614 s (43.6 minutes). There lpf5_powerup took 172 s a run, close to the run of 72ee832, but the cell benches again added up to 42.1 core-minutes, with gm_code at 188 s and gm_small_signal at 6.8 s a run. So the rise is not the machine alone, and we have not found its cause. gm_small_signal did not change since the run of 72ee832.
+| Fault | Runs | Core-seconds |
+|---|---|---|
+| half_mis_sized, the cell drawn and extracted again and gm_small_signal over 30 samples at tt, slow and fast | 90 | 147 |
+| guard_ring_removed, the layouts built again and make check-rings | no simulation | not measured |
 
 ## The gmc tool
 
@@ -191,6 +152,7 @@ Some runs of the cell benches are studies rather than sign-off rows, and they ru
 | `build/venv/bin/python doc/lpf5_study.py response cells compensation` | runs best at tt for doc/lpf5_response.png, the supply rejection of lpf5 with one cell skewed at a time, and best at tt with and without the fitted elements for doc/lpf5_compensation.png, in build/study |
 | `build/venv/bin/python doc/gm_cell_frequency.py` | Gm of gm_cell from 1 kHz to 20 MHz at every corner and crossing, and the runs that trace its lag and its low-frequency step, in build/study/frequency |
 | `signoff sim signoff/rx_filter.toml best --corner CORNER --samples 30` | runs best over 30 mismatch samples at a corner, for the supply rejection that the sign-off run leaves out |
+| `signoff extract signoff/rx_filter.toml gm_cell` then `$PYTHON_EXE layout/twin_coupling.py build/extracted/gm_cell.spice gm_cell` | lists the extracted coupling between twin nets of the cell's two halves, the ten pairs of largest difference with both values |
 
 doc/gm_cell.rst and doc/lpf5_best.rst name the run behind each of their figures.
 
@@ -203,6 +165,20 @@ $PYTHON_EXE layout/check_rings.py build/gds/gm_cell.gds gm_cell
 ```
 
 It exits 0 with a summary line, 1 with one line for each device or ring that fails, and 2 on a missing or unreadable layout or one without a MOS device. The sign-off plants a fault that removes one ring and expects this check to catch it.
+
+## Merged fingers
+
+Magic extracts every finger of a transistor as a device of its own, so the extracted gm_cell has 150 devices and tune_dac 807 against 25 and 53 in their schematics, and every simulation of the rows costs about six times as much. layout/merge_fingers.py reads Magic's netlist of a cell and merges the fingers of one width and length on the same nets into one instance of as many fingers, with their drain and source areas and perimeters added on the nets they lie on. It drops dummies whose four pins share one net and keeps every capacitor and other device. With --schematic it gives each merged device the name and the drain of the one schematic device on the same nets, so benches read its operating point by name. The sign-off then simulates build/merged/CELL.spice, named by `extracted` in signoff/rx_filter.toml, and checks that it matches the schematic and holds Magic's capacitance. Magic's netlist comes from signoff/extract.toml, which lists the drawn cells without that key.
+
+```
+make merged
+```
+
+tests/merge_fingers.test compares gm_cell and tune_dac from Magic's netlists and from the merged ones at tt. The supply current, the line and Gm at 1 MHz agree within 0.01%.
+
+## Twin coupling
+
+layout/twin_coupling.py reads a flat extracted netlist, adds up the capacitors between each pair of nets of one subcircuit, and pairs each with its twin, where a net ending in a has its twin ending in b and outp, inp have outn, inn. Nets without a twin, such as the supplies, are their own. It prints the twin pairs of largest difference, both values in fF. It exits 2 on a missing file, a missing subcircuit, a line it cannot read, or a netlist without coupling between twins.
 
 ## Port check
 
