@@ -35,13 +35,16 @@ design/lpf5.tcl holds one key and one value per line. The tool refuses an unknow
      - Range and meaning
    * - order
      - 5
-     - odd, at least 3
+     - odd, from 3 to 11
    * - ripple_db
      - 0.5
-     - design ripple, above 0
+     - design ripple, 0.01 to 1 dB
    * - stopband_ratio
      - 1.6
-     - stopband edge over ripple edge, above 1
+     - stopband edge over ripple edge, 1.05 to 3, giving at most 100 dB of stopband attenuation at the order and ripple
+   * - stopband_db
+     - not given
+     - stopband attenuation in place of stopband_ratio, at most 100 dB, giving a stopband ratio from 1.05 to 3
    * - ripple_edge_hz
      - 1.382 MHz
      - places the 1 dB point at 1.400 MHz
@@ -79,7 +82,11 @@ design/lpf5.tcl holds one key and one value per line. The tool refuses an unknow
 Ladder
 ------
 
-``gmc ladder`` computes the elliptic prototype with its ripple edge at 1 rad/s from the degree equation, with Jacobi functions by descending Landen transformations. The transmission zeros are 1/(k cd(u K, k)) and the reflection zeros cd(u K, k), at u = 1/5 and 3/5 for the fifth order. The poles are the left-half roots of E(s)E(-s) = P(s)^2 - F(s)^2. The ladder comes from the input admittance (E + F)/(E - F) by zero shifting. A shunt capacitor leaves a zero of admittance at the next transmission zero, the series tank takes the residue of the impedance pole there, and the last step leaves C5 and a unit load. The highest zero goes next to the source.
+``gmc ladder`` computes the elliptic prototype with its ripple edge at 1 rad/s from the degree equation, with Jacobi functions by descending Landen transformations. The transmission zeros are 1/(k cd(u K, k)) and the reflection zeros cd(u K, k), at u = 1/5 and 3/5 for the fifth order. The poles are j cd((u - j v0) K, k) and the real pole j sn(j v0 K, k), where v0 comes from the inverse sn of j/epsilon at the discrimination, all by Landen steps on complex arguments in double precision.
+
+The ladder comes from the input admittance (E + F)/(E - F) by zero shifting. A shunt capacitor leaves a zero of admittance at the next transmission zero, the series tank takes the residue of the impedance pole there, and the last step leaves the last shunt capacitor and a unit load. Each step divides out s^2 + w^2 and must leave no remainder. In double precision that check failed at every ninth and eleventh order tried. The tool therefore builds P, F and E and runs the zero shifting in fixed point, as whole numbers in units of 2^-320 that Tcl keeps exactly. The poles from the Jacobi functions are refined there as roots of E(s)E(-s) = P(s)^2 - F(s)^2 by Weierstrass steps, so that the three polynomials agree far past double precision, and each remainder must lie under 1e-40 of its dividend. Only the element values return to double precision.
+
+Each order of the transmission zeros along the ladder gives other element values. The highest zero next to the source comes first, with the rest in descending order, and the tool takes that order whenever all its elements are positive, as for lpf5. Otherwise it tries every other order, up to 120 at the eleventh order, and takes the one with all elements positive and the least ratio of the largest element to the smallest. ladder.txt lists the tanks' resonances from source to load as tank_zeros_hz. Where no order gives positive elements, the tool refuses the specification with a message that says so.
 
 ``bin/gmc ladder design/lpf5.tcl`` prints the element values below, with R = 1/Gm = 20 kohm and one normalised unit of capacitance Gm / (2 pi f) = 5.758 pF. The design stopband attenuation is 54.312 dB and the transmission zeros lie at 2.300 MHz and 3.484 MHz.
 
@@ -111,6 +118,42 @@ Ladder
    * - C5
      - 1.390032
      - 8.00400 pF
+
+Range of the synthesis
+----------------------
+
+The tool synthesises odd orders from 3 to 11, ripple from 0.01 to 1 dB and a stopband edge from 1.05 to 3 times the ripple edge, up to 100 dB of stopband attenuation, in the minimum-inductor form with equal terminations. A specification outside that range is refused when it is read, with a message naming the key. An even order keeps its message that the order must be odd, and a stopband given one way must give a value of the other inside its range.
+
+doc/ladder_range.tcl scans 1,700 specifications over the range, 13 ripples and 41 stopband ratios spaced evenly in log at each order. In our run of it, 1,682 were realised and 18 refused, all of them at the fifth order below 0.07 dB of ripple and one at the seventh order. In the refused ones a shunt capacitor at one end of the ladder, C1 or the last, is negative in every order of the zeros. The script finds the least realised stopband ratio of each such order and ripple by bisection.
+
+.. list-table:: Specifications without a minimum-inductor ladder, from doc/ladder_range.tcl
+   :header-rows: 1
+   :widths: 20 30 50
+
+   * - Order
+     - Ripple
+     - Realised from a stopband ratio of
+   * - 5
+     - 0.0100 dB
+     - 1.1802
+   * - 5
+     - 0.0215 dB
+     - 1.1241
+   * - 5
+     - 0.0464 dB
+     - 1.0783
+   * - 5
+     - 0.0681 dB
+     - 1.0594
+   * - 7
+     - 0.0100 dB
+     - 1.0631
+
+From 0.1 dB of ripple every order is realised over the whole range of the stopband ratio. The slowest synthesis of the scan took 165 ms, at the eleventh order where all 120 orders of the zeros are tried.
+
+tests/ladder.test runs the 47 specifications of tests/cases/ladder_grid.txt through ``bin/gmc ladder`` as a user would, with 8 to 10 points at each order and both forms of the stopband. tests/reference/ladder_grid.py takes the stopband attenuation of each ratio from the degree equation through the nome with scipy.special, and the zeros and the response from scipy.signal.ellip alone. The ideal ladder of each point runs in ngspice and must match scipy within 1e-3 dB at 201 points up to the ripple edge. Each zero is found within 0.01% as the least magnitude of a sweep of 401 points across 0.1% around it, and the largest stopband maximum past the first zero must lie within 0.05 dB of scipy's floor.
+
+In our run of ``tclsh tests/all.tcl -file ladder.test``, 44 of the 47 points were realised and every one of them matched scipy within these limits. The three refused points, n5_0.01dB_x1.05, n5_0.02dB_x1.07 and n7_0.01dB_x1.05, lie in the region of the table above and stay in tests/misses as listed misses. The slowest point was n11_0.01dB_x1.05, whose ``bin/gmc ladder`` took 1.19 s on one core, most of it in the predicted figures. Specifications just past each end of the range (order 13, 0.005 dB, a ratio of 1.04 and 101 dB), and others whose derived ratio or attenuation falls outside it, must be refused with their messages.
 
 Gm-C form
 ---------

@@ -138,10 +138,10 @@ foreach {name key value message} {
     order_one           order           1       {order: 1 is not an odd number of at least 3}
     order_even          order           4       {order: 4 is not an odd number of at least 3}
     order_fraction      order           5.0     {order: '5.0' is not a whole number}
-    ripple_zero         ripple_db       0       {ripple_db: 0.0 is not above 0}
-    ripple_negative     ripple_db       -0.01   {ripple_db: -0.01 is not above 0}
-    ratio_one           stopband_ratio  1       {stopband_ratio: 1.0 is not above 1}
-    ratio_below         stopband_ratio  0.999   {stopband_ratio: 0.999 is not above 1}
+    ripple_zero         ripple_db       0       {ripple_db: 0.0 is outside 0.01 to 1}
+    ripple_negative     ripple_db       -0.01   {ripple_db: -0.01 is outside 0.01 to 1}
+    ratio_one           stopband_ratio  1       {stopband_ratio: 1.0 is outside 1.05 to 3}
+    ratio_below         stopband_ratio  0.999   {stopband_ratio: 0.999 is outside 1.05 to 3}
     garbled_number      ripple_db       0.5x    {ripple_db: '0.5x' is not a number}
     hex_number          gm_s            0x10    {gm_s: '0x10' is not a number}
     missing_key         gm_s            {}      {gm_s is missing}

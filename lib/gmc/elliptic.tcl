@@ -57,9 +57,50 @@ proc ::gmc::elliptic::ripple_points {order} {
     return $points
 }
 
+# POLES
+# Offset v0 of the poles off the real axis of the u plane, from the inverse sn of j/epsilon at
+# the discrimination k1, by descending Landen steps on the imaginary axis.
+proc ::gmc::elliptic::pole_offset {order epsilon k1} {
+    set x [expr {1.0 / $epsilon}]
+    set previous $k1
+    foreach modulus [landen $k1] {
+        set x [expr {$x / (1.0 + sqrt(1.0 + $x * $x * $previous * $previous)) * 2.0 / (1.0 + $modulus)}]
+        set previous $modulus
+    }
+    expr {2.0 / acos(-1) * log($x + sqrt($x * $x + 1.0)) / $order}
+}
+
+# Poles j cd((u - j v0) K, k) at the ripple points u and the real pole j sn(j v0 K, k), each
+# by ascending Landen steps on a complex argument.
+proc ::gmc::elliptic::poles {order k offset} {
+    set b [expr {$offset * acos(-1) / 2.0}]
+    set moduli [lreverse [landen $k]]
+    set y [expr {sinh($b)}]
+    foreach modulus $moduli {
+        set y [expr {(1.0 + $modulus) * $y / (1.0 - $modulus * $y * $y)}]
+    }
+    set poles [list [list [expr {-$y}] 0.0]]
+    foreach u [ripple_points $order] {
+        set a [expr {$u * acos(-1) / 2.0}]
+        set w [list [expr {cos($a) * cosh($b)}] [expr {sin($a) * sinh($b)}]]
+        foreach modulus $moduli {
+            set square [::gmc::poly::cmul $w $w]
+            set w [::gmc::poly::cdiv [list [expr {(1.0 + $modulus) * [lindex $w 0]}] \
+                    [expr {(1.0 + $modulus) * [lindex $w 1]}]] \
+                [list [expr {1.0 + $modulus * [lindex $square 0]}] [expr {$modulus * [lindex $square 1]}]]]
+        }
+        lassign $w re im
+        lappend poles [list [expr {-$im}] $re] [list [expr {-$im}] [expr {-$re}]]
+    }
+    return $poles
+}
+
 # PROTOTYPE
 # Lowpass prototype with its ripple edge at 1 rad/s: transmission zeros, reflection zeros,
-# and the polynomials P (transmission), F (reflection) and E (poles) of S21 = P/E, S11 = F/E.
+# poles, and the polynomials P (transmission), F (reflection) and E (poles) of S21 = P/E and
+# S11 = F/E. The polynomials are in fixed point (::gmc::fixed), and the poles are refined as
+# roots of E(s) E(-s) = P(s)^2 - F(s)^2 there, so that the three agree far past double
+# precision whatever the order.
 proc ::gmc::elliptic::prototype {order ripple_db k} {
     set epsilon [expr {sqrt(pow(10.0, $ripple_db / 10.0) - 1.0)}]
     set k1 [discrimination $order $k]
@@ -71,34 +112,45 @@ proc ::gmc::elliptic::prototype {order ripple_db k} {
         lappend reflection $zeta
         lappend transmission [expr {1.0 / ($k * $zeta)}]
     }
-    set p {1.0}
-    set f {0.0 1.0}
+    set one [::gmc::fixed::one]
+    set p [list $one]
+    set f [list 0 $one]
     foreach zeta $reflection w $transmission {
-        set p [::gmc::poly::mul $p [list [expr {$w * $w}] 0.0 1.0]]
-        set f [::gmc::poly::mul $f [list [expr {$zeta * $zeta}] 0.0 1.0]]
+        set w [::gmc::fixed::from_double $w]
+        set zeta [::gmc::fixed::from_double $zeta]
+        set w2 [::gmc::fixed::mul $w $w]
+        set zeta2 [::gmc::fixed::mul $zeta $zeta]
+        set p [::gmc::fixed::multiply $p [list $w2 0 $one]]
+        set f [::gmc::fixed::multiply $f [list $zeta2 0 $one]]
     }
-    set ratio [::gmc::poly::cabs [::gmc::poly::cdiv [::gmc::poly::evaluate $f {0.0 1.0}] \
-        [::gmc::poly::evaluate $p {0.0 1.0}]]]
-    set f [::gmc::poly::scale $f [expr {$epsilon / $ratio}]]
+    set j [list 0 $one]
+    set ratio [::gmc::fixed::div [::gmc::fixed::cabs [::gmc::fixed::evaluate $f $j]] \
+        [::gmc::fixed::cabs [::gmc::fixed::evaluate $p $j]]]
+    set f [::gmc::fixed::scale $f [::gmc::fixed::div [::gmc::fixed::from_double $epsilon] $ratio]]
 
-    # E(s) E(-s) = P(s)^2 - F(s)^2, a polynomial in x = s^2.
-    set product [::gmc::poly::sub [::gmc::poly::mul $p $p] [::gmc::poly::mul $f $f]]
+    # E(s) E(-s) = P(s)^2 - F(s)^2, a polynomial in x = s^2 whose roots are the poles squared.
+    set product [::gmc::fixed::sub [::gmc::fixed::multiply $p $p] [::gmc::fixed::multiply $f $f]]
     set in_x {}
     for {set i 0} {$i < [llength $product]} {incr i 2} {
         lappend in_x [lindex $product $i]
     }
-    set poles {}
-    foreach x [::gmc::poly::roots $in_x] {
-        set root [::gmc::poly::csqrt $x]
-        if {[lindex $root 0] > 0} {
-            set root [list [expr {-[lindex $root 0]}] [expr {-[lindex $root 1]}]]
-        }
-        if {[lindex $root 0] >= 0} {
+    set guesses [lmap pole [poles $order $k [pole_offset $order $epsilon $k1]] {::gmc::poly::cmul $pole $pole}]
+    set roots {}
+    foreach x [::gmc::fixed::polish $in_x $guesses] {
+        set root [::gmc::fixed::csqrt $x]
+        if {[lindex $root 0] == 0} {
             error "the prototype has a pole on the imaginary axis"
         }
-        lappend poles $root
+        lappend roots [lmap part $root {expr {-$part}}]
     }
-    set e [lmap c [::gmc::poly::from_roots $poles] {expr {[lindex $c 0] * [lindex $f end]}}]
+    set monic [::gmc::fixed::from_roots $roots]
+    set size [::gmc::fixed::size [lmap c $monic {lindex $c 0}]]
+    if {[::gmc::fixed::size [lmap c $monic {lindex $c 1}]] * 10**40 > $size} {
+        error "the prototype's pole polynomial is not real"
+    }
+    set lead [lindex $f end]
+    set e [lmap c $monic {::gmc::fixed::mul [lindex $c 0] $lead}]
+    set poles [lsort -real -index 1 [lmap root $roots {lmap part $root {::gmc::fixed::to_double $part}}]]
     dict create order $order ripple_db $ripple_db epsilon $epsilon selectivity $k \
         discrimination $k1 attenuation_db $attenuation reflection_zeros $reflection \
         transmission_zeros $transmission poles $poles p $p f $f e $e

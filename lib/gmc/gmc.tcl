@@ -3,7 +3,7 @@ package require Tcl 8.6
 namespace eval ::gmc {
     variable library [file dirname [file normalize [info script]]]
 }
-foreach part {poly elliptic measure ladder spec gyrator deck lock gmid netlist benches lpf5 compensation measured} {
+foreach part {poly fixed elliptic measure ladder spec gyrator deck lock gmid netlist benches lpf5 compensation measured} {
     source [file join $::gmc::library $part.tcl]
 }
 
@@ -63,6 +63,9 @@ proc ::gmc::ladder_table {spec source result} {
     append text [row design_stopband_db [format %.3f [dict get $prototype attenuation_db]]]
     append text [row transmission_zeros_hz [lmap w [dict get $prototype transmission_zeros] {
         format %.6g [expr {$w * [dict get $design scale] * $edge}]
+    }]]
+    append text [row tank_zeros_hz [lmap {name product} [::gmc::ladder::tank_products [dict get $design elements]] {
+        format %.6g [expr {$edge / sqrt($product)}]
     }]]
     append text [row poles_normalised [lmap p [dict get $prototype poles] {
         format %.6f%+.6fj {*}[lmap x $p {expr {$x * [dict get $design scale]}}]

@@ -1,40 +1,89 @@
-namespace eval ::gmc::ladder {
-    namespace import ::gmc::poly::*
-}
+namespace eval ::gmc::ladder {}
 
 # SYNTHESIS
 # Minimum-inductor ladder between unit terminations: shunt C1, then for each transmission
-# zero a series tank and a shunt capacitor. The highest zero goes next to the source.
+# zero a series tank and a shunt capacitor. Each order of the zeros along the ladder gives
+# other element values, and some orders give a negative one. The highest zero next to the
+# source comes first. Where that order gives a negative element, every other order is tried,
+# and of those with all elements positive the one with the least spread of element values is
+# taken.
 proc ::gmc::ladder::synthesise {prototype} {
+    set zeros [lsort -real -decreasing [dict get $prototype transmission_zeros]]
+    set best {}
+    set spread Inf
+    set tried 0
+    foreach order [orders [llength $zeros]] {
+        set elements [extract $prototype [lmap position $order {lindex $zeros $position}]]
+        incr tried
+        set least [tcl::mathfunc::min {*}[dict values $elements]]
+        if {$least <= 0} {
+            continue
+        }
+        if {$tried == 1} {
+            return [rename_bridges $elements]
+        }
+        set ratio [expr {[tcl::mathfunc::max {*}[dict values $elements]] / $least}]
+        if {$ratio < $spread} {
+            set best $elements
+            set spread $ratio
+        }
+    }
+    if {$best eq {}} {
+        error "no order of the [llength $zeros] transmission zeros along the ladder gives positive elements\
+            (all $tried tried), so this specification has no minimum-inductor ladder"
+    }
+    rename_bridges $best
+}
+
+# Every order of count positions, the descending one first.
+proc ::gmc::ladder::orders {count} {
+    if {$count == 0} {
+        return [list {}]
+    }
+    set result {}
+    for {set first 0} {$first < $count} {incr first} {
+        foreach rest [orders [expr {$count - 1}]] {
+            lappend result [concat $first [lmap position $rest {expr {$position >= $first ? $position + 1 : $position}}]]
+        }
+    }
+    return $result
+}
+
+# Zero shifting in fixed point, with the zeros in the order given from the source.
+proc ::gmc::ladder::extract {prototype zeros} {
     set e [dict get $prototype e]
     set f [dict get $prototype f]
-    set numerator [add $e $f]
-    set denominator [sub $e $f]
-    set zeros [lsort -real -decreasing [dict get $prototype transmission_zeros]]
+    set numerator [::gmc::fixed::add $e $f]
+    set denominator [::gmc::fixed::sub $e $f]
+    set one [::gmc::fixed::one]
     set elements {}
     set index 1
     foreach w $zeros {
-        set w2 [expr {$w * $w}]
-        set jw [list 0.0 $w]
+        set w [::gmc::fixed::from_double $w]
+        set w2 [::gmc::fixed::mul $w $w]
+        set jw [list 0 $w]
 
         # Shunt capacitor that leaves a zero of admittance at the tank's resonance.
-        set admittance [cdiv [evaluate $numerator $jw] [evaluate $denominator $jw]]
+        set admittance [::gmc::fixed::cdiv [::gmc::fixed::evaluate $numerator $jw] \
+            [::gmc::fixed::evaluate $denominator $jw]]
         check_reactive $admittance "shunt C$index"
-        set shunt [expr {[lindex $admittance 1] / $w}]
+        set shunt [::gmc::fixed::div [lindex $admittance 1] $w]
         lappend elements C$index $shunt
-        set rest [sub $numerator [scale [shift $denominator] $shunt]]
-        lassign [divide_quadratic $rest $w2] quotient remainder
+        set rest [::gmc::fixed::sub $numerator [::gmc::fixed::scale [::gmc::fixed::shift $denominator] $shunt]]
+        lassign [::gmc::fixed::divide_quadratic [drop_leading $rest] $w2] quotient remainder
         check_remainder $remainder $rest "shunt C$index"
 
         # Series tank from the residue of the impedance pole.
         incr index
-        set residue [cdiv [evaluate $denominator $jw] [cmul $jw [evaluate $quotient $jw]]]
+        set residue [::gmc::fixed::cdiv [::gmc::fixed::evaluate $denominator $jw] \
+            [::gmc::fixed::cmul $jw [::gmc::fixed::evaluate $quotient $jw]]]
         check_reactive [list [lindex $residue 1] [lindex $residue 0]] "tank $index"
-        set bridge [expr {1.0 / [lindex $residue 0]}]
-        set inductor [expr {1.0 / ($w2 * $bridge)}]
+        set bridge [::gmc::fixed::div $one [lindex $residue 0]]
+        set inductor [::gmc::fixed::div $one [::gmc::fixed::mul $w2 $bridge]]
         lappend elements L$index $inductor C${index}b $bridge
-        set rest [sub $denominator [scale [shift $quotient] [expr {1.0 / $bridge}]]]
-        lassign [divide_quadratic $rest $w2] next_denominator remainder
+        set rest [::gmc::fixed::sub $denominator [::gmc::fixed::scale [::gmc::fixed::shift $quotient] \
+            [::gmc::fixed::div $one $bridge]]]
+        lassign [::gmc::fixed::divide_quadratic [drop_leading $rest] $w2] next_denominator remainder
         check_remainder $remainder $rest "tank $index"
         set numerator $quotient
         set denominator $next_denominator
@@ -42,23 +91,27 @@ proc ::gmc::ladder::synthesise {prototype} {
     }
 
     # Last shunt capacitor and the load conductance.
-    set numerator [trim $numerator]
-    set denominator [trim $denominator]
+    set numerator [drop_leading $numerator]
+    set denominator [drop_leading $denominator]
     if {[llength $numerator] != 2 || [llength $denominator] != 1} {
         error "ladder synthesis left a remainder of the wrong degree"
     }
-    set shunt [expr {[lindex $numerator 1] / [lindex $denominator 0]}]
-    set load [expr {[lindex $numerator 0] / [lindex $denominator 0]}]
-    if {abs($load - 1.0) > 1e-6} {
+    set shunt [::gmc::fixed::div [lindex $numerator 1] [lindex $denominator 0]]
+    set load [::gmc::fixed::to_double [::gmc::fixed::div [lindex $numerator 0] [lindex $denominator 0]]]
+    if {abs($load - 1.0) > 1e-12} {
         error "ladder synthesis ends on a load of $load instead of 1"
     }
     lappend elements C$index $shunt
-    dict for {name value} $elements {
-        if {$value <= 0} {
-            error "element $name of the ladder is $value, not realisable in this order of zeros"
-        }
+    dict map {name value} $elements {::gmc::fixed::to_double $value}
+}
+
+# Drops leading coefficients that are zero within the fixed point's rounding.
+proc ::gmc::ladder::drop_leading {p} {
+    set floor [expr {[::gmc::fixed::size $p] / 10**60}]
+    while {[llength $p] > 1 && abs([lindex $p end]) <= $floor} {
+        set p [lrange $p 0 end-1]
     }
-    return [rename_bridges $elements]
+    return $p
 }
 
 # A tank's capacitor is named after its inductor: C2 bridges L2.
@@ -75,13 +128,13 @@ proc ::gmc::ladder::rename_bridges {elements} {
 
 proc ::gmc::ladder::check_reactive {value what} {
     lassign $value re im
-    if {abs($re) > 1e-6 * max(1.0, abs($im))} {
+    if {abs($re) * 10**40 > max([::gmc::fixed::one], abs($im))} {
         error "ladder synthesis: $what is not reactive at its transmission zero"
     }
 }
 
 proc ::gmc::ladder::check_remainder {remainder dividend what} {
-    if {[::gmc::poly::size $remainder] > 1e-8 * [::gmc::poly::size $dividend]} {
+    if {[::gmc::fixed::size $remainder] * 10**40 > [::gmc::fixed::size $dividend]} {
         error "ladder synthesis: $what leaves no zero at its transmission zero"
     }
 }

@@ -113,3 +113,50 @@ proc ::gmc::measure::notches {frequencies gains depth} {
     }
     return $found
 }
+
+# STOPBAND PEAKS
+# Local maxima, each placed by a parabola through its three points in log frequency, as
+# frequency and gain pairs. The floor of a stopband is the largest of them.
+proc ::gmc::measure::peaks {frequencies gains} {
+    check_curve $frequencies $gains
+    set found {}
+    for {set i 1} {$i < [llength $gains] - 1} {incr i} {
+        set y0 [lindex $gains $i-1]
+        set y1 [lindex $gains $i]
+        set y2 [lindex $gains $i+1]
+        if {$y1 <= $y0 || $y1 < $y2} {
+            continue
+        }
+        set curvature [expr {$y0 - 2.0 * $y1 + $y2}]
+        set offset [expr {$curvature < 0 ? 0.5 * ($y0 - $y2) / $curvature : 0.0}]
+        set x0 [expr {log([lindex $frequencies $i-1])}]
+        set x1 [expr {log([lindex $frequencies $i])}]
+        set x2 [expr {log([lindex $frequencies $i+1])}]
+        lappend found [list [expr {exp($x1 + $offset * ($x2 - $x0) / 2.0)}] [expr {$y1 - 0.25 * ($y0 - $y2) * $offset}]]
+    }
+    return $found
+}
+
+proc ::gmc::measure::floor {frequencies gains} {
+    set peaks [peaks $frequencies $gains]
+    if {$peaks eq {}} {
+        error "response has no maximum inside its sweep"
+    }
+    tcl::mathfunc::max {*}[lmap peak $peaks {lindex $peak 1}]
+}
+
+# NULL
+# Frequency of the least magnitude of a narrow sweep, which must lie inside it.
+proc ::gmc::measure::null {frequencies magnitudes} {
+    check_curve $frequencies $magnitudes
+    set least 0
+    for {set i 1} {$i < [llength $magnitudes]} {incr i} {
+        if {[lindex $magnitudes $i] < [lindex $magnitudes $least]} {
+            set least $i
+        }
+    }
+    if {$least == 0 || $least == [llength $magnitudes] - 1} {
+        error "the least magnitude lies at the end of the sweep, at [lindex $frequencies $least]"
+    }
+    lindex $frequencies $least
+}

@@ -1,10 +1,10 @@
 namespace eval ::gmc::spec {
     # Key, kind and range of every entry of a filter specification.
     variable table {
-        order               integer  {odd 3}
-        ripple_db           number   {above 0}
-        stopband_ratio      number   {above 1}
-        stopband_db         number   {above 0}
+        order               integer  {odd 3 11}
+        ripple_db           number   {range 0.01 1}
+        stopband_ratio      number   {range 1.05 3}
+        stopband_db         number   {range 0 100}
         ripple_edge_hz      number   {above 0}
         ripple_from_hz      number   {above 0}
         ripple_to_hz        number   {above 0}
@@ -92,8 +92,12 @@ proc ::gmc::spec::check_value {key value} {
     }
     switch -- [lindex $range 0] {
         odd {
-            if {$value < [lindex $range 1] || $value % 2 == 0} {
-                error "$key: $value is not an odd number of at least [lindex $range 1]"
+            lassign [lrange $range 1 2] low high
+            if {$value < $low || $value % 2 == 0} {
+                error "$key: $value is not an odd number of at least $low"
+            }
+            if {$value > $high} {
+                error "$key: $value is above $high, the highest that gmc synthesises"
             }
         }
         above {
@@ -140,10 +144,30 @@ proc ::gmc::spec::check_whole {spec path} {
     if {[dict exists $spec stopband_db] && [dict get $spec stopband_db] <= [dict get $spec ripple_db]} {
         error "$path: stopband_db must lie above ripple_db"
     }
+    check_range $spec $path
     foreach {low high} {ripple_from_hz ripple_to_hz ripple_to_hz edge_below_hz stopband_from_hz stopband_to_hz} {
         if {[dict get $spec $low] >= [dict get $spec $high]} {
             error "$path: $low must lie below $high"
         }
+    }
+}
+
+# The stopband ratio and the stopband attenuation follow from each other at a given order and
+# ripple, so the one not given must lie in its range too.
+proc ::gmc::spec::check_range {spec path} {
+    variable keys
+    set order [dict get $spec order]
+    set ratio [stopband_ratio $spec]
+    lassign [lindex [dict get $keys stopband_ratio] 1] - low high
+    if {$ratio < $low || $ratio > $high} {
+        error "$path: stopband_db [dict get $spec stopband_db] at order $order needs a stopband edge of\
+            [format %.4f $ratio] times the ripple edge, outside $low to $high"
+    }
+    set attenuation [stopband_db $spec]
+    set highest [lindex [dict get $keys stopband_db] 1 2]
+    if {$attenuation > $highest + 1e-9} {
+        error "$path: stopband_ratio $ratio at order $order gives [format %.2f $attenuation] dB of stopband\
+            attenuation, above $highest dB"
     }
 }
 
@@ -156,6 +180,15 @@ proc ::gmc::spec::stopband_ratio {spec} {
     set passband [expr {sqrt(pow(10.0, [dict get $spec ripple_db] / 10.0) - 1.0)}]
     set stopband [expr {sqrt(pow(10.0, [dict get $spec stopband_db] / 10.0) - 1.0)}]
     expr {1.0 / [::gmc::elliptic::selectivity [dict get $spec order] [expr {$passband / $stopband}]]}
+}
+
+proc ::gmc::spec::stopband_db {spec} {
+    if {[dict exists $spec stopband_db]} {
+        return [dict get $spec stopband_db]
+    }
+    set passband [expr {sqrt(pow(10.0, [dict get $spec ripple_db] / 10.0) - 1.0)}]
+    set discrimination [::gmc::elliptic::discrimination [dict get $spec order] [expr {1.0 / [stopband_ratio $spec]}]]
+    expr {10.0 * log10(1.0 + pow($passband / $discrimination, 2))}
 }
 
 # Ripple band and edge ceiling, in units of the ripple edge.

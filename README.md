@@ -125,7 +125,7 @@ The fault check took 94 s of wall time for both faults.
 
 ## The gmc tool
 
-`bin/gmc` synthesises the filter from a specification in design/ and writes the cell schematics from the cell specification and the device tables. Its steps so far are the ladder and the Gm-C form, each with an ideal reference deck, the gm/ID tables, the cell netlists and benches, and the filter netlist. doc/gmc.rst describes the method, the element values and the capacitor table of design/lpf5.tcl, the reference runs against scipy, the tables and the sizing limits.
+`bin/gmc` synthesises the filter from a specification in design/ and writes the cell schematics from the cell specification and the device tables. Its steps so far are the ladder and the Gm-C form, each with an ideal reference deck, the gm/ID tables, the cell netlists and benches, and the filter netlist. doc/gmc.rst describes the method, the range of orders, ripples and stopbands that the ladder synthesis covers, the element values and the capacitor table of design/lpf5.tcl, the reference runs against scipy, the tables and the sizing limits.
 
 | Command | Does |
 |---|---|
