@@ -149,11 +149,11 @@ doc/ladder_range.tcl scans 1,700 specifications over the range, 13 ripples and 4
      - 0.0100 dB
      - 1.0631
 
-From 0.1 dB of ripple every order is realised over the whole range of the stopband ratio. The slowest synthesis of the scan took 165 ms, at the eleventh order where all 120 orders of the zeros are tried.
+In the scan every point from 0.1 dB of ripple up was realised, at every order and stopband ratio. Its slowest synthesis took 165 ms on one core, at the eleventh order where all 120 orders of the zeros are tried.
 
 tests/ladder.test runs the 47 specifications of tests/cases/ladder_grid.txt through ``bin/gmc ladder`` as a user would, with 8 to 10 points at each order and both forms of the stopband. tests/reference/ladder_grid.py takes the stopband attenuation of each ratio from the degree equation through the nome with scipy.special, and the zeros and the response from scipy.signal.ellip alone. The ideal ladder of each point runs in ngspice and must match scipy within 1e-3 dB at 201 points up to the ripple edge. Each zero is found within 0.01% as the least magnitude of a sweep of 401 points across 0.1% around it, and the largest stopband maximum past the first zero must lie within 0.05 dB of scipy's floor.
 
-In our run of ``tclsh tests/all.tcl -file ladder.test``, 44 of the 47 points were realised and every one of them matched scipy within these limits. The three refused points, n5_0.01dB_x1.05, n5_0.02dB_x1.07 and n7_0.01dB_x1.05, lie in the region of the table above and stay in tests/misses as listed misses. The slowest point was n11_0.01dB_x1.05, whose ``bin/gmc ladder`` took 1.19 s on one core, most of it in the predicted figures. Specifications just past each end of the range (order 13, 0.005 dB, a ratio of 1.04 and 101 dB), and others whose derived ratio or attenuation falls outside it, must be refused with their messages.
+In the two-core CI run of commit 0ecd2e5, 44 of the 47 points were realised and every one of them matched scipy within these limits. The three refused points, n5_0.01dB_x1.05, n5_0.02dB_x1.07 and n7_0.01dB_x1.05, lie in the region of the table above and stay in tests/misses as listed misses. The slowest point was n11_0.01dB_x1.05, whose ``bin/gmc ladder`` took 1.20 s there (build/tests/ladder/times.txt). Timed alone on one core, each of its two syntheses, the lossless design and the design for the node loss, took 0.19 s, and most of the rest went into the figures that the tool computes from the ladder's response. Specifications just past each end of the range (order 13, 0.005 dB, a ratio of 1.04 and 101 dB), and others whose derived ratio or attenuation falls outside it, must be refused with their messages.
 
 Gm-C form
 ---------

@@ -211,8 +211,9 @@ test ladder-1.3 {a sweep without a maximum has no floor} -body {
 
 test ladder-1.4 {a null at either end of its sweep is refused} -body {
     list [catch {::gmc::measure::null {1 2 3} {0.1 0.2 0.3}} first] $first \
-        [catch {::gmc::measure::null {1 2 3} {0.3 0.2 0.1}} last] $last [::gmc::measure::null {1 2 3} {0.3 0.1 0.2}]
-} -result {1 {the least magnitude lies at the end of the sweep, at 1} 1 {the least magnitude lies at the end of the sweep, at 3} 2}
+        [catch {::gmc::measure::null {1 2 3} {0.3 0.2 0.1}} last] $last \
+        [::gmc::measure::null {1 2 3 4} {0.3 0.1 0.2 0.4}] [::gmc::measure::null {1 2 3 4} {0.4 0.2 0.1 0.3}]
+} -result {1 {the least magnitude lies at the end of the sweep, at 1} 1 {the least magnitude lies at the end of the sweep, at 3} 2 3}
 
 test ladder-1.5 {a garbled null sweep is refused} -body {
     ::gmc::measure::null {1 2 3} {0.3 nan 0.2}
@@ -242,6 +243,29 @@ test ladder-2.2 {a fifth order with 0.02 dB and a stopband edge at 1.07 is refus
     set prototype [::gmc::elliptic::prototype 5 0.02 [expr {1.0 / 1.07}]]
     ::gmc::ladder::synthesise $prototype
 } -returnCodes error -result {no order of the 2 transmission zeros along the ladder gives positive elements (all 2 tried), so this specification has no minimum-inductor ladder}
+
+test ladder-2.6 {of the designs with positive elements the least spread is taken, in either order} -body {
+    set wide {C1 1.0 L2 8.0 C2 0.5}
+    set narrow {C1 1.0 L2 2.0 C2 0.5}
+    set negative {C1 1.0 L2 1.1 C2 -0.1}
+    list [::gmc::ladder::least_spread [list $wide $narrow $negative]] [::gmc::ladder::least_spread [list $negative $narrow $wide]] \
+        [::gmc::ladder::least_spread [list $negative]]
+} -result {{C1 1.0 L2 2.0 C2 0.5} {C1 1.0 L2 2.0 C2 0.5} {}}
+
+test ladder-2.7 {the eleventh order with 0.01 dB and 1.05 takes the order of zeros with the least spread of all that are positive} -body {
+    set prototype [::gmc::elliptic::prototype 11 0.01 [expr {1.0 / 1.05}]]
+    set zeros [lsort -real -decreasing [dict get $prototype transmission_zeros]]
+    set spreads {}
+    foreach order [::gmc::ladder::orders 5] {
+        set values [dict values [::gmc::ladder::extract $prototype [lmap position $order {lindex $zeros $position}]]]
+        if {[tcl::mathfunc::min {*}$values] > 0} {
+            lappend spreads [expr {[tcl::mathfunc::max {*}$values] / [tcl::mathfunc::min {*}$values]}]
+        }
+    }
+    set values [dict values [::gmc::ladder::synthesise $prototype]]
+    list [llength $spreads] [expr {abs([tcl::mathfunc::max {*}$values] / [tcl::mathfunc::min {*}$values] \
+        - [tcl::mathfunc::min {*}$spreads]) < 1e-9}]
+} -result {36 1}
 
 test ladder-2.3 {fixed point keeps a double exactly and rounds a product at its last place} -body {
     set third [::gmc::fixed::div [::gmc::fixed::one] [::gmc::fixed::from_double 3.0]]

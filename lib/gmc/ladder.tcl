@@ -9,18 +9,30 @@ namespace eval ::gmc::ladder {}
 # taken.
 proc ::gmc::ladder::synthesise {prototype} {
     set zeros [lsort -real -decreasing [dict get $prototype transmission_zeros]]
+    set designs {}
+    foreach order [orders [llength $zeros]] {
+        lappend designs [extract $prototype [lmap position $order {lindex $zeros $position}]]
+        if {[llength $designs] == 1 && [tcl::mathfunc::min {*}[dict values [lindex $designs 0]]] > 0} {
+            return [rename_bridges [lindex $designs 0]]
+        }
+    }
+    set best [least_spread $designs]
+    if {$best eq {}} {
+        error "no order of the [llength $zeros] transmission zeros along the ladder gives positive elements\
+            (all [llength $designs] tried), so this specification has no minimum-inductor ladder"
+    }
+    rename_bridges $best
+}
+
+# Of the designs with every element positive, the one with the least ratio of its largest
+# element to its smallest, or nothing.
+proc ::gmc::ladder::least_spread {designs} {
     set best {}
     set spread Inf
-    set tried 0
-    foreach order [orders [llength $zeros]] {
-        set elements [extract $prototype [lmap position $order {lindex $zeros $position}]]
-        incr tried
+    foreach elements $designs {
         set least [tcl::mathfunc::min {*}[dict values $elements]]
         if {$least <= 0} {
             continue
-        }
-        if {$tried == 1} {
-            return [rename_bridges $elements]
         }
         set ratio [expr {[tcl::mathfunc::max {*}[dict values $elements]] / $least}]
         if {$ratio < $spread} {
@@ -28,11 +40,7 @@ proc ::gmc::ladder::synthesise {prototype} {
             set spread $ratio
         }
     }
-    if {$best eq {}} {
-        error "no order of the [llength $zeros] transmission zeros along the ladder gives positive elements\
-            (all $tried tried), so this specification has no minimum-inductor ladder"
-    }
-    rename_bridges $best
+    return $best
 }
 
 # Every order of count positions, the descending one first.

@@ -75,35 +75,35 @@ CI runs .ci/run in a fresh clone with an empty home folder. It installs make, tc
 
 ## CI time
 
-The whole CI run must end within 60 minutes on two cores, with 30 minutes as the goal, and the plan gives each group of runs a budget on one core (Receive channel filter: architecture, section Sign-off). Each run of a bench uses one core, so we read its core-seconds from the times of its deck and its log in build/signoff/rx_filter/spec. A run's time so read may include a wait before it starts, and the runs of the spec check add up to 1,125 core-seconds against its 578 s of wall time on two cores. The tables hold the latest measured run, the two-core CI run of commit 2ddaeeb (`taskset -c 0,1 bash .ci/run` in a clean clone with an empty home folder), and each new measured run replaces them.
+The whole CI run must end within 60 minutes on two cores, with 30 minutes as the goal, and the plan gives each group of runs a budget on one core (Receive channel filter: architecture, section Sign-off). Each run of a bench uses one core, so we read its core-seconds from the times of its deck and its log in build/signoff/rx_filter/spec. A run's time so read may include a wait before it starts, and the runs of the spec check add up to 698 core-seconds against its 369 s of wall time on two cores. The tables hold the latest measured run, the two-core CI run of commit 0ecd2e5 (`taskset -c 0,1 bash .ci/run` in a clean clone with an empty home folder), and each new measured run replaces them.
 
 ### Whole run
 
 | Step | Wall time |
 |---|---|
-| apt and build/venv | 44 s |
-| make test, 311 cases and 2 listed misses | 923 s |
-| make signoff, drc, lvs and pex 29 s, the spec check 578 s and the faults 94 s | 672 s |
-| whole run | 1,640 s (27.3 minutes) |
+| apt and build/venv | 24 s |
+| make test, 379 cases and 5 listed misses | 428 s |
+| make signoff, drc, lvs and pex 22 s, the spec check 369 s and the faults 70 s | 439 s |
+| whole run | 892 s (14.9 minutes) |
 
 ### Cell benches
 
-All cell benches of gm_cell and tune_dac have a budget of 15 core-minutes. They run on the extracted cells with their fingers merged (section Merged fingers), and they take 17.0 core-minutes, over the budget (signoff/pending, ci:cell_bench_time).
+All cell benches of gm_cell and tune_dac have a budget of 15 core-minutes. They run on the extracted cells with their fingers merged (section Merged fingers), and they take 10.4 core-minutes.
 
 | Bench | Runs | Core-seconds per run | Core-seconds |
 |---|---|---|---|
-| gm_powerup, corners, crossings and samples | 97 | 3.5 | 338 |
-| tune_dac_code, samples | 30 | 7.1 | 213 |
-| gm_code, corners and crossings | 7 | 22.7 | 159 |
-| gm_matching, samples and crossings | 92 | 1.6 | 144 |
-| gm_small_signal, corners, samples and crossings | 97 | 1.0 | 99 |
-| gain | 5 | 8.1 | 40 |
-| gm_cm_loop | 7 | 1.9 | 13 |
-| tune_dac_settling | 2 | 5.3 | 11 |
-| gm_headroom | 7 | 0.6 | 4 |
-| all cell benches | 344 | 3.0 | 1,021 (17.0 minutes) |
+| gm_powerup, corners, crossings and samples | 97 | 2.0 | 196 |
+| tune_dac_code, samples | 30 | 4.8 | 144 |
+| gm_code, corners and crossings | 7 | 14.3 | 100 |
+| gm_matching, samples and crossings | 92 | 1.0 | 96 |
+| gm_small_signal, corners, samples and crossings | 97 | 0.6 | 55 |
+| gain | 5 | 2.9 | 14 |
+| tune_dac_settling | 2 | 4.0 | 8 |
+| gm_cm_loop | 7 | 1.1 | 8 |
+| gm_headroom | 7 | 0.4 | 3 |
+| all cell benches | 344 | 1.8 | 626 (10.4 minutes) |
 
-gain took 1.75 s a run of its deck at tt alone on one core, so most of its 8.1 s in the table is waiting.
+The same benches took 17.0 core-minutes in the two-core CI run of commit 2ddaeeb, whose spec check took 578 s of wall time against 369 s here. We know of no change to the benches, the cells or the sign-off configuration between the two runs, so we read the difference as the load of the machine, and a run on a busier machine may again exceed the budget. The CI run of commit d28b8a6 gave 10.2 core-minutes.
 
 ### Filter benches
 
@@ -111,16 +111,16 @@ One run of lpf5 at a held code, with its operating point, the AC analyses from t
 
 | Bench | Runs | Core-seconds per run | Core-seconds |
 |---|---|---|---|
-| best | 5 | 7.9 | 39 |
-| lpf5_powerup | 5 | 13.0 | 65 |
+| best | 5 | 6.1 | 30 |
+| lpf5_powerup | 5 | 8.2 | 41 |
 
 ### Faults
 
-The fault check took 94 s of wall time for both faults.
+The fault check took 70 s of wall time for both faults.
 
 | Fault | Runs | Core-seconds |
 |---|---|---|
-| half_mis_sized, the cell drawn and extracted again and gm_small_signal over 30 samples at tt, slow and fast | 90 | 147 |
+| half_mis_sized, the cell drawn and extracted again and gm_small_signal over 30 samples at tt, slow and fast | 90 | 109 |
 | guard_ring_removed, the layouts built again and make check-rings | no simulation | not measured |
 
 ## The gmc tool
