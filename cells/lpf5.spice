@@ -1,18 +1,18 @@
 * Written by gmc netlist from design/lpf5.tcl and the gm_cell characterisation at tt. Do not edit.
 * Elements predistorted for a node loss of 0.02781 and lead resistors for 0.625 of the lag, 3.456 ns, fitted against the measured cell at every corner.
 .subckt lpf5 inp inn outp outn vtune_n vcm vdda vssa
-* transconductors
+* transconductors, every second cell on a node with both pairs swapped
 xinput inp inn n1p n1n vtune_n vdda vssa gm_cell
-xsource n1n n1p n1p n1n vtune_n vdda vssa gm_cell
+xsource n1p n1n n1n n1p vtune_n vdda vssa gm_cell
 xl2_left_in n1p n1n l2p l2n vtune_n vdda vssa gm_cell
-xl2_right_in n3n n3p l2p l2n vtune_n vdda vssa gm_cell
+xl2_right_in n3p n3n l2n l2p vtune_n vdda vssa gm_cell
 xl2_left_out l2n l2p n1p n1n vtune_n vdda vssa gm_cell
 xl2_right_out l2p l2n n3p n3n vtune_n vdda vssa gm_cell
 xl4_left_in n3p n3n l4p l4n vtune_n vdda vssa gm_cell
-xl4_right_in outn outp l4p l4n vtune_n vdda vssa gm_cell
-xl4_left_out l4n l4p n3p n3n vtune_n vdda vssa gm_cell
+xl4_right_in outp outn l4n l4p vtune_n vdda vssa gm_cell
+xl4_left_out l4p l4n n3n n3p vtune_n vdda vssa gm_cell
 xl4_right_out l4p l4n outp outn vtune_n vdda vssa gm_cell
-xload outn outp outp outn vtune_n vdda vssa gm_cell
+xload outp outn outn outp vtune_n vdda vssa gm_cell
 * grounded pairs, per side to vssa, each MIM behind its lead resistor
 xrn1p1 n1p n1p_lead1 vssa rppd w=1u l=10.12u
 xcn1p1 n1p_lead1 vssa cap_cmim w=51.08u l=51.08u

@@ -254,7 +254,7 @@ The plan's review of the third cell (Design review of the channel filter plan, s
      - Without mismatch the extracted cell rejects the supply by 65.8 to 68.3 dB where the schematic gives over 130 dB. Shared by 11 cells, this term costs the filter up to 22.4 dB.
      - critical
      - Halves routed as mirror images, a cell row of at least 80 dB without mismatch at every corner and crossing, and alternating cell polarity at every node in ``gmc netlist``.
-     - The layout of gm_cell draws the halves as mirror images (gm_cell note, section Layout). The rows gm_psrr_balance, gm_psrr_balance_ss_cold and gm_psrr_balance_ff_hot on the extracted cell at every corner and both crossings, 91.4 dB to 94.0 dB in the sign-off run of this commit, and the table of twin-net coupling in the gm_cell note, section Supply rejection, from layout/twin_coupling.py. The alternation in ``gmc netlist`` is open, listed in signoff/pending as lpf5:polarity_alternation. Later part: lpf5, with its supply rejection with and without the alternation.
+     - The layout of gm_cell draws the halves as mirror images (gm_cell note, section Layout). The rows gm_psrr_balance, gm_psrr_balance_ss_cold and gm_psrr_balance_ff_hot on the extracted cell at every corner and both crossings, 91.4 dB to 94.0 dB in the sign-off run of this commit, and the table of twin-net coupling in the gm_cell note, section Supply rejection, from layout/twin_coupling.py. ``gmc netlist design/lpf5.tcl`` swaps both pairs of every second cell on a node (lpf5 note, Design), checked by tests/supply.test, cases supply-1. With the extracted cells in place and no mismatch the filter rejects the supply by 36.5 dB to 38.1 dB plain and 50.4 dB to 52.0 dB alternated at tt, slow and fast (lpf5 note, Supply rejection). One extracted cell alone limits the filter to 48.3 dB to 63.4 dB, so the cell's row does not yet hold the term that the ladder sees, which stays open there. The row best_supply_rejection runs over 30 mismatch samples at tt, slow and fast in the sign-off, on the schematic cells until lpf5 is laid out.
    * - R15
      - Gate capacitance is 6.2 pF of a 10.7 pF node, its share differs from node to node and from the replica, and it moves against the MIM at slow and fast. A one-unit replica moves the tuned edge by 2.6% at fast.
      - major

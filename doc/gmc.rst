@@ -416,7 +416,7 @@ The loss is rounded to 0.01% of Gm and the delay to 0.01 ns, so that a rerun giv
    * - Node loss
      - 1.19%
 
-gm_cell is non-inverting. The current into outp rises with inp against inn, because the output inverter of each half takes the other input. The model cell of the Gm-C form inverts, so the tool crosses the inputs of the cells of sign - and wires the cells of sign + straight. The best bench confirms the sense, since its response at tt is the elliptic low-pass with a passband gain of -6 dB.
+gm_cell is non-inverting. The current into outp rises with inp against inn, because the output inverter of each half takes the other input. The model cell of the Gm-C form inverts, so the tool crosses the inputs of the cells of sign - and wires the cells of sign + straight. The best bench confirms the sense, since its response at tt is the elliptic low-pass with a passband gain of -6 dB. Of the cells that drive one node, every second one in ladder order has both its input pair and its output pair swapped. It carries the same signal, but its halves' shared supply term enters the node with the opposite sign, so two cells on one node cancel it (lpf5 at its best code, section Supply rejection).
 
 Each grounded and floating pair is drawn as square cap_cmim devices of at most 8 pF, with the side from the kit's 1.5 fF/um2 and 40 aF/um of edge on a 10 nm grid. A device under 7 um is refused. The cells' pins take 6.0 pF to 7.0 pF of each node, about 40% of it, so the filter holds 105 pF of MIM in 20 devices. The common-mode reference vcm is a diode-connected inverter with the sizes of the cell's CM load.
 

@@ -6,6 +6,8 @@ Design
 
 lpf5 is the fifth-order elliptic Gm-C low-pass of the receive channel, written by ``bin/gmc netlist design/lpf5.tcl`` from the filter specification and the characterisation of gm_cell at every corner (The gmc tool, section Filter netlist). It holds 11 gm_cell instances wired as the fully differential ladder, a grounded MIM pair of twice each node's capacitance per side to VSSA, less the cells' pin capacitance, and the floating pairs of C2 and C4. Each MIM has a lead resistor in series (section Excess phase). All cells take their current from one line, vtune_n, which tune_dac sets from the 8-bit code outside the filter (Receive channel filter: architecture, section Tuning DAC). The common-mode reference vcm is a twelfth gm_cell with its four pins tied, so it sits at the cells' own common mode.
 
+Of the cells that drive one node, every second one in ladder order has both its input pair and its output pair swapped. Such a cell carries the same signal, but the differential current that a change of VDDA drives through its halves enters the node with the opposite sign, so the shared supply terms of two cells on one node cancel. xsource, xl2_right_in, xl4_left_out, xl4_right_in and xload are swapped. Node n1 has three cells, so one cell's term stays there.
+
 .. list-table::
    :header-rows: 1
 
@@ -262,41 +264,123 @@ The architecture takes vcm from a CM-load inverter supplied by the tail nodes of
 Supply rejection
 ----------------
 
-Without mismatch the halves cancel and the filter rejects the supply by 109 dB to 117 dB, so the row is set by mismatch alone. A run of best takes about 10 s of one core, so we ran the 30 samples at tt, slow and fast on this commit with ``signoff sim signoff/rx_filter.toml best --corner CORNER --schematic --samples 30 -j 6``.
+Without mismatch the filter's supply rejection comes from the imbalance that the two halves of each cell share. On the schematic cell that imbalance is nearly nil, but the extracted cell carries the unequal wiring of its layout. ``build/venv/bin/python doc/lpf5_study.py supply`` runs lpf5 and tune_dac at the best code of each corner, with the schematic cells and with the extracted and merged gm_cell and tune_dac of build/merged in their place, each with and without the alternation. The table holds its output on this commit.
 
-.. list-table:: Supply rejection at 1 MHz over mismatch samples, each at its own best code, at least 40 dB
+.. list-table:: Supply rejection at 1 MHz without mismatch, from ``doc/lpf5_study.py supply``
    :header-rows: 1
 
    * - Corner
-     - Samples
-     - Codes
-     - Least
-     - Median
-     - Greatest
-     - Mean less 3 sigma
+     - Code
+     - Cells
+     - Plain
+     - Alternated
    * - tt
-     - 30
-     - 116 to 126
-     - 47.8 dB
-     - 56.4 dB
-     - 70.9 dB
-     - 43.0 dB
+     - 121
+     - schematic
+     - 113.1 dB
+     - 123.4 dB
+   * - tt
+     - 121
+     - extracted
+     - 37.4 dB
+     - 51.2 dB
    * - slow
-     - 30
-     - 189 to 196
-     - 47.2 dB
-     - 56.4 dB
-     - 63.3 dB
-     - 45.4 dB
+     - 192
+     - schematic
+     - 114.7 dB
+     - 123.1 dB
+   * - slow
+     - 192
+     - extracted
+     - 38.1 dB
+     - 52.0 dB
    * - fast
-     - 30
-     - 44 to 55
-     - 45.4 dB
-     - 54.8 dB
-     - 66.7 dB
-     - 41.3 dB
+     - 49
+     - schematic
+     - 111.7 dB
+     - 123.6 dB
+   * - fast
+     - 49
+     - extracted
+     - 36.5 dB
+     - 50.4 dB
 
-Every sample holds the row, the worst by 5.4 dB at fast. The same runs keep the ripple at most 0.55 dB and the stopband at least 51.36 dB in every sample.
+With the extracted cells the plain filter would miss the 40 dB of the supply_rejection row before any mismatch. The alternation gains 13.8 to 13.9 dB there and leaves 50.4 dB at fast. The same script with the schematic gm_cell and the extracted tune_dac gives 123.0 dB to 123.8 dB alternated, so the term is the cell's and not the DAC's.
+
+That is far below what the cell's own row predicts. gm_psrr_balance reads 91.4 dB or more on the extracted cell (gm_cell, the unit transconductor), and eleven such cells were expected to leave about 70 dB. ``build/venv/bin/python doc/lpf5_study.py placed`` puts the extracted cell into one instance at a time, with the schematic cell in the others, at tt and code 121 with the alternation.
+
+.. list-table:: Supply rejection at 1 MHz at tt with one extracted cell, from ``doc/lpf5_study.py placed``
+   :header-rows: 1
+
+   * - Extracted instance
+     - Node it drives
+     - Supply rejection
+   * - xl2_right_in
+     - l2
+     - 48.3 dB
+   * - xl2_left_out
+     - n1
+     - 50.6 dB
+   * - xl4_right_in
+     - l4
+     - 52.2 dB
+   * - xl4_left_out
+     - n3
+     - 52.4 dB
+   * - xl4_left_in
+     - l4
+     - 53.2 dB
+   * - xload
+     - out
+     - 53.4 dB
+   * - xsource
+     - n1
+     - 55.3 dB
+   * - xl2_right_out
+     - n3
+     - 55.7 dB
+   * - xl2_left_in
+     - l2
+     - 56.4 dB
+   * - xl4_right_out
+     - out
+     - 58.8 dB
+   * - xinput
+     - n1
+     - 63.4 dB
+   * - xreference
+     - vcm
+     - 123.4 dB
+
+One extracted cell alone limits the filter to 48.3 dB, so the whole filter at 51.2 dB already profits from cancellation between its cells. The bench of gm_psrr_balance shorts the cell's outputs together and drives its inputs from ideal sources that follow the output common mode. We ran its deck from the sign-off's run at tt by hand with two AC analyses added at the code found, 132, and it read 1.19 nA per volt of VDDA through the short and 3.8 nA per volt between the currents into the two inputs, against 50.1 uA per volt of input. In the ladder the cell sees the impedance of its nodes on both pairs instead, and the term it then sets is 29 to 44 dB larger. We have not yet found the path, so the cell's row does not hold the term that matters in the filter (Open items).
+
+The row best_supply_rejection measures the filter at 1 MHz over 30 mismatch samples at tt, slow and fast. The sign-off runs benches/lpf5_supply.tcl once for each sample. It strips the mismatch libraries from the sign-off's header and runs benches/lpf5_supply.sp without mismatch and with a code under 0, which makes the deck search the code whose edge lies nearest 1.40 MHz. The first sample of a corner to finish leaves that code beside the samples' folders, and the others read it there. The command then runs the same deck with the sample's header at the held code, with two AC analyses at 1 MHz, from the input and from VDDA. lpf5 has no layout yet, so the sign-off builds it from the schematic gm_cell, and the row stays listed in signoff/pending. We ran it with ``signoff sim signoff/rx_filter.toml lpf5_supply --corner CORNER`` on this commit.
+
+.. list-table:: Supply rejection at 1 MHz over 30 mismatch samples at the held code, schematic cells, at least 40 dB
+   :header-rows: 1
+
+   * - Corner
+     - Held code
+     - Least
+     - Greatest
+     - Sigma
+   * - tt
+     - 121
+     - 49.9 dB
+     - 69.3 dB
+     - 4.53 dB
+   * - slow
+     - 192
+     - 48.8 dB
+     - 70.7 dB
+     - 5.54 dB
+   * - fast
+     - 49
+     - 47.9 dB
+     - 65.5 dB
+     - 4.60 dB
+
+Every sample holds the row, the worst by 7.9 dB at fast. tests/supply.test compares the figure of one sample at tt with a transient of the same sample, a tone of 20 mV at 1 MHz on VDDA read over five whole periods after 10 us, within 1 dB. Once lpf5 is laid out, the nominal 50 dB of the extracted cells and the mismatch add, and the margin shrinks.
 
 To find which nodes dominate, ``build/venv/bin/python doc/lpf5_study.py cells`` widens the output NMOS of half a (XM4a) by 1% in one cell at a time and runs the filter at code 121 at tt.
 
@@ -384,5 +468,5 @@ Open items
 
 - The layout of lpf5, after which its rows are judged on the extracted netlist.
 - The stopband margin of 1.37 dB at slow, which the extracted layout must keep.
-- The samples of supply rejection in the sign-off run, which now fit in its time.
+- The supply rejection of the filter with the extracted cells, 50.4 dB at fast before mismatch against the 40 dB of the row with mismatch added, and the path by which one extracted cell costs the ladder 29 to 44 dB more than its own row gm_psrr_balance shows.
 - Common-mode stability of the whole ladder, the output load range and the tuned bench (signoff/pending).

@@ -20,6 +20,9 @@ ROOT = Path(__file__).resolve().parent.parent
 STUDY = ROOT / "build" / "study"
 BENCH = ROOT / "benches" / "best.sp"
 CELL = ROOT / "cells" / "gm_cell.spice"
+MERGED_CELL = ROOT / "build" / "merged" / "gm_cell.spice"
+DAC = ROOT / "cells" / "tune_dac.spice"
+MERGED_DAC = ROOT / "build" / "merged" / "tune_dac.spice"
 FILTER = ROOT / "cells" / "lpf5.spice"
 PICTURE = ROOT / "doc" / "lpf5_response.png"
 COMPENSATION_PICTURE = ROOT / "doc" / "lpf5_compensation.png"
@@ -28,6 +31,10 @@ CHARACTERISATION = ROOT / "build" / "gmc" / "gm_cell" / "tt.txt"
 CORES = (4, 5)
 CODE = 122
 SKEW = 1.01
+# The best codes of the three corners on the schematic, from best on this commit.
+CORNERS = {"tt": ("mos_tt", "res_typ", "cap_typ", 27, 1.2, 121),
+           "slow": ("mos_ss", "res_wcs", "cap_wcs", 85, 1.08, 192),
+           "fast": ("mos_ff", "res_bcs", "cap_bcs", -40, 1.32, 49)}
 INSTANCES = ("xinput", "xsource", "xl2_left_in", "xl2_right_in", "xl2_left_out", "xl2_right_out",
              "xl4_left_in", "xl4_right_in", "xl4_left_out", "xl4_right_out", "xload")
 REFERENCE = "xreference"
@@ -286,20 +293,38 @@ def skewed_cell():
 
 # LADDER
 def ladder():
-    """Each gm_cell instance of lpf5 with the node its outputs drive."""
+    """Each gm_cell instance of lpf5 with the node its outputs drive, and whether its pairs are swapped."""
     nodes = {}
+    swapped = {}
     for line in FILTER.read_text().splitlines():
         words = line.split()
         if len(words) < 5 or not words[0].startswith("x") or words[-1] != "gm_cell" or words[0] == REFERENCE:
             continue
-        positive, negative = words[3], words[4]
-        if positive[:-1] == negative[:-1] and positive[-1] == "p" and negative[-1] == "n":
-            nodes[words[0]] = positive[:-1]
+        first, second = words[3], words[4]
+        if first[:-1] == second[:-1] and {first[-1], second[-1]} == {"p", "n"}:
+            nodes[words[0]] = first[:-1]
+            swapped[words[0]] = first[-1] == "n"
         else:
-            nodes[words[0]] = f"{positive}/{negative}"
+            nodes[words[0]] = f"{first}/{second}"
+            swapped[words[0]] = False
     if sorted(nodes) != sorted(INSTANCES):
         raise StudyError(f"{FILTER}: the gm_cell instances are {sorted(nodes)}")
-    return nodes
+    return nodes, swapped
+
+
+def plain_filter():
+    """cells/lpf5.spice with the swapped pairs of its alternated cells put back."""
+    _, swapped = ladder()
+    lines = []
+    for line in FILTER.read_text().splitlines():
+        words = line.split()
+        if words and swapped.get(words[0]):
+            words = [words[0], words[2], words[1], words[4], words[3]] + words[5:]
+            line = " ".join(words)
+        lines.append(line)
+    if not any(swapped.values()):
+        raise StudyError(f"{FILTER} has no cell with its pairs swapped")
+    return "\n".join(lines) + "\n"
 
 
 def skewed_filter(instance):
@@ -317,15 +342,21 @@ def skewed_filter(instance):
 
 
 # AC DECK AT THE FIXED CODE
-def fixed_deck(title, filter_path, skewed_path):
+def fixed_deck(title, filter_path, skewed_path, corner="tt", cell_path=CELL, dac_path=DAC, code=CODE):
     text = BENCH.read_text()
     if text.count("\n.control\n") != 1:
         raise StudyError(f"{BENCH} has no single control block")
     lines = text.split("\n.control\n")[0].splitlines()[1:]
-    swaps = {".include ../cells/gm_cell.spice": [f".include {CELL}"]
+    mos, res, cap, temperature, vdd, _ = CORNERS[corner]
+    swaps = {".include ../cells/gm_cell.spice": [f".include {cell_path}"]
              + ([f".include {skewed_path}"] if skewed_path else []),
+             ".include ../cells/tune_dac.spice": [f".include {dac_path}"],
              ".include ../cells/lpf5.spice": [f".include {filter_path}"],
-             "vcode code 0 0": [f"vcode code 0 {CODE}"]}
+             ".lib cornerMOSlv.lib mos_tt": [f".lib cornerMOSlv.lib {mos}"],
+             ".lib cornerRES.lib res_typ": [f".lib cornerRES.lib {res}"],
+             ".lib cornerCAP.lib cap_typ": [f".lib cornerCAP.lib {cap}"],
+             ".param vdd=1.2": [f".param vdd={vdd}", f".temp {temperature}"],
+             "vcode code 0 0": [f"vcode code 0 {code}"]}
     body = []
     used = {line: 0 for line in swaps}
     for line in lines:
@@ -336,8 +367,7 @@ def fixed_deck(title, filter_path, skewed_path):
             body.append(line)
     if any(count != 1 for count in used.values()):
         raise StudyError(f"{BENCH}: expected each of {list(swaps)} once, found {used}")
-    for needed in (".lib cornerMOSlv.lib mos_tt", ".lib cornerRES.lib res_typ", ".lib cornerCAP.lib cap_typ",
-                   ".option reltol=1e-4 noopiter keepopinfo"):
+    for needed in (".option reltol=1e-4 noopiter keepopinfo",):
         if needed not in body:
             raise StudyError(f"{BENCH} has no line '{needed}'")
     control = [".control",
@@ -355,10 +385,10 @@ def fixed_deck(title, filter_path, skewed_path):
     return "\n".join([f"* {title}"] + body + control) + "\n"
 
 
-def rejection(name, deck, cores):
+def rejection(name, deck, cores, part="cells"):
     core = cores.get()
     try:
-        log, seconds = simulate(STUDY / "cells" / name, deck, core)
+        log, seconds = simulate(STUDY / part / name, deck, core)
     finally:
         cores.put(core)
     _, values = figures(log, ("input_gain", "supply_gain"))
@@ -369,7 +399,7 @@ def rejection(name, deck, cores):
 
 
 def cells():
-    nodes = ladder()
+    nodes, _ = ladder()
     folder = STUDY / "cells"
     folder.mkdir(parents=True, exist_ok=True)
     skewed_path = folder / "gm_cell_skewed.spice"
@@ -406,15 +436,109 @@ def cells():
     print(f"{len(decks)} runs in {total:.0f} s, two at a time on cores {CORES[0]} and {CORES[1]}")
 
 
+# Each deck's supply rejection, two at a time on the study's cores.
+def rejections(decks, part):
+    cores = queue.Queue()
+    for core in CORES:
+        cores.put(core)
+    results = {}
+    with ThreadPoolExecutor(max_workers=len(CORES)) as pool:
+        jobs = {pool.submit(rejection, name, deck, cores, part): name for name, deck in decks.items()}
+        try:
+            for job in as_completed(jobs):
+                results[jobs[job]] = job.result()
+        except BaseException:
+            pool.shutdown(cancel_futures=True)
+            raise
+    return results
+
+
+# SUPPLY REJECTION WITHOUT MISMATCH
+def supply():
+    """Supply rejection at 1 MHz without mismatch, schematic and extracted cell, with and without the alternation."""
+    for path in (MERGED_CELL, MERGED_DAC):
+        if not path.is_file():
+            raise StudyError(f"no {path}; run make merged")
+    folder = STUDY / "supply"
+    folder.mkdir(parents=True, exist_ok=True)
+    plain_path = folder / "lpf5_plain.spice"
+    plain_path.write_text(plain_filter())
+    views = {"schematic": (CELL, DAC), "extracted": (MERGED_CELL, MERGED_DAC), "dac": (CELL, MERGED_DAC)}
+    filters = {"alternated": FILTER, "plain": plain_path}
+    decks = {}
+    for corner in CORNERS:
+        for view, (cell_path, dac_path) in views.items():
+            for variant, filter_path in filters.items():
+                decks[(corner, view, variant)] = fixed_deck(
+                    f"lpf5 {variant}, {view} cells, at {corner} and code {CORNERS[corner][5]}, supply rejection at 1 MHz",
+                    filter_path, None, corner, cell_path, dac_path, CORNERS[corner][5])
+    results = rejections({"_".join(key): deck for key, deck in decks.items()}, "supply")
+    results = {key: results["_".join(key)] for key in decks}
+    # The view dac holds the schematic gm_cell with the extracted tune_dac.
+    print("corner code cell       plain_db alternated_db")
+    for corner in CORNERS:
+        for view in views:
+            print(f"{corner:<6} {CORNERS[corner][5]:>4} {view:<10} {results[(corner, view, 'plain')][0]:8.1f}"
+                  f" {results[(corner, view, 'alternated')][0]:13.1f}")
+
+
+def extracted_cell():
+    """build/merged/gm_cell.spice with its subcircuit renamed gm_cell_extracted."""
+    lines = []
+    counts = {"subckt": 0, "ends": 0}
+    for line in MERGED_CELL.read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "gm_cell"]:
+            counts["subckt"] += 1
+            line = " ".join([words[0], "gm_cell_extracted"] + words[2:])
+        elif words[:2] == [".ends", "gm_cell"]:
+            counts["ends"] += 1
+            line = ".ends gm_cell_extracted"
+        lines.append(line)
+    if any(count != 1 for count in counts.values()):
+        raise StudyError(f"{MERGED_CELL}: expected one subcircuit gm_cell, found {counts}")
+    return "\n".join(lines) + "\n"
+
+
+def placed():
+    """Supply rejection at tt without mismatch with the extracted gm_cell in one instance at a time."""
+    if not MERGED_CELL.is_file():
+        raise StudyError(f"no {MERGED_CELL}; run make merged")
+    nodes, _ = ladder()
+    folder = STUDY / "placed"
+    folder.mkdir(parents=True, exist_ok=True)
+    cell_path = folder / "gm_cell_extracted.spice"
+    cell_path.write_text(extracted_cell())
+    decks = {}
+    for instance in INSTANCES + (REFERENCE,):
+        lines = []
+        for line in FILTER.read_text().splitlines():
+            words = line.split()
+            if words and words[0] == instance and words[-1] == "gm_cell":
+                line = " ".join(words[:-1] + ["gm_cell_extracted"])
+            lines.append(line)
+        filter_path = folder / f"lpf5_{instance}.spice"
+        filter_path.write_text("\n".join(lines) + "\n")
+        decks[instance] = fixed_deck(f"lpf5 at tt and code 121 with {instance} extracted, supply rejection at 1 MHz",
+                                     filter_path, cell_path, "tt", CELL, DAC, CORNERS["tt"][5])
+    results = rejections(decks, "placed")
+    print("instance       node  psrr_db")
+    for instance in sorted(decks, key=lambda name: results[name][0]):
+        print(f"{instance:<14} {nodes.get(instance, 'vcm'):<5} {results[instance][0]:7.2f}")
+
+
 def main(arguments):
     parser = argparse.ArgumentParser(prog="lpf5_study.py")
-    parser.add_argument("parts", nargs="+", choices=("response", "cells", "compensation"),
+    parser.add_argument("parts", nargs="+", choices=("response", "cells", "compensation", "supply", "placed"),
                         help="response: the bench at its code with the picture; cells: supply rejection by instance;"
-                        " compensation: the bench with the committed filter and without compensation")
+                        " compensation: the bench with the committed filter and without compensation;"
+                        " supply: supply rejection without mismatch, each cell view with and without the alternation;"
+                        " placed: supply rejection with the extracted cell in one instance at a time")
     options = parser.parse_args(arguments)
     try:
         for part in options.parts:
-            {"response": response, "cells": cells, "compensation": compensation}[part]()
+            {"response": response, "cells": cells, "compensation": compensation, "supply": supply,
+             "placed": placed}[part]()
     except StudyError as error:
         print(f"lpf5_study.py: {error}", file=sys.stderr)
         return 1

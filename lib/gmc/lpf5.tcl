@@ -258,14 +258,20 @@ proc ::gmc::lpf5::netlist {spec source elements {note {}}} {
     }
     lappend lines ".subckt lpf5 inp inn outp outn vtune_n vcm vdda vssa"
     set last [lindex [::gmc::gyrator::nodes $elements] end]
-    lappend lines "* transconductors"
-    foreach cell [::gmc::gyrator::cells $elements] {
+    lappend lines "* transconductors, every second cell on a node with both pairs swapped"
+    set cells [::gmc::gyrator::cells $elements]
+    foreach cell $cells swapped [alternation $cells] {
         lassign $cell name from to sign
         set inputs [expr {$from eq "in" ? {inp inn} : [list [side $from p $last] [side $from n $last]]}]
+        set outputs [list [side $to p $last] [side $to n $last]]
         if {$sign eq "-"} {
             set inputs [lreverse $inputs]
         }
-        lappend lines "x$name $inputs [side $to p $last] [side $to n $last] vtune_n vdda vssa gm_cell"
+        if {$swapped} {
+            set inputs [lreverse $inputs]
+            set outputs [lreverse $outputs]
+        }
+        lappend lines "x$name $inputs $outputs vtune_n vdda vssa gm_cell"
     }
     set delay [dict get $spec excess_delay_s]
     set lead [expr {[dict get $spec compensation] eq "lead" && $delay > 0}]
@@ -316,6 +322,20 @@ proc ::gmc::lpf5::netlist {spec source elements {note {}}} {
     lappend lines "xreference vcm vcm vcm vcm vtune_n vdda vssa gm_cell"
     lappend lines ".ends lpf5"
     return "[join $lines \n]\n"
+}
+
+# ALTERNATION
+# A cell with both its input pair and its output pair swapped carries the same signal, but the
+# differential current that a supply change drives through its halves enters the node with the
+# opposite sign. Of the cells that drive one node, every second one in ladder order is swapped,
+# so that their shared supply terms cancel in pairs. Returns a flag for each cell.
+proc ::gmc::lpf5::alternation {cells} {
+    set count {}
+    lmap cell $cells {
+        set node [lindex $cell 2]
+        dict incr count $node
+        expr {[dict get $count $node] % 2 == 0}
+    }
 }
 
 # Net of one side of a ladder node; the last node is the output pair.
