@@ -249,12 +249,12 @@ The plan's review of the third cell (Design review of the channel filter plan, s
      - On two cores the cell sign-off alone took about 130 core-minutes, nearly all of it in a code search of nine AC analyses that every mismatch sample repeated, so CI would overrun 60 minutes before the filter benches.
      - critical
      - The whole CI run ends within 60 minutes on two cores, and the cell benches take at most 40 core-minutes, with no row, corner, crossing, sample or limit dropped. One search of the code from the near-constant ratio of Gm, shared by every bench (benches/code_search.inc), the conductance and supply-rejection rows in shared runs, the gain and large-signal rows in the runs of gm_code, no repeated analysis at one code, an open gyrator loop during the search of gm_cm_loop, and breakpoints in place of a 10 ns step limit in the power-up bench.
-     - The cell benches of the lean gm_cell and tune_dac with no row, corner, crossing, sample or limit dropped, simulated on extracted netlists whose fingers are merged into the schematic's devices (layout/merge_fingers.py, tests/merge_fingers.test), and the whole CI run within 60 minutes on two cores. The current figures and the run that made them are in the README, section CI time, where the cell benches take 10.4 core-minutes against their 15. tests/benches.test, cases benches-3, for the search.
+     - The cell benches of the lean gm_cell and tune_dac with no row, corner, crossing, sample or limit dropped, simulated on extracted netlists whose fingers are merged into the schematic's devices (layout/merge_fingers.py, tests/merge_fingers.test), and the whole CI run within 60 minutes on two cores. The current figures and the run that made them are in the README, section CI time, where the cell benches take 9.7 core-minutes against their 15. tests/benches.test, cases benches-3, for the search.
    * - R14
      - Without mismatch the extracted cell rejects the supply by 65.8 to 68.3 dB where the schematic gives over 130 dB. Shared by 11 cells, this term costs the filter up to 22.4 dB.
      - critical
      - Halves routed as mirror images, a cell row of at least 80 dB without mismatch at every corner and crossing, and alternating cell polarity at every node in ``gmc netlist``.
-     - The layout of gm_cell draws the halves as mirror images (gm_cell note, section Layout). The rows gm_psrr_balance, gm_psrr_balance_ss_cold and gm_psrr_balance_ff_hot on the extracted cell at every corner and both crossings, 91.4 dB to 94.0 dB in the sign-off run of this commit, and the table of twin-net coupling in the gm_cell note, section Supply rejection, from layout/twin_coupling.py. ``gmc netlist design/lpf5.tcl`` swaps both pairs of every second cell on a node (lpf5 note, Design), checked by tests/supply.test, cases supply-1. With the extracted cells in place and no mismatch the filter rejects the supply by 36.5 dB to 38.1 dB plain and 50.4 dB to 52.0 dB alternated at tt, slow and fast (lpf5 note, Supply rejection). One extracted cell alone limits the filter to 48.3 dB to 63.4 dB, so the cell's row does not yet hold the term that the ladder sees, which stays open there. The row best_supply_rejection runs over 30 mismatch samples at tt, slow and fast in the sign-off, on the schematic cells until lpf5 is laid out.
+     - The layout of gm_cell draws the halves as mirror images (gm_cell note, section Layout). The rows gm_psrr_balance, gm_psrr_balance_ss_cold and gm_psrr_balance_ff_hot on the extracted cell at every corner and both crossings, 91.4 dB to 94.0 dB in the sign-off run of this commit, and the table of twin-net coupling in the gm_cell note, section Supply rejection, from layout/twin_coupling.py. ``gmc netlist design/lpf5.tcl`` swaps both pairs of every second cell on a node (lpf5 note, Design), checked by tests/supply.test, cases supply-1. With the extracted cells in place and no mismatch the filter rejects the supply by 36.5 dB to 38.1 dB plain and 50.4 dB to 52.0 dB alternated at tt, slow and fast (lpf5 note, Supply rejection). One extracted cell alone limits the filter to 48.3 dB to 63.4 dB, through an unequal supply current into its input pins that the bench of gm_psrr_balance absorbs in its ideal input sources, so the cell's row does not yet hold the term that the ladder sees, which stays open there and in signoff/pending as gm_cell:input_balance. The row best_supply_rejection runs over 30 mismatch samples at tt, slow and fast in the sign-off, on the schematic cells until lpf5 is laid out.
    * - R15
      - Gate capacitance is 6.2 pF of a 10.7 pF node, its share differs from node to node and from the replica, and it moves against the MIM at slow and fast. A one-unit replica moves the tuned edge by 2.6% at fast.
      - major
@@ -329,5 +329,5 @@ The plan's review of the lean tail (Design review of the channel filter plan, se
      - The runs of the tuned bench and the faults with the cell benches overrun the plan's CI time, and twelve cells at 20,000 um2 pass the stretch area.
      - major
      - Each fault reruns only the benches and corners of the rows it must fail, the spur bench gets 5 minutes, and the cell's goal is 10,000 um2.
-     - The fault half_mis_sized runs gm_small_signal alone. The cell benches' time and the CI time in the README, section CI time, with the cell benches at 10.4 core-minutes against their 15. The row gm_area holds the drawn cell at 14,278 um2, over the goal of 10,000 um2 (gm_cell note, section Layout), and stretch:area stays open with the rx_filter layout.
+     - The fault half_mis_sized runs gm_small_signal alone. The cell benches' time and the CI time in the README, section CI time, with the cell benches at 9.7 core-minutes against their 15. The row gm_area holds the drawn cell at 14,278 um2, over the goal of 10,000 um2 (gm_cell note, section Layout), and stretch:area stays open with the rx_filter layout.
 

@@ -44,7 +44,7 @@ Plain Newton iteration from zero fails on the filter, so both benches go straigh
 Results
 -------
 
-.. list-table:: Rows best_* on the schematic, since lpf5 is not drawn, from ``signoff run signoff/rx_filter.toml`` on this commit
+.. list-table:: Rows best_* on the schematic, since lpf5 is not drawn, from the sign-off in the two-core CI run of commit 5dceffa
    :header-rows: 1
 
    * - Corner
@@ -62,7 +62,7 @@ Results
      - 52.11 dB
      - 0.155 mW
      - 36.8 uV
-     - 113.2 dB
+     - 123.4 dB
    * - slow
      - 192
      - 1.402 MHz
@@ -70,7 +70,7 @@ Results
      - 51.47 dB
      - 0.182 mW
      - 38.6 uV
-     - 114.8 dB
+     - 123.0 dB
    * - fast
      - 49
      - 1.402 MHz
@@ -78,7 +78,7 @@ Results
      - 53.11 dB
      - 0.121 mW
      - 34.0 uV
-     - 111.8 dB
+     - 123.8 dB
    * - sf
      - 122
      - 1.402 MHz
@@ -86,7 +86,7 @@ Results
      - 52.10 dB
      - 0.155 mW
      - 36.9 uV
-     - 109.4 dB
+     - 120.8 dB
    * - fs
      - 120
      - 1.402 MHz
@@ -94,33 +94,55 @@ Results
      - 52.11 dB
      - 0.154 mW
      - 36.9 uV
-     - 117.4 dB
+     - 125.8 dB
+   * - ss_cold
+     - 186
+     - 1.404 MHz
+     - 0.409 dB
+     - 50.85 dB
+     - 0.112 mW
+     - 31.2 uV
+     - 127.0 dB
+   * - ff_hot
+     - 90
+     - 1.401 MHz
+     - 0.550 dB
+     - 53.92 dB
+     - 0.158 mW
+     - 41.4 uV
+     - 119.0 dB
 
-Every row is met at every corner, and so is the margin row of 0.7 dB. The stopband has the least margin, 1.47 dB at slow, and the ripple keeps 0.17 dB of the margin row at fast. The codes run from 49 at fast to 192 at slow, so the range keeps 49 codes at the bottom and 63 at the top.
+Every row is met at every corner and at both crossings, ss_cold (corner slow at -40 C) and ff_hot (corner fast at 85 C and 1.08 V), and so is the margin row of 0.7 dB. The stopband has the least margin, 0.85 dB at ss_cold, and the ripple keeps 0.15 dB of the margin row at ff_hot. The codes run from 49 at fast to 192 at slow, so the range keeps 49 codes at the bottom and 63 at the top. On the schematic cells the alternation raises the supply rejection without mismatch by 8 to 12 dB at tt, slow and fast (section Supply rejection).
 
-.. list-table:: Rows lpf5_powerup_*, from ``signoff run signoff/rx_filter.toml`` on this commit, at most 2%
+.. list-table:: Rows lpf5_powerup_*, from the sign-off in the two-core CI run of commit 5dceffa, at most 2%
    :header-rows: 1
 
    * - Corner
      - Common mode after the ramps
      - Supply current after the ramps
    * - tt
-     - 0.00003%
+     - 0.00004%
      - 0.0005%
    * - slow
      - 0.00006%
      - 0.0002%
    * - fast
-     - 0.00018%
-     - 0.0028%
+     - 0.00017%
+     - 0.0030%
    * - sf
      - 0.00006%
-     - 0.0001%
+     - 0.0002%
    * - fs
      - 0.00017%
      - 0.0017%
+   * - ss_cold
+     - 0.00005%
+     - 0.0009%
+   * - ff_hot
+     - 0.00006%
+     - 0.0001%
 
-Every node returns to the operating point after both ramps at every corner.
+Every node returns to the operating point after both ramps at every corner and crossing.
 
 Response at tt
 --------------
@@ -352,33 +374,37 @@ That is far below what the cell's own row predicts. gm_psrr_balance reads 91.4 d
      - vcm
      - 123.4 dB
 
-One extracted cell alone limits the filter to 48.3 dB, so the whole filter at 51.2 dB already profits from cancellation between its cells. The bench of gm_psrr_balance shorts the cell's outputs together and drives its inputs from ideal sources that follow the output common mode. We ran its deck from the sign-off's run at tt by hand with two AC analyses added at the code found, 132, and it read 1.19 nA per volt of VDDA through the short and 3.8 nA per volt between the currents into the two inputs, against 50.1 uA per volt of input. In the ladder the cell sees the impedance of its nodes on both pairs instead, and the term it then sets is 29 to 44 dB larger. We have not yet found the path, so the cell's row does not hold the term that matters in the filter (Open items).
+One extracted cell alone limits the filter to 48.3 dB, so the whole filter at 51.2 dB already profits from cancellation between its cells. The bench of gm_psrr_balance shorts the cell's outputs together and drives its inputs from ideal sources that follow the output common mode. We ran its deck from the sign-off's run at tt by hand with two AC analyses added at the code found, 132, and it read 1.19 nA per volt of VDDA through the short and 3.8 nA per volt between the currents into the two inputs, against 50.1 uA per volt of input. In the ladder the cell sees the impedance of its nodes on both pairs instead, and the term it then sets is 29 to 44 dB larger. Two more probes of the same deck by hand point at the inputs. With 20 kohm across the outputs in place of the short, VDDA moved them apart by 24 uV per volt. With the outputs shorted and 20 kohm in series with each input, it moved the inputs apart by 161 uV per volt, seven times as much. The extracted cell thus injects an unequal current from VDDA into its own input pins, which the ideal sources of the bench absorb, so the cell's row does not hold the term that matters in the filter (Open items).
 
-The row best_supply_rejection measures the filter at 1 MHz over 30 mismatch samples at tt, slow and fast. The sign-off runs benches/lpf5_supply.tcl once for each sample. It strips the mismatch libraries from the sign-off's header and runs benches/lpf5_supply.sp without mismatch and with a code under 0, which makes the deck search the code whose edge lies nearest 1.40 MHz. The first sample of a corner to finish leaves that code beside the samples' folders, and the others read it there. The command then runs the same deck with the sample's header at the held code, with two AC analyses at 1 MHz, from the input and from VDDA. lpf5 has no layout yet, so the sign-off builds it from the schematic gm_cell, and the row stays listed in signoff/pending. We ran it with ``signoff sim signoff/rx_filter.toml lpf5_supply --corner CORNER`` on this commit.
+The row best_supply_rejection measures the filter at 1 MHz over 30 mismatch samples at tt, slow and fast. The sign-off runs benches/lpf5_supply.tcl once for each sample. It strips the mismatch libraries from the sign-off's header and runs benches/lpf5_supply.sp without mismatch and with a code under 0, which makes the deck search the code whose edge lies nearest 1.40 MHz. The first sample of a corner to finish leaves that code beside the samples' folders, and the others read it there. The command then runs the same deck with the sample's header at the held code, with two AC analyses at 1 MHz, from the input and from VDDA. lpf5 has no layout yet, so the sign-off builds it from the schematic gm_cell, and the row stays listed in signoff/pending.
 
-.. list-table:: Supply rejection at 1 MHz over 30 mismatch samples at the held code, schematic cells, at least 40 dB
+.. list-table:: Supply rejection at 1 MHz over 30 mismatch samples at the held code, schematic cells, at least 40 dB, from the sign-off in the two-core CI run of commit 5dceffa
    :header-rows: 1
 
    * - Corner
      - Held code
      - Least
+     - Median
      - Greatest
-     - Sigma
+     - Mean less 3 sigma
    * - tt
      - 121
      - 49.9 dB
+     - 56.5 dB
      - 69.3 dB
-     - 4.53 dB
+     - 43.8 dB
    * - slow
      - 192
      - 48.8 dB
+     - 56.8 dB
      - 70.7 dB
-     - 5.54 dB
+     - 42.0 dB
    * - fast
      - 49
      - 47.9 dB
+     - 53.3 dB
      - 65.5 dB
-     - 4.60 dB
+     - 40.7 dB
 
 Every sample holds the row, the worst by 7.9 dB at fast. tests/supply.test compares the figure of one sample at tt with a transient of the same sample, a tone of 20 mV at 1 MHz on VDDA read over five whole periods after 10 us, within 1 dB. Once lpf5 is laid out, the nominal 50 dB of the extracted cells and the mismatch add, and the margin shrinks.
 
@@ -461,12 +487,12 @@ tests/netlist.test compares the characterisation with a transient with ramps of 
 Run time
 --------
 
-benches/lpf5_op.sp holds lpf5 and tune_dac at code 121, the best code of tt, and runs the analyses of the plan's budget of 5 s, an operating point, AC analyses from the input and from VDDA from 10 kHz to 20 MHz at 20 points a decade, and the output noise to 1.4 MHz. Run three times in ngspice on one core with one thread, from a folder beside cells/ with the kit's start-up file beside the deck, while the test suite ran on two other cores, the whole deck took 4.6 s, 5.2 s and 4.6 s of user time against the 5 s of the plan, the operating point about 0.7 s of it and the noise analysis most of the rest. The run gave vcm at 0.801 V, the line at 0.199 V, 129 uA from VDDA as in best at tt, and 113 dB between the gain from the input and that from VDDA at 1 MHz. The first cell took 20.7 s for its operating point alone. The README, section CI time, gives the core-seconds of best and lpf5_powerup in the CI run. ``bin/gmc compensation design/lpf5.tcl`` and ``bin/gmc netlist design/lpf5.tcl`` each take about three minutes, nearly all of it in the fit, which judges nine shares of the lag.
+benches/lpf5_op.sp holds lpf5 and tune_dac at code 121, the best code of tt, and runs the analyses of the plan's budget of 5 s, an operating point, AC analyses from the input and from VDDA from 10 kHz to 20 MHz at 20 points a decade, and the output noise to 1.4 MHz. Run three times in ngspice on one core with one thread, from a folder beside cells/ with the kit's start-up file beside the deck, while the test suite ran on two other cores, the whole deck took 4.6 s, 5.2 s and 4.6 s of user time against the 5 s of the plan, the operating point about 0.7 s of it and the noise analysis most of the rest. The run gave vcm at 0.801 V, the line at 0.199 V, 129 uA from VDDA as in best at tt, and, with the filter before the alternation, 113 dB between the gain from the input and that from VDDA at 1 MHz. The first cell took 20.7 s for its operating point alone. The README, section CI time, gives the core-seconds of best, lpf5_powerup and lpf5_supply in the CI run. ``bin/gmc compensation design/lpf5.tcl`` and ``bin/gmc netlist design/lpf5.tcl`` each take about three minutes, nearly all of it in the fit, which judges nine shares of the lag.
 
 Open items
 ----------
 
 - The layout of lpf5, after which its rows are judged on the extracted netlist.
-- The stopband margin of 1.37 dB at slow, which the extracted layout must keep.
-- The supply rejection of the filter with the extracted cells, 50.4 dB at fast before mismatch against the 40 dB of the row with mismatch added, and the path by which one extracted cell costs the ladder 29 to 44 dB more than its own row gm_psrr_balance shows.
+- The stopband margin of 0.85 dB at ss_cold, which the extracted layout must keep.
+- The supply rejection of the filter with the extracted cells, 50.4 dB at fast before mismatch against the 40 dB of the row with mismatch added, and the unequal supply current into the extracted cell's input pins, which costs the ladder 29 to 44 dB more than the cell's own row gm_psrr_balance shows and which that row's bench does not measure.
 - Common-mode stability of the whole ladder, the output load range and the tuned bench (signoff/pending).

@@ -75,35 +75,35 @@ CI runs .ci/run in a fresh clone with an empty home folder. It installs make, tc
 
 ## CI time
 
-The whole CI run must end within 60 minutes on two cores, with 30 minutes as the goal, and the plan gives each group of runs a budget on one core (Receive channel filter: architecture, section Sign-off). Each run of a bench uses one core, so we read its core-seconds from the times of its deck and its log in build/signoff/rx_filter/spec. A run's time so read may include a wait before it starts, and the runs of the spec check add up to 698 core-seconds against its 369 s of wall time on two cores. The tables hold the latest measured run, the two-core CI run of commit 0ecd2e5 (`taskset -c 0,1 bash .ci/run` in a clean clone with an empty home folder), and each new measured run replaces them.
+The whole CI run must end within 60 minutes on two cores, with 30 minutes as the goal, and the plan gives each group of runs a budget on one core (Receive channel filter: architecture, section Sign-off). Each run of a bench uses one core, so we read its core-seconds from the times of its deck and its log in build/signoff/rx_filter/spec, and for the command of lpf5_supply from the times of its header and its log. A run's time so read may include a wait before it starts, and the runs of the spec check add up to 863 core-seconds against its 452 s of wall time on two cores. The tables hold the latest measured run, the two-core CI run of commit 5dceffa (`taskset -c 0,1 bash .ci/run` in a clean clone with an empty home folder), and each new measured run replaces them.
 
 ### Whole run
 
 | Step | Wall time |
 |---|---|
-| apt and build/venv | 24 s |
-| make test, 379 cases and 5 listed misses | 428 s |
-| make signoff, drc, lvs and pex 22 s, the spec check 369 s and the faults 70 s | 439 s |
-| whole run | 892 s (14.9 minutes) |
+| apt and build/venv | 27 s |
+| make test, 393 cases and 5 listed misses | 486 s |
+| make signoff, drc, lvs and pex 18 s, the spec check 452 s and the faults 60 s | 512 s |
+| whole run | 1,025 s (17.1 minutes) |
 
 ### Cell benches
 
-All cell benches of gm_cell and tune_dac have a budget of 15 core-minutes. They run on the extracted cells with their fingers merged (section Merged fingers), and they take 10.4 core-minutes.
+All cell benches of gm_cell and tune_dac have a budget of 15 core-minutes. They run on the extracted cells with their fingers merged (section Merged fingers), and they take 9.7 core-minutes.
 
 | Bench | Runs | Core-seconds per run | Core-seconds |
 |---|---|---|---|
-| gm_powerup, corners, crossings and samples | 97 | 2.0 | 196 |
-| tune_dac_code, samples | 30 | 4.8 | 144 |
-| gm_code, corners and crossings | 7 | 14.3 | 100 |
-| gm_matching, samples and crossings | 92 | 1.0 | 96 |
+| gm_powerup, corners, crossings and samples | 97 | 2.1 | 203 |
+| tune_dac_code, samples | 30 | 3.9 | 116 |
+| gm_code, corners and crossings | 7 | 14.8 | 104 |
+| gm_matching, samples and crossings | 92 | 0.8 | 77 |
 | gm_small_signal, corners, samples and crossings | 97 | 0.6 | 55 |
-| gain | 5 | 2.9 | 14 |
-| tune_dac_settling | 2 | 4.0 | 8 |
-| gm_cm_loop | 7 | 1.1 | 8 |
+| gain | 5 | 2.9 | 15 |
+| gm_cm_loop | 7 | 1.0 | 7 |
+| tune_dac_settling | 2 | 3.2 | 6 |
 | gm_headroom | 7 | 0.4 | 3 |
-| all cell benches | 344 | 1.8 | 626 (10.4 minutes) |
+| all cell benches | 344 | 1.7 | 584 (9.7 minutes) |
 
-The same benches took 17.0 core-minutes in the two-core CI run of commit 2ddaeeb, whose spec check took 578 s of wall time against 369 s here. We know of no change to the benches, the cells or the sign-off configuration between the two runs, so we read the difference as the load of the machine, and a run on a busier machine may again exceed the budget. The CI run of commit d28b8a6 gave 10.2 core-minutes.
+The same benches took 17.0 core-minutes in the two-core CI run of commit 2ddaeeb, whose spec check took 578 s of wall time. We know of no change to the benches, the cells or the sign-off configuration between that run and the run of commit 0ecd2e5, which gave 10.4 core-minutes, so we read the difference as the load of the machine, and a run on a busier machine may again exceed the budget.
 
 ### Filter benches
 
@@ -111,16 +111,17 @@ One run of lpf5 at a held code, with its operating point, the AC analyses from t
 
 | Bench | Runs | Core-seconds per run | Core-seconds |
 |---|---|---|---|
-| best | 5 | 6.1 | 30 |
-| lpf5_powerup | 5 | 8.2 | 41 |
+| best, corners and crossings | 7 | 5.1 | 36 |
+| lpf5_powerup, corners and crossings | 7 | 7.5 | 52 |
+| lpf5_supply, samples at tt, slow and fast | 90 | 2.1 | 191 |
 
 ### Faults
 
-The fault check took 70 s of wall time for both faults.
+The fault check took 60 s of wall time for both faults.
 
 | Fault | Runs | Core-seconds |
 |---|---|---|
-| half_mis_sized, the cell drawn and extracted again and gm_small_signal over 30 samples at tt, slow and fast | 90 | 109 |
+| half_mis_sized, the cell drawn and extracted again and gm_small_signal over 30 samples at tt, slow and fast | 90 | 93 |
 | guard_ring_removed, the layouts built again and make check-rings | no simulation | not measured |
 
 ## The gmc tool
