@@ -1,4 +1,6 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require gmc
 
 # FILES
 proc read_file {path} {
@@ -47,20 +49,13 @@ proc compose {title body netlist header code} {
 }
 
 # RUNS
-# Each deck runs in the sample's folder with the kit's start-up file beside it and one thread.
+# Each deck runs in a folder of its own inside the sample's, through gmc's runner. The kit's
+# start-up file beside the deck takes the place of the sign-off's.
 proc simulate {folder name text} {
-    global env
-    set init [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
-    write_file [file join $folder .spiceinit] "[read_file $init]\nset num_threads=1\n"
-    write_file [file join $folder $name.sp] $text
-    set here [pwd]
-    cd $folder
-    set failed [catch {exec env -u SPICE_USERINIT_DIR PDK=ihp-sg13g2 ngspice -b $name.sp >& $name.log} message]
-    cd $here
-    if {$failed} {
-        error "ngspice failed on [file join $folder $name.sp]: $message"
-    }
-    read_file [file join $folder $name.log]
+    set deck [file join $folder $name.sp]
+    write_file $deck $text
+    set run [::gmc::deck::simulate $deck [file join $folder $name]]
+    read_file [file join $run run.log]
 }
 
 # Each name printed once as "name = number", and no error in the log.

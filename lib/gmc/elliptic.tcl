@@ -57,6 +57,16 @@ proc ::gmc::elliptic::ripple_points {order} {
     return $points
 }
 
+# RIPPLE AND ATTENUATION
+proc ::gmc::elliptic::epsilon {ripple_db} {
+    expr {sqrt(pow(10.0, $ripple_db / 10.0) - 1.0)}
+}
+
+# Stopband attenuation in dB of a ripple factor over a discrimination.
+proc ::gmc::elliptic::attenuation_db {epsilon k1} {
+    expr {10.0 * log10(1.0 + $epsilon * $epsilon / ($k1 * $k1))}
+}
+
 # POLES
 # Offset v0 of the poles off the real axis of the u plane, from the inverse sn of j/epsilon at
 # the discrimination k1, by descending Landen steps on the imaginary axis.
@@ -102,9 +112,9 @@ proc ::gmc::elliptic::poles {order k offset} {
 # roots of E(s) E(-s) = P(s)^2 - F(s)^2 there, so that the three agree far past double
 # precision whatever the order.
 proc ::gmc::elliptic::prototype {order ripple_db k} {
-    set epsilon [expr {sqrt(pow(10.0, $ripple_db / 10.0) - 1.0)}]
+    set epsilon [epsilon $ripple_db]
     set k1 [discrimination $order $k]
-    set attenuation [expr {10.0 * log10(1.0 + $epsilon * $epsilon / ($k1 * $k1))}]
+    set attenuation [attenuation_db $epsilon $k1]
     set reflection {}
     set transmission {}
     foreach u [ripple_points $order] {

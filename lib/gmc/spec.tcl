@@ -177,8 +177,8 @@ proc ::gmc::spec::stopband_ratio {spec} {
     if {[dict exists $spec stopband_ratio]} {
         return [dict get $spec stopband_ratio]
     }
-    set passband [expr {sqrt(pow(10.0, [dict get $spec ripple_db] / 10.0) - 1.0)}]
-    set stopband [expr {sqrt(pow(10.0, [dict get $spec stopband_db] / 10.0) - 1.0)}]
+    set passband [::gmc::elliptic::epsilon [dict get $spec ripple_db]]
+    set stopband [::gmc::elliptic::epsilon [dict get $spec stopband_db]]
     expr {1.0 / [::gmc::elliptic::selectivity [dict get $spec order] [expr {$passband / $stopband}]]}
 }
 
@@ -186,9 +186,8 @@ proc ::gmc::spec::stopband_db {spec} {
     if {[dict exists $spec stopband_db]} {
         return [dict get $spec stopband_db]
     }
-    set passband [expr {sqrt(pow(10.0, [dict get $spec ripple_db] / 10.0) - 1.0)}]
-    set discrimination [::gmc::elliptic::discrimination [dict get $spec order] [expr {1.0 / [stopband_ratio $spec]}]]
-    expr {10.0 * log10(1.0 + pow($passband / $discrimination, 2))}
+    ::gmc::elliptic::attenuation_db [::gmc::elliptic::epsilon [dict get $spec ripple_db]] \
+        [::gmc::elliptic::discrimination [dict get $spec order] [expr {1.0 / [stopband_ratio $spec]}]]
 }
 
 # Ripple band and edge ceiling, in units of the ripple edge.
