@@ -16,7 +16,7 @@ Of the cells that drive one node, every second one in ladder order has both its 
      - Function
    * - inp, inn
      - in
-     - differential input, at the common mode of vcm
+     - differential input around vcm, with no differential DC (AC-coupled or offset-cancelled ahead of lpf5)
    * - outp, outn
      - out
      - differential output of node 5, nominally loaded by 1 pF per side
@@ -25,10 +25,12 @@ Of the cells that drive one node, every second one in ladder order has both its 
      - tuning line of every cell, from tune_dac
    * - vcm
      - out
-     - common-mode reference for the driver of the inputs
+     - common-mode reference for the driver of the inputs, a high-impedance node that drives gates only and no DC load
    * - vdda, vssa
      - supply
      - 1.2 V analog supply and its return
+
+The rows are small-signal figures. A differential DC at the input, or a driver common mode away from vcm, moves the common mode of the ladder's nodes, which detunes the response and lowers the supply rejection.
 
 Bench best
 ----------

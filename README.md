@@ -23,10 +23,10 @@ The plan (Receive channel filter: architecture) gives the corners, the cell rows
 | cells | schematics as SPICE subcircuits, one file per cell |
 | layout | KLayout Python generators (one per cell, shared helpers in layout/lib), the ring check and the port check |
 | benches | ngspice decks and the tuned command |
-| rtl | the SAR logic |
+| rtl | the SAR logic, not built yet (signoff/pending) |
 | signoff | rx_filter.toml, the locked limits copy, pending |
-| views | symbol, LEF, Verilog-A sources |
-| doc | datasheet, design review table, study notes |
+| views | symbol, LEF, Verilog-A sources, not built yet (signoff/pending) |
+| doc | design review table, study notes, and the datasheet, not built yet (signoff/pending) |
 | tests | tcltest suites, cases/ (our own inputs), fixtures/ (from elsewhere), faults/ (deliberate test bugs), reference/ (scipy and sympy) |
 
 Built files go to build/ and are never committed. Layout scripts take device sizes from the schematic netlist, so a size lives in one place.
