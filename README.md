@@ -26,7 +26,7 @@ The plan (Receive channel filter: architecture) gives the corners, the cell rows
 | rtl | the SAR logic, not built yet (signoff/pending) |
 | signoff | rx_filter.toml, the locked limits copy, pending |
 | views | symbol, LEF, Verilog-A sources, not built yet (signoff/pending) |
-| doc | design review table, study notes, and the datasheet, not built yet (signoff/pending) |
+| doc | design review table and study notes, with the datasheet not built yet (signoff/pending) |
 | tests | tcltest suites, cases/ (our own inputs), fixtures/ (from elsewhere), faults/ (deliberate test bugs), reference/ (scipy and sympy) |
 
 Built files go to build/ and are never committed. Layout scripts take device sizes from the schematic netlist, so a size lives in one place.
